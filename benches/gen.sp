@@ -1,0 +1,62 @@
+* Hodtherm gen bench
+* The generator with its trim array at the nominal word and the mirrors as
+* load, settled by a transient from a supply ramp at the run's temperature,
+* then at 0, 35 and 70 degC for x.
+
+.param word=10
+vdd vdd 0 pwl(0 0 10u {vdd})
+xgen vdd 0 vr x1 x2 hod_gen
+xtrim vdd 0 vr x2 t0 t1 t2 t3 t4 hod_trim
+xmirror vdd 0 x1 x2 vb1 vb2 vbr hod_mirror
+
+* trim pins through a pin resistance
+rt0 t0 b0 1k
+rt1 t1 b1 1k
+rt2 t2 b2 1k
+rt3 t3 b3 1k
+rt4 t4 b4 1k
+vb0 b0 0 pwl(0 0 10u {vdd*(word%2)})
+vb1b b1 0 pwl(0 0 10u {vdd*(floor(word/2)%2)})
+vb2b b2 0 pwl(0 0 10u {vdd*(floor(word/4)%2)})
+vb3 b3 0 pwl(0 0 10u {vdd*(floor(word/8)%2)})
+vb4 b4 0 pwl(0 0 10u {vdd*(floor(word/16)%2)})
+
+.save v(vdd) v(vr) v(x1) v(x2) @m.xgen.xn1c.msky130_fd_pr__nfet_01v8[id] @m.xgen.xn2c.msky130_fd_pr__nfet_01v8[id]
+
+.control
+set num_threads=1
+
+* settle at the run's temperature
+tran 1u 300u uic
+meas tran i1 avg @m.xgen.xn1c.msky130_fd_pr__nfet_01v8[id] from=280u to=300u
+meas tran i2 avg @m.xgen.xn2c.msky130_fd_pr__nfet_01v8[id] from=280u to=300u
+meas tran vr_end avg v(vr) from=280u to=300u
+meas tran vdd_end avg v(vdd) from=280u to=300u
+if i1 > 0
+  let ratio = i2/i1
+  let i1_na = i1*1e9
+  let i2_na = i2*1e9
+  let headroom_run = vdd_end - vr_end
+  echo "ratio = $&ratio"
+  echo "i1_na = $&i1_na"
+  echo "i2_na = $&i2_na"
+  echo "headroom_run = $&headroom_run"
+else
+  echo "gen: no current in branch 1 after settling"
+end
+
+* ratio at 0, 35 and 70 degC for x
+foreach t 0 35 70
+  set temp = $t
+  tran 1u 300u uic
+  meas tran j1 avg @m.xgen.xn1c.msky130_fd_pr__nfet_01v8[id] from=280u to=300u
+  meas tran j2 avg @m.xgen.xn2c.msky130_fd_pr__nfet_01v8[id] from=280u to=300u
+  meas tran vrt avg v(vr) from=280u to=300u
+  meas tran vdt avg v(vdd) from=280u to=300u
+  let rho = j2/j1
+  let room = vdt - vrt
+  echo "rho_$t = $&rho"
+  echo "headroom_$t = $&room"
+end
+.endc
+.end

@@ -1,0 +1,75 @@
+* Hodtherm power bench
+* The core with the synthesised control on the kit's cell transistors, N=8 at
+* the nominal word. Supply power is written for three windows: idle before
+* start, the conversion from start to ready, and ready high with the rings
+* stopped. Host pins and their loads run from their own supply.
+
+.include spice/hod_core.spice
+.include build/ctrl/hod_ctrl_gates.spice
+
+.param word=10 tstart=120u
+
+* macro supply and host supply
+vdd vdd 0 pwl(0 0 10u {vdd})
+vhost host 0 pwl(0 0 10u {vdd})
+
+* host pins through 1 kOhm with 5 ns edges
+vrst rst_source 0 pwl(0 0 20u 0 20.005u {vdd})
+rrst rst_source rst_n 1k
+vstart start_source 0 pwl(0 0 {tstart} 0 {tstart+5n} {vdd})
+rstart start_source start 1k
+rn0 nsel0 0 1k
+rn1 nsel1 0 1k
+rn2 nsel2 0 1k
+vt1 w1 0 pwl(0 0 10u {vdd})
+vt3 w3 0 pwl(0 0 10u {vdd})
+rt0 trim0 0 1k
+rt1 w1 trim1 1k
+rt2 trim2 0 1k
+rt3 w3 trim3 1k
+rt4 trim4 0 1k
+
+* the macro: core and gates
+xcore vdd 0 trim0 trim1 trim2 trim3 trim4 ring_en clk_fast clk_slow hod_core
+xctrl vdd 0 rst_n start nsel0 nsel1 nsel2 clk_fast clk_slow ring_en
++ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12 code13
++ ready ovf hod_ctrl_gates
+
+* host inputs as load
+xready_load ready 0 0 host host ready_host sky130_fd_sc_hd__inv_1
+cc0 code0 0 5f
+cc1 code1 0 5f
+cc2 code2 0 5f
+cc3 code3 0 5f
+cc4 code4 0 5f
+cc5 code5 0 5f
+cc6 code6 0 5f
+cc7 code7 0 5f
+cc8 code8 0 5f
+cc9 code9 0 5f
+cc10 code10 0 5f
+cc11 code11 0 5f
+cc12 code12 0 5f
+cc13 code13 0 5f
+covf ovf 0 5f
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(vdd) i(vdd) v(ready)
+
+* run until 40 us past ready
+stop when v(ready) > 1.2
+tran 10n 3m
+delete all
+let until = time[length(time)-1] + 40u
+stop when time > $&until
+resume
+
+* write supply power and ready
+let power = -v(vdd)*i(vdd)
+let ready = v(ready)
+wrdata power.txt power ready
+.endc
+.end

@@ -1,0 +1,55 @@
+* Hodtherm supply bench
+* The core from generator to restorers at 1.62 and 1.98 V, rings enabled
+* through a kit buffer, clocks loaded by kit inverters. The post script takes
+* the period ratio of the two clocks at each supply.
+
+.include spice/hod_core.spice
+
+.param vsup=1.62 word=10
+
+* supply and enable
+vdd vdd 0 pwl(0 0 10u {vsup})
+ven en_source 0 pwl(0 0 60u 0 60.005u {vsup})
+ren en_source en_in 1k
+xen en_in 0 0 vdd vdd en sky130_fd_sc_hd__buf_1
+
+* nominal trim word through 1 kOhm
+vt0 w0 0 pwl(0 0 10u {vsup*(word%2)})
+rt0 w0 trim0 1k
+vt1 w1 0 pwl(0 0 10u {vsup*(floor(word/2)%2)})
+rt1 w1 trim1 1k
+vt2 w2 0 pwl(0 0 10u {vsup*(floor(word/4)%2)})
+rt2 w2 trim2 1k
+vt3 w3 0 pwl(0 0 10u {vsup*(floor(word/8)%2)})
+rt3 w3 trim3 1k
+vt4 w4 0 pwl(0 0 10u {vsup*(floor(word/16)%2)})
+rt4 w4 trim4 1k
+
+* the core and its logic load
+xcore vdd 0 trim0 trim1 trim2 trim3 trim4 en clk_fast clk_slow hod_core
+xfast_load clk_fast 0 0 vdd vdd fast_logic sky130_fd_sc_hd__inv_1
+xslow_load clk_slow 0 0 vdd vdd slow_logic sky130_fd_sc_hd__inv_1
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(clk_fast) v(clk_slow)
+
+* low end of the supply range
+alterparam vsup = 1.62
+reset
+tran 10n 500u
+let clk_fast = v(clk_fast)
+let clk_slow = v(clk_slow)
+wrdata supply_low.txt clk_fast clk_slow
+
+* high end
+alterparam vsup = 1.98
+reset
+tran 10n 500u
+let clk_fast = v(clk_fast)
+let clk_slow = v(clk_slow)
+wrdata supply_high.txt clk_fast clk_slow
+.endc
+.end

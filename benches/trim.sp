@@ -1,0 +1,39 @@
+* Hodtherm trim bench
+* I2/I1 at each of the 32 trim words, the generator settled by a transient
+* from a supply ramp at every word.
+
+.param word=0
+vdd vdd 0 pwl(0 0 10u {vdd})
+xgen vdd 0 vr x1 x2 hod_gen
+xtrim vdd 0 vr x2 t0 t1 t2 t3 t4 hod_trim
+xmirror vdd 0 x1 x2 vb1 vb2 vbr hod_mirror
+
+* trim pins through a pin resistance
+rt0 t0 b0 1k
+rt1 t1 b1 1k
+rt2 t2 b2 1k
+rt3 t3 b3 1k
+rt4 t4 b4 1k
+vb0 b0 0 pwl(0 0 10u {vdd*(word%2)})
+vb1b b1 0 pwl(0 0 10u {vdd*(floor(word/2)%2)})
+vb2b b2 0 pwl(0 0 10u {vdd*(floor(word/4)%2)})
+vb3 b3 0 pwl(0 0 10u {vdd*(floor(word/8)%2)})
+vb4 b4 0 pwl(0 0 10u {vdd*(floor(word/16)%2)})
+
+.save @m.xgen.xn1c.msky130_fd_pr__nfet_01v8[id] @m.xgen.xn2c.msky130_fd_pr__nfet_01v8[id]
+
+.control
+set num_threads=1
+
+* sweep the word
+foreach w 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
+  alterparam word = $w
+  reset
+  tran 1u 300u uic
+  meas tran j1 avg @m.xgen.xn1c.msky130_fd_pr__nfet_01v8[id] from=280u to=300u
+  meas tran j2 avg @m.xgen.xn2c.msky130_fd_pr__nfet_01v8[id] from=280u to=300u
+  let rho = j2/j1
+  echo "rho_word$w = $&rho"
+end
+.endc
+.end

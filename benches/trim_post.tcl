@@ -1,0 +1,32 @@
+# Hodtherm trim bench: step and reach
+
+source [file join [file dirname [info script]] .. lib hod_log.tcl]
+
+# I2/I1 at the nominal word 10, tt, 10 degC: a constant of the design
+# (trim bench, tt, schematic)
+set rho_target 11.681
+
+# Three times the specification's 3% sigma of I2/I1
+set three_sigma 0.09
+
+set log [file join $env(SIGNOFF_DIR) run.log]
+set names {}
+for {set word 0} {$word < 32} {incr word} {
+    lappend names rho_word$word
+}
+set figures [::hodlog::figures $log $names]
+set rhos {}
+foreach name $names {
+    lappend rhos [dict get $figures $name]
+}
+
+# Largest step either way, and the most negative
+set steps [::hodlog::steps $rhos]
+puts "step_max_pct = [format %.4f [expr {abs([::hodmeas::worst_abs $steps])}]]"
+puts "step_min_pct = [format %.4f [::hodmeas::worst_min $steps]]"
+
+# Reach from this corner's ratio, 3 sigma each way
+set lowest [lindex $rhos 0]
+set highest [lindex $rhos end]
+puts "reach_low_pct = [format %.4f [expr {100.0 * ($rho_target / ($lowest * (1 + $three_sigma)) - 1)}]]"
+puts "reach_high_pct = [format %.4f [expr {100.0 * ($highest * (1 - $three_sigma) / $rho_target - 1)}]]"

@@ -1,0 +1,168 @@
+# Hodtherm trim procedure
+
+namespace eval ::hodtrim {
+    namespace export search
+
+    # N=8 code target at 10 degC, about 8*r(10 degC) at tt. This value is a
+    # placeholder until the tt whole-circuit run at 10 degC gives r.
+    variable target 200
+
+    variable word_min 0
+    variable word_max 31
+    variable code_max 16383
+    variable search_n 8
+
+    # Converter calls per search. Five go to the successive approximation
+    # and one to the word above its result, which leaves six neighbour steps.
+    variable call_limit 12
+}
+
+# Take one reading
+
+# A reading that is missing, garbled, overflowed or timed out stops the search,
+# because a code taken from it would pick a wrong word without notice.
+proc ::hodtrim::take_reading {convert word n} {
+    variable code_max
+    if {[catch {{*}$convert $word $n} reading]} {
+        error "hodtrim: converter failed at word $word: $reading"
+    }
+    if {[string trim $reading] eq ""} {
+        error "hodtrim: missing reading at word $word"
+    }
+    if {[catch {dict size $reading}]} {
+        error "hodtrim: garbled reading at word $word: '$reading'"
+    }
+    if {[dict exists $reading status]} {
+        set status [dict get $reading status]
+        if {$status eq "timeout"} {
+            error "hodtrim: converter timed out at word $word"
+        }
+        if {$status ne "ok"} {
+            error "hodtrim: reading at word $word has status '$status'"
+        }
+    }
+    foreach key {word n code ovf} {
+        if {![dict exists $reading $key]} {
+            error "hodtrim: reading at word $word has no $key: '$reading'"
+        }
+        if {![regexp {^[0-9]+$} [dict get $reading $key]]} {
+            error "hodtrim: reading at word $word has a garbled $key: '[dict get $reading $key]'"
+        }
+        set value($key) [scan [dict get $reading $key] %d]
+    }
+    if {$value(word) != $word} {
+        error "hodtrim: reading for word $word came back from word $value(word)"
+    }
+    if {$value(n) != $n} {
+        error "hodtrim: reading at word $word came back with N=$value(n), not $n"
+    }
+    if {$value(ovf) == 1} {
+        error "hodtrim: overflowed reading at word $word"
+    }
+    if {$value(ovf) != 0} {
+        error "hodtrim: reading at word $word has ovf $value(ovf)"
+    }
+    if {$value(code) > $code_max} {
+        error "hodtrim: reading at word $word has code $value(code) beyond $code_max"
+    }
+    return [dict create word $word n $n code $value(code) ovf 0]
+}
+
+# Search the trim word
+
+# The N=8 code rises with the word: a larger word puts more lvt units beside
+# M2, which raises R and so I2/I1. Options: -target code, -n N.
+proc ::hodtrim::search {convert args} {
+    variable target
+    variable word_min
+    variable word_max
+    variable search_n
+    variable call_limit
+
+    set options [dict create -target $target -n $search_n]
+    if {[llength $args] % 2} {
+        error "hodtrim: options come in pairs: $args"
+    }
+    foreach {option value} $args {
+        if {![dict exists $options $option]} {
+            error "hodtrim: unknown option '$option'"
+        }
+        if {![regexp {^[0-9]+$} $value]} {
+            error "hodtrim: $option needs a whole number, not '$value'"
+        }
+        dict set options $option [scan $value %d]
+    }
+    set goal [dict get $options -target]
+    set n [dict get $options -n]
+    if {$n ni {8 16 32 64 128 256}} {
+        error "hodtrim: -n must be a conversion length from 8 to 256, not $n"
+    }
+
+    set codes [dict create]
+    set readings {}
+    set measure {{word} {
+        upvar 1 codes codes readings readings convert convert n n call_limit call_limit
+        if {![dict exists $codes $word]} {
+            if {[llength $readings] >= $call_limit} {
+                error "hodtrim: no result within $call_limit converter calls"
+            }
+            set reading [::hodtrim::take_reading $convert $word $n]
+            lappend readings $reading
+            dict set codes $word [dict get $reading code]
+        }
+        return [dict get $codes $word]
+    }}
+
+    # Approximate successively
+    set word $word_min
+    for {set bit 4} {$bit >= 0} {incr bit -1} {
+        set trial [expr {$word | (1 << $bit)}]
+        if {[apply $measure $trial] <= $goal} {
+            set word $trial
+        }
+    }
+
+    # Choose between the bracketing words
+    set best $word
+    set distance [expr {abs([apply $measure $word] - $goal)}]
+    if {$word < $word_max} {
+        set above [expr {abs([apply $measure [expr {$word + 1}]] - $goal)}]
+        if {$above < $distance} {
+            set best [expr {$word + 1}]
+            set distance $above
+        }
+    }
+
+    # Step to a nearer neighbour
+    # Mismatch can make the code fall across a carry, so the successive
+    # approximation may stop one or more words away from the nearest code.
+    set moved 1
+    for {set step 0} {$moved && $step <= $word_max} {incr step} {
+        set moved 0
+        foreach neighbour [list [expr {$best - 1}] [expr {$best + 1}]] {
+            if {$neighbour < $word_min || $neighbour > $word_max} {
+                continue
+            }
+            set near [expr {abs([apply $measure $neighbour] - $goal)}]
+            if {$near < $distance} {
+                set best $neighbour
+                set distance $near
+                set moved 1
+                break
+            }
+        }
+    }
+
+    # Report saturation
+    set code [dict get $codes $best]
+    if {$best == $word_min && $goal < $code} {
+        set status saturated_low
+    } elseif {$best == $word_max && $goal > $code} {
+        set status saturated_high
+    } else {
+        set status in_range
+    }
+
+    return [dict create word $best code $code target $goal error_counts $distance \
+        status $status readings $readings]
+}
