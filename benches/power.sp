@@ -2,15 +2,17 @@
 * The core with the synthesised control on the kit's cell transistors, N=8 at
 * the nominal word. Supply power is written for three windows: idle before
 * start, the conversion from start to ready, and ready high with the rings
-* stopped. Host pins and their loads run from their own supply.
+* stopped. The logic has a supply of its own, so that its share is known, and
+* host pins and their loads run from a third.
 
 .include spice/hod_core.spice
 .include build/ctrl/hod_ctrl_gates.spice
 
 .param word=10 tstart=120u
 
-* macro supply and host supply
+* macro supplies and host supply
 vdd vdd 0 pwl(0 0 10u {vdd})
+vlogic vdd_logic 0 pwl(0 0 10u {vdd})
 vhost host 0 pwl(0 0 10u {vdd})
 
 * host pins through 1 kOhm with 5 ns edges
@@ -31,7 +33,7 @@ rt4 trim4 0 1k
 
 * the macro: core and gates
 xcore vdd 0 trim0 trim1 trim2 trim3 trim4 ring_en clk_fast clk_slow hod_core
-xctrl vdd 0 rst_n start nsel0 nsel1 nsel2 clk_fast clk_slow ring_en
+xctrl vdd_logic 0 rst_n start nsel0 nsel1 nsel2 clk_fast clk_slow ring_en
 + code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12 code13
 + ready ovf hod_ctrl_gates
 
@@ -57,7 +59,7 @@ covf ovf 0 5f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vdd) i(vdd) v(ready)
+save v(vdd) i(vdd) i(vlogic) v(ready)
 
 * run until 40 us past ready
 stop when v(ready) > 1.2
@@ -68,8 +70,9 @@ stop when time > $&until
 resume
 
 * write supply power and ready
-let power = -v(vdd)*i(vdd)
+let power = -v(vdd)*(i(vdd) + i(vlogic))
+let logic = -v(vdd)*i(vlogic)
 let ready = v(ready)
-wrdata power.txt power ready
+wrdata power.txt power logic ready
 .endc
 .end

@@ -8,6 +8,7 @@ set start 120e-6
 set table [::hodmeas::read_table [file join $env(SIGNOFF_DIR) power.txt]]
 set times [dict get $table time]
 set power [dict get $table power]
+set logic [dict get $table logic]
 set ready [dict get $table ready]
 
 # Find ready
@@ -25,5 +26,6 @@ set idle [::hodlog::average $times $power [expr {$start - 40e-6}] $start]
 set converting [::hodlog::average $times $power $start $ready_time]
 set done [::hodlog::average $times $power [expr {$ready_time + 10e-6}] [expr {$ready_time + 35e-6}]]
 puts "power_uw = [format %.4f [expr {$converting * 1e6}]]"
+puts "logic_uw = [format %.4f [expr {[::hodlog::average $times $logic $start $ready_time] * 1e6}]]"
 puts "idle_uw = [format %.4f [expr {$idle * 1e6}]]"
 puts "ready_uw = [format %.4f [expr {$done * 1e6}]]"

@@ -3,9 +3,9 @@
 namespace eval ::hodtrim {
     namespace export search
 
-    # N=8 code target at 10 degC, about 8*r(10 degC) at tt. This value is a
-    # placeholder until the tt whole-circuit run at 10 degC gives r.
-    variable target 200
+    # N=8 code target at 10 degC: the code at the nominal word 10 at tt
+    # (trimsearch conversion at word 10, tt, 10 degC, schematic: 132)
+    variable target 132
 
     variable word_min 0
     variable word_max 31

@@ -67,8 +67,8 @@ proc words {result} {
 
 # Search monotonic codes
 
-test search-1 {default target lands on the nearest word} -body {
-    set result [::hodtrim::search curve]
+test search-1 {a target between words lands on the nearest word} -body {
+    set result [::hodtrim::search curve -target 200]
     list [dict get $result word] [dict get $result code] [dict get $result error_counts] \
         [dict get $result status] [nearest curve 200]
 } -result {10 201 1 in_range 10}
@@ -87,7 +87,7 @@ test search-2 {every target in range finds the nearest word} -body {
 } -result {}
 
 test search-3 {readings carry their word and N=8} -body {
-    set result [::hodtrim::search curve]
+    set result [::hodtrim::search curve -target 200]
     set bad {}
     foreach reading [dict get $result readings] {
         if {[dict get $reading n] != 8 || [dict get $reading code] != [curve_code [dict get $reading word]]} {

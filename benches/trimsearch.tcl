@@ -1,0 +1,381 @@
+# Hodtherm trim search bench
+
+set trimsearch_root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $trimsearch_root trim hod_trim.tcl]
+source [file join $trimsearch_root lib hod_conversion.tcl]
+
+namespace eval ::trimsearch {
+    variable root $::trimsearch_root
+    variable template [file join $root benches trimsearch_deck.sp]
+
+    # Leaf cells come from the sign-off netlist, so that a drawn block is
+    # simulated from its layout. Kit cells missing from it come from the kit.
+    variable cells {hod_gen hod_trim hod_mirror hod_ring2 hod_ring8 hod_restore}
+    variable kit_cells {sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__inv_1}
+    variable kit_relative [file join sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
+
+    # Conversion as benches/convert.sp runs it
+    variable length 8
+    variable start 80e-6
+    variable stop 3e-3
+    variable table conversion.txt
+
+    # The time limit only guards against a hung ngspice. A run took under
+    # 2 min at tt and 10 degC, so 900 s never cuts a working conversion short.
+    variable time_limit 900
+    variable simulator {ngspice}
+
+    # Set from the environment by setup
+    variable dir {}
+    variable header {}
+    variable netlist {}
+    variable kit_file {}
+    variable vdd {}
+
+    # Last judgement and every code error of the search
+    variable judged {}
+    variable errors {}
+}
+
+# Report progress
+
+proc ::trimsearch::progress {message} {
+    puts "trimsearch: $message"
+    flush stdout
+}
+
+# Read a netlist's cells
+
+proc ::trimsearch::defined_cells {path} {
+    if {![file isfile $path] || ![file readable $path]} {
+        error "trimsearch: no readable netlist '$path'"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set names {}
+    foreach {line name} [regexp -all -inline -line -nocase {^\s*\.subckt\s+(\S+)} $text] {
+        lappend names [string tolower $name]
+    }
+    return $names
+}
+
+proc ::trimsearch::missing_cells {path names} {
+    set defined [defined_cells $path]
+    set missing {}
+    foreach name $names {
+        if {[string tolower $name] ni $defined} {
+            lappend missing $name
+        }
+    }
+    return $missing
+}
+
+# Take cells from the kit
+
+# Returns each named subcircuit, from its .subckt line to its .ends, as the
+# kit's library file writes it.
+proc ::trimsearch::kit_subckts {path names} {
+    if {![file isfile $path] || ![file readable $path]} {
+        error "trimsearch: no readable kit library '$path'"
+    }
+    set channel [open $path r]
+    set lines [split [read $channel] \n]
+    close $channel
+
+    set found [dict create]
+    set current {}
+    foreach line $lines {
+        if {$current eq ""} {
+            if {[regexp -nocase {^\s*\.subckt\s+(\S+)} $line -> name]
+                    && [string tolower $name] in [lmap wanted $names {string tolower $wanted}]} {
+                set current [string tolower $name]
+                if {[dict exists $found $current]} {
+                    error "trimsearch: kit library '$path' defines $name twice"
+                }
+                set body [list $line]
+            }
+            continue
+        }
+        lappend body $line
+        if {[regexp -nocase {^\s*\.subckt\s} $line]} {
+            error "trimsearch: subcircuit $current in '$path' has no .ends"
+        }
+        if {[regexp -nocase {^\s*\.ends\M} $line]} {
+            dict set found $current [join $body \n]
+            set current {}
+        }
+    }
+    if {$current ne ""} {
+        error "trimsearch: subcircuit $current in '$path' has no .ends"
+    }
+
+    set text {}
+    foreach name $names {
+        if {![dict exists $found [string tolower $name]]} {
+            error "trimsearch: kit library '$path' has no subcircuit $name"
+        }
+        append text [dict get $found [string tolower $name]] \n
+    }
+    return $text
+}
+
+# Fill the deck template
+
+proc ::trimsearch::fill {template values} {
+    set pairs {}
+    dict for {key value} $values {
+        if {![regexp {^[A-Z_]+$} $key]} {
+            error "trimsearch: template key '$key' is not upper case"
+        }
+        if {[string first "@$key@" $template] < 0} {
+            error "trimsearch: template has no @$key@"
+        }
+        lappend pairs "@$key@" $value
+    }
+    set deck [string map $pairs $template]
+    if {[regexp {@[A-Z_]+@} $deck left]} {
+        error "trimsearch: template key $left was not filled"
+    }
+    return $deck
+}
+
+# Find a failed simulation in a log
+
+# ngspice exits 0 after a transient that stopped on a too-small time step,
+# so the log is read as well. 'simulation interrupted' alone comes from the
+# deck's own stop points.
+proc ::trimsearch::log_failure {path} {
+    if {![file isfile $path] || ![file readable $path]} {
+        return "no readable log '$path'"
+    }
+    set channel [open $path r]
+    set lines [split [read $channel] \n]
+    close $channel
+    set patterns {
+        {^\s*error\M}
+        {fatal}
+        {timestep too small}
+        {simulation\(s\) aborted}
+        {interrupted due to error}
+        {no such vector}
+        {unknown subckt}
+    }
+    foreach line $lines {
+        foreach pattern $patterns {
+            if {[regexp -nocase $pattern $line]} {
+                return [string trim $line]
+            }
+        }
+    }
+    return {}
+}
+
+# Read one conversion
+
+# The code is read by ::hodconv::judge, at logic levels of the supply in use.
+# ovf is read at the same moment as the code.
+proc ::trimsearch::reading {path word n vdd} {
+    variable start
+    variable judged
+    set result [::hodconv::judge $path $n $start 4 $vdd]
+    set table [::hodmeas::read_table $path]
+    if {![dict exists $table ovf]} {
+        error "trimsearch: column ovf is missing from $path"
+    }
+    set ovf [::hodmeas::read_bus [dict get $table time] [list [dict get $table ovf]] \
+        [expr {[dict get $result ready_time] + 0.5e-6}] $vdd]
+    set judged $result
+    return [dict create word $word n $n code [dict get $result code] ovf $ovf status ok]
+}
+
+# Convert at one trim word
+
+# The callback of ::hodtrim::search. A run that timed out returns a reading
+# with status timeout, which the search refuses. Any other failure is an
+# error, with the run's folder in the message.
+proc ::trimsearch::convert {word n {temp {}}} {
+    variable template
+    variable root
+    variable dir
+    variable header
+    variable netlist
+    variable kit_file
+    variable vdd
+    variable start
+    variable stop
+    variable table
+    variable time_limit
+    variable simulator
+    variable judged
+
+    if {$n != $::trimsearch::length} {
+        error "trimsearch: the deck converts at N=$::trimsearch::length only, not N=$n"
+    }
+    if {![string is integer -strict $word] || $word < 0 || $word > 31} {
+        error "trimsearch: trim word '$word' is not 0 to 31"
+    }
+
+    # Write the deck
+    set folder [file join $dir word_$word]
+    if {$temp eq ""} {
+        set temp [::hodmeas::number $::env(SIGNOFF_TEMP) SIGNOFF_TEMP]
+    } else {
+        set folder [file join $dir temp_${temp}_word_$word]
+    }
+    file delete -force $folder
+    file mkdir $folder
+    set channel [open $template r]
+    set text [read $channel]
+    close $channel
+    set deck [fill $text [dict create HEADER $header NETLIST $netlist KIT_CELLS $kit_file \
+        ROOT $root WORD $word NSEL 0 START $start STOP $stop TABLE $table TEMP $temp]]
+    set channel [open [file join $folder conversion.sp] w]
+    puts -nonewline $channel $deck
+    close $channel
+
+    # Run ngspice
+    set log [file join $folder conversion.log]
+    set began [clock milliseconds]
+    set here [pwd]
+    cd $folder
+    set status 0
+    try {
+        exec timeout --kill-after=30 $time_limit {*}$simulator -b conversion.sp >& $log
+    } trap CHILDSTATUS {message options} {
+        set status [lindex [dict get $options -errorcode] 2]
+    } on error {message} {
+        error "trimsearch: could not run ngspice at word $word: $message"
+    } finally {
+        cd $here
+    }
+    set seconds [expr {([clock milliseconds] - $began) / 1000.0}]
+
+    # Check the run
+    if {$status == 124 || $status == 137} {
+        progress "word $word timed out after $time_limit s, in $folder"
+        return [dict create word $word n $n status timeout]
+    }
+    if {$status != 0} {
+        error "trimsearch: ngspice exited with status $status at word $word, see $log"
+    }
+    set failure [log_failure $log]
+    if {$failure ne ""} {
+        error "trimsearch: ngspice failed at word $word ($failure), see $log"
+    }
+
+    # Judge the table
+    # A judged table is deleted, since twelve of them would fill the run
+    # folder. A table that fails to read stays for inspection.
+    set path [file join $folder $table]
+    if {[catch {reading $path $word $n $vdd} result]} {
+        error "trimsearch: no reading at word $word: $result"
+    }
+    file delete $path
+    progress [format "word %d gives code %d (expected %.2f, ready at %.1f us, %.0f s)" \
+        $word [dict get $result code] [dict get $judged expected] \
+        [expr {[dict get $judged ready_time] * 1e6}] $seconds]
+    lappend ::trimsearch::errors [dict get $judged error]
+    return $result
+}
+
+# Number the search status
+
+proc ::trimsearch::status_number {status} {
+    switch -- $status {
+        in_range {return 0}
+        saturated_high {return 1}
+        saturated_low {return -1}
+        default {error "trimsearch: unknown search status '$status'"}
+    }
+}
+
+# Read the environment
+
+proc ::trimsearch::setup {} {
+    variable dir
+    variable header
+    variable netlist
+    variable kit_file
+    variable vdd
+    variable cells
+    variable kit_cells
+    variable kit_relative
+    variable root
+
+    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_CORNER PDK_ROOT} {
+        if {![info exists ::env($name)] || $::env($name) eq ""} {
+            error "trimsearch: $name is not set"
+        }
+    }
+    set dir [file normalize $::env(SIGNOFF_DIR)]
+    set header [file normalize $::env(SIGNOFF_HEADER)]
+    set netlist [file normalize $::env(SIGNOFF_NETLIST)]
+    set vdd [::hodmeas::number $::env(SIGNOFF_VDD) SIGNOFF_VDD]
+    if {![file isdirectory $dir]} {
+        error "trimsearch: SIGNOFF_DIR '$dir' is no folder"
+    }
+    if {![file readable $header]} {
+        error "trimsearch: no readable header '$header'"
+    }
+    set program [file join $root build ctrl hod_ctrl.vvp]
+    if {![file isfile $program]} {
+        error "trimsearch: $program is missing (make ctrl)"
+    }
+
+    # Check the listed cells
+    set missing [missing_cells $netlist $cells]
+    if {[llength $missing] > 0} {
+        error "trimsearch: the sign-off netlist lacks [join $missing {, }]; list every leaf cell in the bench's cell key"
+    }
+
+    # Take missing kit cells from the kit
+    set from_kit [missing_cells $netlist $kit_cells]
+    set kit_file [file join $dir kit_cells.spice]
+    set channel [open $kit_file w]
+    puts $channel "* Kit cells that the sign-off netlist lacks"
+    if {[llength $from_kit] > 0} {
+        puts -nonewline $channel [kit_subckts [file join $::env(PDK_ROOT) $kit_relative] $from_kit]
+    }
+    close $channel
+    return $from_kit
+}
+
+# Run the search
+
+proc ::trimsearch::main {} {
+    variable errors
+    variable vdd
+    set errors {}
+    set began [clock seconds]
+    if {[catch {
+        set from_kit [setup]
+        set temp [expr {[info exists ::env(SIGNOFF_TEMP)] ? $::env(SIGNOFF_TEMP) : "?"}]
+        progress "corner $::env(SIGNOFF_CORNER) at $temp degC and $vdd V"
+        if {[llength $from_kit] > 0} {
+            progress "took [join $from_kit {, }] from the kit library"
+        }
+        set result [::hodtrim::search ::trimsearch::convert]
+        set figures [dict create \
+            error_counts [dict get $result error_counts] \
+            word [dict get $result word] \
+            code [dict get $result code] \
+            target [dict get $result target] \
+            saturated [status_number [dict get $result status]] \
+            conversions [llength [dict get $result readings]] \
+            conversion_error_max [format %.3f [tcl::mathfunc::max {*}$errors]]]
+    } message]} {
+        puts stderr $message
+        exit 1
+    }
+
+    # Print the figures
+    dict for {name value} $figures {
+        puts "$name = $value"
+    }
+    progress "done in [expr {[clock seconds] - $began}] s"
+}
+
+if {[info exists argv0] && [file normalize [info script]] eq [file normalize $argv0]} {
+    ::trimsearch::main
+}

@@ -1,0 +1,397 @@
+# Trim search bench tests
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+configure -verbose {pass body error} {*}$argv
+
+set root [file normalize [file join [file dirname [info script]] .. ..]]
+source [file join $root benches trimsearch.tcl]
+
+# Keep scratch files out of the project
+set temporary [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] trimsearch_test_[pid]]
+file mkdir $temporary
+configure -tmpdir $temporary
+set scratch [makeDirectory scratch]
+
+# Build a conversion table
+
+# Fast clock 1 us, slow clock 25 us, so N=8 gives 200 counts. The code and
+# ovf settle 0.1 us before ready rises at 430 us, and the table ends about
+# 2 us after ready, as the deck's does. Every signal is piecewise linear with 1 ns
+# edges, and the table holds only the union of their corners.
+set table_source {
+    proc clock_corners {period stop high} {
+        set corners {}
+        for {set rise 0.0} {$rise + $period < $stop} {set rise [expr {$rise + $period}]} {
+            set fall [expr {$rise + $period / 2}]
+            lappend corners $rise 0.0 [expr {$rise + 1e-9}] $high \
+                $fall $high [expr {$fall + 1e-9}] 0.0
+        }
+        return $corners
+    }
+
+    proc step_corners {at from to} {
+        list $at $from [expr {$at + 1e-9}] $to
+    }
+
+    # Sample corners (time value ...) at sorted times
+    proc sample {corners times} {
+        set count [expr {[llength $corners] / 2}]
+        set index 0
+        set values {}
+        foreach time $times {
+            while {$index < $count && [lindex $corners [expr {2 * $index}]] < $time} {
+                incr index
+            }
+            if {$index == $count} {
+                lappend values [lindex $corners end]
+                continue
+            }
+            set corner_time [lindex $corners [expr {2 * $index}]]
+            set corner_value [lindex $corners [expr {2 * $index + 1}]]
+            if {$index == 0 || $corner_time == $time} {
+                lappend values $corner_value
+                continue
+            }
+            set before_time [lindex $corners [expr {2 * $index - 2}]]
+            set before_value [lindex $corners [expr {2 * $index - 1}]]
+            lappend values [expr {$before_value + ($corner_value - $before_value)
+                * ($time - $before_time) / ($corner_time - $before_time)}]
+        }
+        return $values
+    }
+
+    # Options: code, ovf, high (the logic level), drop (columns left out)
+    # and garble (a stray field on row 100).
+    proc write_table {path args} {
+        set options [dict merge {code 200 ovf 0 high 1.8 drop {} garble 0} $args]
+        set high [dict get $options high]
+        set stop 432.5e-6
+        set settle 429.9e-6
+        set signals [dict create \
+            clk_fast [clock_corners 1e-6 $stop $high] \
+            clk_slow [clock_corners 25e-6 $stop $high] \
+            ready [step_corners 430e-6 0.0 $high]]
+        for {set bit 0} {$bit < 14} {incr bit} {
+            set level [expr {([dict get $options code] >> $bit) & 1 ? $high : 0.0}]
+            dict set signals code$bit [step_corners $settle 0.0 $level]
+        }
+        dict set signals ovf [step_corners $settle 0.0 [expr {[dict get $options ovf] ? $high : 0.0}]]
+        foreach name [dict get $options drop] {
+            dict unset signals $name
+        }
+
+        set times [list 0.0 $stop]
+        dict for {name corners} $signals {
+            foreach {time value} $corners {
+                lappend times $time
+            }
+        }
+        set times [lsort -real -unique $times]
+
+        set columns [dict create]
+        dict for {name corners} $signals {
+            dict set columns $name [sample $corners $times]
+        }
+
+        set channel [open $path w]
+        puts $channel " time [join [dict keys $signals] { }]"
+        set row 0
+        foreach time $times {
+            set line [format " %.12e" $time]
+            dict for {name values} $columns {
+                append line [format "  %.10e" [lindex $values $row]]
+            }
+            incr row
+            if {[dict get $options garble] && $row == 100} {
+                append line "  x1.2"
+            }
+            puts $channel $line
+        }
+        close $channel
+    }
+}
+eval $table_source
+
+# Build a stand-in simulator
+
+# Runs as 'tclsh fake.tcl MODE -b conversion.sp' in the word's folder. It
+# reads the trim word from the deck and writes a table whose code is
+# 180 + 2 x word, so the target 200 falls at word 10.
+set fake [makeFile [string map [list @TABLE_SOURCE@ $table_source] {
+    @TABLE_SOURCE@
+    lassign $argv mode flag deck
+    set channel [open $deck r]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line {^\.param word=(\d+) } $text -> word]} {
+        puts "no word in $deck"
+        exit 3
+    }
+    switch -- $mode {
+        good {
+            puts "Doing analysis at TEMP = 10.000000"
+            puts "tran simulation interrupted"
+            write_table conversion.txt code [expr {180 + 2 * $word}]
+        }
+        hang {
+            after 5000
+        }
+        crash {
+            puts "ERROR: fatal error in ngspice, exit(1)"
+            exit 1
+        }
+        step {
+            puts "doAnalyses: TRAN:  Timestep too small; time = 1.2e-04, timestep = 1.25e-22: trouble with node \"xdut.x1\""
+            puts "tran simulation(s) aborted"
+            write_table conversion.txt code 200
+        }
+        silent {
+        }
+        overflow {
+            write_table conversion.txt code 16383 ovf 1
+        }
+    }
+}] fake_ngspice.tcl $scratch]
+
+# Point the bench at scratch files
+proc use_fake {mode {limit 60}} {
+    global scratch fake
+    set ::trimsearch::dir $scratch
+    set ::env(SIGNOFF_TEMP) 10
+    set ::trimsearch::header [file join $scratch header.spice]
+    set ::trimsearch::netlist [file join $scratch cells.spice]
+    set ::trimsearch::kit_file [file join $scratch kit_cells.spice]
+    set ::trimsearch::vdd 1.8
+    set ::trimsearch::time_limit $limit
+    set ::trimsearch::simulator [list [info nameofexecutable] $fake $mode]
+    set ::trimsearch::errors {}
+}
+
+# Read a conversion
+
+test reading-known "a table of 200 counts reads as code 200, ovf 0, status ok" -body {
+    set path [file join $scratch known.txt]
+    write_table $path
+    set reading [::trimsearch::reading $path 12 8 1.8]
+    list [dict get $reading code] [dict get $reading ovf] [dict get $reading word] \
+        [dict get $reading n] [dict get $reading status] \
+        [format %.2f [dict get $::trimsearch::judged expected]]
+} -result {200 0 12 8 ok 200.00}
+
+test reading-odd-code "an odd code reads with its bits in order" -body {
+    set path [file join $scratch odd.txt]
+    write_table $path code 201
+    dict get [::trimsearch::reading $path 3 8 1.8] code
+} -result 201
+
+test reading-overflow "ovf high at ready reads as ovf 1, which the search refuses" -body {
+    set path [file join $scratch overflow.txt]
+    write_table $path code 16383 ovf 1
+    set reading [::trimsearch::reading $path 5 8 1.8]
+    list [dict get $reading ovf] \
+        [catch {::hodtrim::take_reading [list apply {{reading word n} {set reading}} $reading] 5 8} message] \
+        $message
+} -result {1 1 {hodtrim: overflowed reading at word 5}}
+
+test reading-low-supply "logic levels follow the supply, not 1.8 V" -body {
+    set path [file join $scratch low.txt]
+    write_table $path high 1.6
+    dict get [::trimsearch::reading $path 0 8 1.62] code
+} -result 200
+
+test reading-no-ovf "a table without ovf fails" -body {
+    set path [file join $scratch no_ovf.txt]
+    write_table $path drop ovf
+    ::trimsearch::reading $path 0 8 1.8
+} -returnCodes error -match glob -result {*column ovf is missing*}
+
+test reading-no-code-bit "a table without a code bit fails" -body {
+    set path [file join $scratch no_bit.txt]
+    write_table $path drop code3
+    ::trimsearch::reading $path 0 8 1.8
+} -returnCodes error -match glob -result {*column code3 is missing*}
+
+test reading-garbled "a garbled row fails" -body {
+    set path [file join $scratch garbled.txt]
+    write_table $path garble 1
+    ::trimsearch::reading $path 0 8 1.8
+} -returnCodes error -match glob -result {*line 101 has 20 fields*}
+
+test reading-missing "a missing table fails" -body {
+    ::trimsearch::reading [file join $scratch no_such_table.txt] 0 8 1.8
+} -returnCodes error -match glob -result {*no readable table*}
+
+# Check the netlist's cells
+
+test cells-missing-known "missing cells are listed in the asked order, whatever the case" -body {
+    set path [makeFile ".SUBCKT HOD_TRIM VDD VSS\n.ends\n  .subckt hod_gen VDD VSS VR X1 X2\n.ends\n* .subckt hod_ring2 in a comment\n" cells_two.spice $scratch]
+    ::trimsearch::missing_cells $path {hod_gen hod_trim hod_ring2 sky130_fd_sc_hd__inv_1}
+} -result {hod_ring2 sky130_fd_sc_hd__inv_1}
+
+test cells-none-missing "a netlist with every cell lacks none" -body {
+    set path [makeFile ".subckt a x\n.ends\n.subckt b y\n.ends\n" cells_all.spice $scratch]
+    ::trimsearch::missing_cells $path {b a}
+} -result {}
+
+test cells-no-netlist "a missing netlist fails" -body {
+    ::trimsearch::missing_cells [file join $scratch no_such.spice] {hod_gen}
+} -returnCodes error -match glob -result {*no readable netlist*}
+
+# Take cells from a kit library
+
+set kit_text "* kit\n.subckt cell_a A Y\nX0 Y A 0 0 nfet w=1\n.ends\n\n.subckt cell_b A Y\nX0 Y A 1 1 pfet w=2\n.ends\n"
+
+test kit-known "each asked cell comes out whole, in the asked order" -body {
+    set path [makeFile $kit_text kit_good.spice $scratch]
+    ::trimsearch::kit_subckts $path {cell_b cell_a}
+} -result ".subckt cell_b A Y\nX0 Y A 1 1 pfet w=2\n.ends\n.subckt cell_a A Y\nX0 Y A 0 0 nfet w=1\n.ends\n"
+
+test kit-absent-cell "a cell the kit lacks fails" -body {
+    set path [makeFile $kit_text kit_good.spice $scratch]
+    ::trimsearch::kit_subckts $path {cell_c}
+} -returnCodes error -match glob -result {*has no subcircuit cell_c*}
+
+test kit-no-ends "a cell without .ends fails" -body {
+    set path [makeFile ".subckt cell_a A Y\nX0 Y A 0 0 nfet w=1\n.subckt cell_b A Y\n.ends\n" kit_open.spice $scratch]
+    ::trimsearch::kit_subckts $path {cell_a}
+} -returnCodes error -match glob -result {*cell_a*has no .ends*}
+
+test kit-no-file "a missing kit library fails" -body {
+    ::trimsearch::kit_subckts [file join $scratch no_kit.spice] {cell_a}
+} -returnCodes error -match glob -result {*no readable kit library*}
+
+test kit-real-cells "the installed kit gives both cells on kit devices" -body {
+    set path [file join $env(PDK_ROOT) $::trimsearch::kit_relative]
+    set text [::trimsearch::kit_subckts $path $::trimsearch::kit_cells]
+    list [regexp -all -line {^\.subckt } $text] [regexp -all -line {^\.ends} $text] \
+        [regexp -all {sky130_fd_pr__} $text]
+} -result {2 2 6}
+
+# Fill the deck
+
+test fill-known "every placeholder is replaced" -body {
+    ::trimsearch::fill "* at @WORD@\n.param word=@WORD@ n=@N@\n" {WORD 17 N 8}
+} -result "* at 17\n.param word=17 n=8\n"
+
+test fill-left "a placeholder left over fails" -body {
+    ::trimsearch::fill ".include @HEADER@\n.param word=@WORD@\n" {WORD 3}
+} -returnCodes error -match glob -result {*@HEADER@ was not filled*}
+
+test fill-unknown "a key the template lacks fails" -body {
+    ::trimsearch::fill ".param word=@WORD@\n" {WORD 3 TABEL x}
+} -returnCodes error -match glob -result {*has no @TABEL@*}
+
+test fill-deck "the bench's template fills completely" -body {
+    set channel [open $::trimsearch::template r]
+    set text [read $channel]
+    close $channel
+    set deck [::trimsearch::fill $text [dict create HEADER h.spice NETLIST c.spice \
+        KIT_CELLS k.spice ROOT /project WORD 21 NSEL 0 START 80e-6 STOP 3e-3 TABLE t.txt TEMP 10]]
+    list [regexp -line {^\.param word=21 nsel=0 tstart=80e-6$} $deck] [regexp -line {^set temp = 10$} $deck] \
+        [regexp -line {^\.include h.spice$} $deck] [regexp -line {^tran 10n 3e-3$} $deck] \
+        [regexp {sim_args=\["/project/build/ctrl/hod_ctrl.vvp"\]} $deck]
+} -result {1 1 1 1 1}
+
+# Read ngspice logs
+
+test log-clean "a log with the deck's own stops passes" -body {
+    set path [makeFile "Doing analysis at TEMP = 10.000000\n19: condition met: stop  when v(ready) > 1.2\ntran simulation interrupted\nsimulation interrupted\nNote: Simulation executed from .control section\n" log_clean.txt $scratch]
+    ::trimsearch::log_failure $path
+} -result {}
+
+test log-error "an error line is returned" -body {
+    set path [makeFile "Circuit: * x\nError: unknown subckt: x1 a 0 nosuch\n" log_error.txt $scratch]
+    ::trimsearch::log_failure $path
+} -result {Error: unknown subckt: x1 a 0 nosuch}
+
+test log-step "a transient that stopped on its time step fails" -body {
+    set path [makeFile "doAnalyses: TRAN:  Timestep too small; time = 1e-4\n" log_step.txt $scratch]
+    ::trimsearch::log_failure $path
+} -result {doAnalyses: TRAN:  Timestep too small; time = 1e-4}
+
+test log-missing "a missing log fails" -body {
+    ::trimsearch::log_failure [file join $scratch no_log.txt]
+} -match glob -result {no readable log*}
+
+# Number the status
+
+test status-numbers "each search status has its own sign" -body {
+    lmap status {in_range saturated_high saturated_low} {::trimsearch::status_number $status}
+} -result {0 1 -1}
+
+test status-unknown "an unknown status fails" -body {
+    ::trimsearch::status_number saturated
+} -returnCodes error -match glob -result {*unknown search status*}
+
+# Run the converter
+
+test convert-known "a run at word 7 writes its deck and reads code 194" -body {
+    use_fake good
+    set reading [::trimsearch::convert 7 8]
+    set channel [open [file join $scratch word_7 conversion.sp] r]
+    set deck [read $channel]
+    close $channel
+    list [dict get $reading code] [dict get $reading word] [dict get $reading status] \
+        [regexp -line {^\.param word=7 nsel=0 } $deck]
+} -result {194 7 ok 1}
+
+test convert-stale "a table left by an earlier run is never judged" -body {
+    use_fake silent
+    file mkdir [file join $scratch word_9]
+    write_table [file join $scratch word_9 conversion.txt]
+    ::trimsearch::convert 9 8
+} -returnCodes error -match glob -result {*no reading at word 9*no readable table*}
+
+test convert-timeout "a hung run returns a timed-out reading, which the search refuses" -body {
+    use_fake hang 1
+    set reading [::trimsearch::convert 4 8]
+    list [dict get $reading status] \
+        [catch {::hodtrim::search ::trimsearch::convert} message] $message
+} -result {timeout 1 {hodtrim: converter timed out at word 16}}
+
+test convert-crash "a run that exits non-zero fails" -body {
+    use_fake crash
+    ::trimsearch::convert 4 8
+} -returnCodes error -match glob -result {*exited with status 1 at word 4*}
+
+test convert-step "a run whose log shows an aborted transient fails" -body {
+    use_fake step
+    ::trimsearch::convert 4 8
+} -returnCodes error -match glob -result {*failed at word 4 (doAnalyses: TRAN:  Timestep too small*}
+
+test convert-no-table "a run that writes no table fails" -body {
+    use_fake silent
+    ::trimsearch::convert 4 8
+} -returnCodes error -match glob -result {*no reading at word 4*}
+
+test convert-other-n "only N=8 is converted" -body {
+    use_fake good
+    ::trimsearch::convert 4 16
+} -returnCodes error -match glob -result {*N=8 only*}
+
+test convert-bad-word "a word outside 0 to 31 fails" -body {
+    use_fake good
+    ::trimsearch::convert 32 8
+} -returnCodes error -match glob -result {*not 0 to 31*}
+
+# Search through the converter
+
+# The clocks give 200 counts at every word, so the largest code error is
+# that of word 16 (212 counts), not that of the last conversion.
+test search-known "the search finds word 10 for target 200 on code 180 + 2 x word" -body {
+    use_fake good
+    set result [::hodtrim::search ::trimsearch::convert -target 200]
+    list [dict get $result word] [dict get $result code] [dict get $result error_counts] \
+        [::trimsearch::status_number [dict get $result status]] \
+        [expr {[llength [dict get $result readings]] <= 12}] \
+        [format %.2f [tcl::mathfunc::max {*}$::trimsearch::errors]]
+} -result {10 200 0 0 1 12.00}
+
+test search-overflow "an overflowed conversion stops the search" -body {
+    use_fake overflow
+    ::hodtrim::search ::trimsearch::convert
+} -returnCodes error -match glob -result {*overflowed reading at word 16*}
+
+cleanupTests
+file delete -force $temporary

@@ -62,3 +62,80 @@ next. Values that must survive are kept in `set` variables or printed at once.
 **A stop condition that stays armed.** `stop when v(ready) > 1.2` paused the
 convert bench again at every step after `resume`, so no data past ready was
 written. Fix: `delete all` before the second stop.
+
+**A restarted co-simulation.** A span deck that ran its second conversion
+after `reset` and a new temperature lost the Icarus process ("mismatched
+XSPICE/co-simulator input counts: 7/0"). Fix: the span bench runs each
+temperature in its own ngspice process through the trim search's converter.
+
+**Kit cells and listed cells of a command bench.** The trim-search bench first
+stopped with "the sign-off netlist lacks hod_trim, hod_mirror, hod_ring2,
+hod_ring8, hod_restore". Cause: a command bench's netlist holds only the cells
+named in its `cell` key. Fix: both command benches name all six leaf cells, and
+the bench copies the two kit cells it needs from the kit's library into its
+run folder.
+
+**A resume after a finished transient runs it again.** ngspice restarts an
+analysis that has already reached its stop time, so the trim-search deck
+resumes only when the transient ended before its stop time. The convert bench
+still resumes unconditionally, which doubles the time of a conversion whose
+ready never rises before the judge fails it.
+
+**Code bits judged against 1.8 V.** The judge reads a bit as 1 only at 90% of
+its swing, so a bit at 1.62 V would sit on the threshold. The trim-search and
+span benches pass the corner's supply as the swing. The convert bench runs at
+tt only.
+
+## Rings and restorers
+
+Runs of the ring bench (benches/ring.sp) in a scratch configuration, with
+30 nA and 5 nA into W=2 L=4 reference units at every corner, schematic.
+
+**The idle hold drew 13 uA.** With EN low, ring2 drew 13.3 uA at tt. Cause:
+only the last stage held a node low, so the unheld first stage floated both
+outputs high and turned on both NMOS of the last pair. Fix: every stage holds
+one node low with that node's loads cut from VDD, in the pattern of a ring
+whose last stage is about to switch. Idle is now 0.04 nA (ring2) and 0.15 nA
+(ring8) at tt.
+
+**The two-stage ring rang down with a cross pair 1.2 times the diodes.** At tt
+ring2 settled within 2 us into a 40 to 50 mV cycle near 1.0 V with no output
+edges, for cross-to-diode ratios from 1.2 to 4 at equal L. Cause: the latch
+lets go after tens of millivolts, so with two stages the reversal arrives
+before the falling node has settled. Fix: diode 0.42/2 and cross pair 0.84/0.5
+(8 times the diode's W/L), full swing at every corner and crossing. Ring8 ran
+at 1.2 times, and uses the same cell so that both rings share one cell kind.
+
+**lvt loads failed at ss and ff.** lvt diodes swing from 0.21 V (ff) to
+0.57 V (ss) at 30 nA, so the cell's regime changes across corners. The loads
+stay pfet_01v8.
+
+**The restorer missed edges at ss.** Its single-ended node swung only 0.6 to
+1.6 V at ss_1v62 and 13 fast edges were lost. Cause: a VBR-biased first
+inverter loaded it with about 14 fF against twice the ring's tail current.
+Fix: a smaller sense PMOS and an L=0.5 first inverter without the VBR foot.
+No edge is lost at any corner or crossing, and VBR is no longer used by the
+restorer. The mirror still drives VBR into its reference diode, which costs
+about 0.03 uW.
+
+**One tail unit was too slow.** f_fast was 0.69 MHz and f_slow 35 kHz at tt.
+Fix: two tail units in every stage of both rings. With the mirrors of the
+core (VB1 = 4 I1, VB2 = 2 I2) the convert bench at tt gives f_fast 1.24 MHz and
+f_slow 86.6 kHz.
+
+## Measurement code
+
+**Slow bus read.** Reading 14 bits of a 100,000-row table took 7.3 s. Cause:
+the time column was checked again for every bit and each sample found by a
+linear scan. Fix: the interval is found once by bisection and only the two
+samples around the read time are parsed (0.30 s).
+
+**Tcl numbers.** `expr {double("010")}` gives 8.0, and `string is double`
+accepts 0x10, nan and inf. Every value is now matched against a decimal
+pattern and converted with `scan %f`.
+
+**Neighbour step of the trim search.** The search stops at a local minimum of
+|code - target|. On a test curve with word 15 raised to code(16) + 3, a target
+of 219 ends at word 17 (error 1 count) and never reads word 15 (error 0). The
+error stays under one step, well inside the specification's 8 counts. It is
+left as it is.
