@@ -44,6 +44,16 @@ if ready_time > 0
   let ready_us = ready_time * 1e6
 end
 
+* Time the rings' enable
+let ring_en_us = -1
+meas tran ring_on when v(ring_en)=0.8 rise=1
+meas tran ring_off when v(ring_en)=0.8 fall=1
+if ring_on > 0
+  if ring_off > ring_on
+    let ring_en_us = (ring_off - ring_on) * 1e6
+  end
+end
+
 * Read the code at the end
 * Levels against 0.8 V, under half the lowest supply
 let last = length(time) - 1
@@ -66,5 +76,6 @@ echo "ready = $&ready_level"
 echo "ovf = $&ovf_level"
 echo "ring_en_after = $&ring_en_level"
 echo "ready_us = $&ready_us"
+echo "ring_en_us = $&ring_en_us"
 .endc
 .end
