@@ -35,7 +35,7 @@ set num_threads=1
 save v(ready) v(ovf) v(ring_en) v(code0) v(code1) v(code2) v(code3) v(code4)
 + v(code5) v(code6) v(code7) v(code8) v(code9) v(code10) v(code11) v(code12)
 + v(code13)
-tran 10n 300u
+tran 10n 260u
 
 * Time ready
 let ready_us = -1

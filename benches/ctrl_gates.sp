@@ -31,10 +31,13 @@ xready_load ready 0 0 VDD VDD ready_load_out sky130_fd_sc_hd__inv_1
 
 .control
 set num_threads=1
+* Use gear: under trap the supply current rings from point to point, and
+* its average moves by 20% with the step
+option method=gear
 save v(ready) v(ovf) v(ring_en) v(code0) v(code1) v(code2) v(code3) v(code4)
 + v(code5) v(code6) v(code7) v(code8) v(code9) v(code10) v(code11) v(code12)
 + v(code13) i(vlogic)
-tran 5n 300u
+tran 100n 260u
 
 * Time ready
 let ready_us = -1

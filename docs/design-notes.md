@@ -86,6 +86,13 @@ its swing, so a bit at 1.62 V would sit on the threshold. The trim-search and
 span benches pass the corner's supply as the swing. The convert bench runs at
 tt only.
 
+**Two power figures at tt.** The power bench gave 2.37 uW during conversion
+with the logic on the macro's supply, and 3.34 uW (logic 2.28 uW) once the
+logic had a supply of its own, with the same circuit otherwise. The cause of
+the difference has not been found yet. The larger figure stands in the
+README, and both are under the 10 uW limit. The logic share is above the
+plan's 1.5 uW budget.
+
 ## Rings and restorers
 
 Runs of the ring bench (benches/ring.sp) in a scratch configuration, with
