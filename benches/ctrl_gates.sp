@@ -6,11 +6,16 @@ Hodtherm control gate-level bench
 vlogic VLOGIC 0 {vdd}
 vdd VDD 0 {vdd}
 
-* Clocks at 2 MHz and 70 kHz, through 1 kOhm
-vfast fast_source 0 pulse(0 {vdd} 130n 5n 5n 245n 500n)
-rfast fast_source clk_fast 1k
-vslow slow_source 0 pulse(0 {vdd} 1.7u 50n 50n 7.093u 14.286u)
-rslow slow_source clk_slow 1k
+* Clocks at 2 MHz and 70 kHz, through 1 kOhm and a kit clock buffer
+* The buffers stand in for the clock tree of the placed logic, so they are
+* counted in its power. Source edges are 0.1 ns so that every flop switches
+* right after a breakpoint, while the time step is still short.
+vfast fast_source 0 pulse(0 {vdd} 130n 0.1n 0.1n 249.9n 500n)
+rfast fast_source fast_pin 1k
+xfast_buffer fast_pin 0 0 VLOGIC VLOGIC clk_fast sky130_fd_sc_hd__clkbuf_4
+vslow slow_source 0 pulse(0 {vdd} 1.7u 0.1n 0.1n 7.1429u 14.286u)
+rslow slow_source slow_pin 1k
+xslow_buffer slow_pin 0 0 VLOGIC VLOGIC clk_slow sky130_fd_sc_hd__clkbuf_4
 
 * Host pins: N = 8, start at 2 us
 vrst rst_source 0 pwl(0 0 1u 0 1.005u {vdd})
@@ -31,13 +36,13 @@ xready_load ready 0 0 VDD VDD ready_load_out sky130_fd_sc_hd__inv_1
 
 .control
 set num_threads=1
-* Use gear: under trap the supply current rings from point to point, and
-* its average moves by 20% with the step
-option method=gear
 save v(ready) v(ovf) v(ring_en) v(code0) v(code1) v(code2) v(code3) v(code4)
 + v(code5) v(code6) v(code7) v(code8) v(code9) v(code10) v(code11) v(code12)
-+ v(code13) i(vlogic)
-tran 100n 260u
++ v(code13) v(VLOGIC) i(vlogic)
+* Start each step at 10 ps
+* A kit flop stepped over in one ns-long step lets its two latches race, so
+* it counts on the wrong edge; TMAX of 100 ns keeps the quiet spans cheap.
+tran 10p 260u 0 100n
 
 * Time ready
 let ready_us = -1
@@ -48,7 +53,7 @@ end
 
 * Average logic power while converting
 let power_uw = -1
-let supply = v(vlogic)[0]
+let supply = v(VLOGIC)[0]
 if ready_time > 0
   meas tran logic_current avg i(vlogic) from=2.005u to=ready_time
   let power_uw = -logic_current * supply * 1e6

@@ -146,3 +146,14 @@ pattern and converted with `scan %f`.
 of 219 ends at word 17 (error 1 count) and never reads word 15 (error 0). The
 error stays under one step, well inside the specification's 8 counts. It is
 left as it is.
+
+## Control logic on transistors
+
+**Kit flops step over clock edges.** With coarse time steps ngspice stepped
+over a clock edge, so kit flops captured on the wrong edge or the reset
+synchroniser misbehaved (logic bench benches/ctrl_gates.sp, tt). Fix in that
+bench: clock edges of 0.1 ns and `tran 10p STOP 0 100n`. There it reads code
+229 at 2 MHz and 70 kHz, N=8, and 0.584 uW of logic power. The power bench
+still runs `tran 10n 3m`, so its logic share of 2.28 uW may come from this
+fault. It stays unconfirmed until the power bench is rerun with the same
+stepping.
