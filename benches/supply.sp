@@ -1,11 +1,12 @@
 * Hodtherm supply bench
-* The core from generator to restorers at 1.62 and 1.98 V, rings enabled
-* through a kit buffer, clocks loaded by kit inverters. The post script takes
-* the period ratio of the two clocks at each supply.
+* The core from generator to restorers at the corner's supply, at 1.62 V and
+* at 1.98 V, rings enabled through a kit buffer, clocks loaded by kit
+* inverters. The post script takes the period ratio of the two clocks at each
+* supply and the largest change over the range.
 
 .include spice/hod_core.spice
 
-.param vsup=1.62 word=10
+.param vsup={vdd} word=10
 
 * supply and enable
 vdd vdd 0 pwl(0 0 10u {vsup})
@@ -35,6 +36,12 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(clk_fast) v(clk_slow)
+
+* the corner's own supply
+tran 10n 500u
+let clk_fast = v(clk_fast)
+let clk_slow = v(clk_slow)
+wrdata supply_corner.txt clk_fast clk_slow
 
 * low end of the supply range
 alterparam vsup = 1.62

@@ -22,11 +22,16 @@ proc period_ratio {path supply enable} {
     return [expr {$slow / $fast}]
 }
 
+if {![info exists env(SIGNOFF_VDD)]} {
+    error "supply: SIGNOFF_VDD is not set"
+}
 set ratios {}
-foreach {end supply} {low 1.62 high 1.98} {
+foreach {end supply} [list low 1.62 corner $env(SIGNOFF_VDD) high 1.98] {
     set ratio [period_ratio [file join $env(SIGNOFF_DIR) supply_$end.txt] $supply $enable]
     puts "ratio_$end = [format %.5f $ratio]"
     lappend ratios $ratio
 }
-lassign $ratios low high
-puts "move_pct = [format %.4f [::hodmeas::error_pct $high $low]]"
+# Largest change over the range, against the ratio at 1.62 V
+set low [lindex $ratios 0]
+set spread [expr {[::hodmeas::worst_max $ratios] - [::hodmeas::worst_min $ratios]}]
+puts "move_pct = [format %.4f [expr {100.0 * $spread / $low}]]"
