@@ -147,7 +147,33 @@ of 219 ends at word 17 (error 1 count) and never reads word 15 (error 0). The
 error stays under one step, well inside the specification's 8 counts. It is
 left as it is.
 
-## Control logic on transistors
+## Control logic
+
+**Icarus misreads $isunknown of a concatenation.** The idle check
+`!$isunknown({ring_en, code, ready, ovf})` failed in tests/rtl/hod_ctrl_tb.sv
+although every bit printed 0. Icarus 13 returns 1 for $isunknown of a
+concatenation of known signals. The testbench reduces with XOR instead.
+
+**A ripple counter in one vector trips Verilator.** Each bit of one vector
+written by its own clocked block gave MULTIDRIVEN and SYNCASYNCNET. Each stage
+of rtl/hod_ripple_counter.sv now sits in its own generate block.
+
+**`cell` is a keyword.** read_slang refused a kit clock-gate instance named
+`cell`. It is named `kit_gate` now.
+
+**The gate-level bench was too slow at a 5 ns step.** ngspice caps the step at
+TSTEP, so `tran 5n 300u` forced 60,000 points on about 3,000 kit transistors,
+and expanding the 155 kit cells alone takes about 50 s. A larger TSTEP
+leaves the edges to the truncation-error control.
+
+**Logic supply current depended on the integration method.** Over the same
+2 us of clocking the average logic current read 205 to 361 nA between trap,
+gear and tolerances, because the charge of each edge (40 to 130 fC) is not
+resolved at the default tolerances. These runs also suffered from the
+stepping fault below, so they are no reference.
+
+
+### Kit flops on transistors
 
 **Kit flops step over clock edges.** With coarse time steps ngspice stepped
 over a clock edge, so kit flops captured on the wrong edge or the reset
@@ -155,5 +181,11 @@ synchroniser misbehaved (logic bench benches/ctrl_gates.sp, tt). Fix in that
 bench: clock edges of 0.1 ns and `tran 10p STOP 0 100n`. There it reads code
 229 at 2 MHz and 70 kHz, N=8, and 0.584 uW of logic power. The power bench
 still runs `tran 10n 3m`, so its logic share of 2.28 uW may come from this
-fault. It stays unconfirmed until the power bench is rerun with the same
-stepping.
+fault. A trial copy of the power bench with `tran 10p 3m 0 100n` (tt,
+schematic) gave 7.27 uW in all and 5.62 uW of logic, against 3.34 and 2.28 uW
+with the bench as committed. In the whole circuit the clocks come from the
+restorers, so their edges are no breakpoints and the step does not restart at
+them. The logic power on transistors is therefore not settled. Every figure
+is under the 10 uW limit, but the power row is not trusted until the stepping
+and the restorer's clock edge into the kit flops are resolved and the bench
+checks the code that the gates count.
