@@ -9,7 +9,7 @@
 .model hod_ctrl_rtl d_cosim simulation="ivlng"
 + sim_args=["$ROOT/build/ctrl/hod_ctrl.vvp"] delay=300p
 
-.param word=10 nsel=0 tstart=80u
+.param word=14 nsel=0 tstart=80u
 
 * supply
 vdd vdd 0 pwl(0 0 10u {vdd})

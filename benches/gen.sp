@@ -3,11 +3,11 @@
 * load, settled by a transient from a supply ramp at the run's temperature,
 * then at 0, 35 and 70 degC for x.
 
-.param word=10
+.param word=14
 vdd vdd 0 pwl(0 0 10u {vdd})
 xgen vdd 0 vr x1 x2 hod_gen
-xtrim vdd 0 vr x2 t0 t1 t2 t3 t4 hod_trim
-xmirror vdd 0 x1 x2 vb1 vb2 vbr hod_mirror
+xtrim vdd 0 vr x1 x2 t0 t1 t2 t3 t4 hod_trim
+xmirror vdd 0 x1 x2 vb1 vb2 hod_mirror
 
 * trim pins through a pin resistance
 rt0 t0 b0 1k

@@ -16,8 +16,6 @@ ibias2 vdd_logic vb2 {i2}
 xref2 vb2 vb2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 ibias1 vdd_logic vb1 {i1}
 xref1 vb1 vb1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-ibiasr vdd_logic vbr {i2}
-xrefr vbr vbr 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * enable from a kit buffer
 venable enable_source 0 pulse(0 {vdd} {t_on} 1n 1n {t_off-t_on} 1)
@@ -27,8 +25,8 @@ xbuffer enable_drive 0 0 vdd_logic vdd_logic en sky130_fd_sc_hd__buf_1
 * rings and restorers
 xring2 vdd_ring2 0 vb2 en op2 on2 hod_ring2
 xring8 vdd_ring8 0 vb1 en op8 on8 hod_ring8
-xrestore2 vdd_restore2 0 vbr op2 on2 clk_fast hod_restore
-xrestore8 vdd_restore8 0 vbr op8 on8 clk_slow hod_restore
+xrestore2 vdd_restore2 0 op2 on2 clk_fast hod_restore
+xrestore8 vdd_restore8 0 op8 on8 clk_slow hod_restore
 
 * next stage and wire
 xload2 clk_fast 0 0 vdd_logic vdd_logic load2 sky130_fd_sc_hd__inv_1

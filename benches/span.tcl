@@ -9,7 +9,7 @@ proc span_main {} {
         ::trimsearch::setup
         set errors {}
         foreach temp {0 70} {
-            set reading [::trimsearch::convert 10 8 $temp]
+            set reading [::trimsearch::convert 14 8 $temp]
             if {[dict get $reading status] ne "ok" || [dict get $reading ovf] != 0} {
                 error "span: no valid conversion at $temp degC: $reading"
             }

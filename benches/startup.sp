@@ -7,17 +7,16 @@
 .param ramp=1
 vdd vdd 0 pwl(0 {vdd*(1-ramp)} 10u {vdd})
 xgen vdd 0 vr x1 x2 hod_gen
-xtrim vdd 0 vr x2 t0 t1 t2 t3 t4 hod_trim
-xmirror vdd 0 x1 x2 vb1 vb2 vbr hod_mirror
+xtrim vdd 0 vr x1 x2 t0 t1 t2 t3 t4 hod_trim
+xmirror vdd 0 x1 x2 vb1 vb2 hod_mirror
 
-* nominal word 10 through a pin resistance
+* nominal word 14 through a pin resistance
 rt0 t0 0 1k
 rt1 t1 b1 1k
-rt2 t2 0 1k
-rt3 t3 b3 1k
+rt2 t2 b1 1k
+rt3 t3 b1 1k
 rt4 t4 0 1k
 vb1b b1 0 pwl(0 {vdd*(1-ramp)} 10u {vdd})
-vb3 b3 0 pwl(0 {vdd*(1-ramp)} 10u {vdd})
 
 .save @m.xgen.xn1c.msky130_fd_pr__nfet_01v8[id] @m.xgen.xn2c.msky130_fd_pr__nfet_01v8[id] @m.xgen.xmsu.msky130_fd_pr__nfet_01v8[id]
 

@@ -6,7 +6,7 @@
 
 .include spice/hod_core.spice
 
-.param vsup={vdd} word=10
+.param vsup={vdd} word=14
 
 * supply and enable
 vdd vdd 0 pwl(0 0 10u {vsup})

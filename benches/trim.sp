@@ -1,12 +1,13 @@
 * Hodtherm trim bench
 * I2/I1 at each of the 32 trim words, the generator settled by a transient
-* from a supply ramp at every word.
+* from a supply ramp at every word. At word 0 every lvt unit is off, and at
+* word 31 every svt unit: their leakage is printed as a share of the branch.
 
 .param word=0
 vdd vdd 0 pwl(0 0 10u {vdd})
 xgen vdd 0 vr x1 x2 hod_gen
-xtrim vdd 0 vr x2 t0 t1 t2 t3 t4 hod_trim
-xmirror vdd 0 x1 x2 vb1 vb2 vbr hod_mirror
+xtrim vdd 0 vr x1 x2 t0 t1 t2 t3 t4 hod_trim
+xmirror vdd 0 x1 x2 vb1 vb2 hod_mirror
 
 * trim pins through a pin resistance
 rt0 t0 b0 1k
@@ -20,7 +21,7 @@ vb2b b2 0 pwl(0 0 10u {vdd*(floor(word/4)%2)})
 vb3 b3 0 pwl(0 0 10u {vdd*(floor(word/8)%2)})
 vb4 b4 0 pwl(0 0 10u {vdd*(floor(word/16)%2)})
 
-.save @m.xgen.xn1c.msky130_fd_pr__nfet_01v8[id] @m.xgen.xn2c.msky130_fd_pr__nfet_01v8[id]
+.save @m.xgen.xn1c.msky130_fd_pr__nfet_01v8[id] @m.xgen.xn2c.msky130_fd_pr__nfet_01v8[id] @m.xgen.xm1.msky130_fd_pr__pfet_01v8[id] @m.xgen.xm2.msky130_fd_pr__pfet_01v8_lvt[id]
 
 .control
 set num_threads=1
@@ -34,6 +35,20 @@ foreach w 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26
   meas tran j2 avg @m.xgen.xn2c.msky130_fd_pr__nfet_01v8[id] from=280u to=300u
   let rho = j2/j1
   echo "rho_word$w = $&rho"
+
+  * off units' share of their branch
+  * Whatever reaches X2 besides M2's channel at word 0 (or X1 besides M1's
+  * at word 31) is leakage: the off units' channels and every junction.
+  if $w = 0
+    meas tran base avg @m.xgen.xm2.msky130_fd_pr__pfet_01v8_lvt[id] from=280u to=300u
+    let share = 100*(j2 - abs(base))/j2
+    echo "off_lvt_pct = $&share"
+  end
+  if $w = 31
+    meas tran base avg @m.xgen.xm1.msky130_fd_pr__pfet_01v8[id] from=280u to=300u
+    let share = 100*(j1 - abs(base))/j1
+    echo "off_svt_pct = $&share"
+  end
 end
 .endc
 .end

@@ -2,9 +2,9 @@
 
 source [file join [file dirname [info script]] .. lib hod_log.tcl]
 
-# I2/I1 at the nominal word 10, tt, 10 degC: a constant of the design
+# I2/I1 at the nominal word 14, tt, 10 degC: a constant of the design
 # (trim bench, tt, schematic)
-set rho_target 11.681
+set rho_target 7.9922
 
 # Three times the specification's 3% sigma of I2/I1
 set three_sigma 0.09
@@ -14,7 +14,7 @@ set names {}
 for {set word 0} {$word < 32} {incr word} {
     lappend names rho_word$word
 }
-set figures [::hodlog::figures $log $names]
+set figures [::hodlog::figures $log [concat $names off_lvt_pct off_svt_pct]]
 set rhos {}
 foreach name $names {
     lappend rhos [dict get $figures $name]
@@ -30,3 +30,6 @@ set lowest [lindex $rhos 0]
 set highest [lindex $rhos end]
 puts "reach_low_pct = [format %.4f [expr {100.0 * ($rho_target / ($lowest * (1 + $three_sigma)) - 1)}]]"
 puts "reach_high_pct = [format %.4f [expr {100.0 * ($highest * (1 - $three_sigma) / $rho_target - 1)}]]"
+
+# Larger leak of the two off arrays
+puts "off_share_pct = [format %.4f [::hodmeas::worst_max [list [dict get $figures off_lvt_pct] [dict get $figures off_svt_pct]]]]"

@@ -1,12 +1,11 @@
 * hod_restore ring level restorer
 
-.subckt hod_restore VDD VSS VBR INP INN OUT
+.subckt hod_restore VDD VSS INP INN OUT
 
 * differential to single ended
 * Each PMOS copies the ring's diode load at four times its W/L, so it carries
 * about four times the ring's tail current while its input is low and nothing
-* while it is high. The block biases itself from the ring's levels, and VBR
-* stays unconnected.
+* while it is high, so the block biases itself from the ring's levels.
 xsense mirror INP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ short, to keep the ring node light
 xsource slow INN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdiode mirror mirror VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -3,9 +3,9 @@
 namespace eval ::hodtrim {
     namespace export search
 
-    # N=8 code target at 10 degC: the code at the nominal word 10 at tt
-    # (trimsearch conversion at word 10, tt, 10 degC, schematic: 132)
-    variable target 132
+    # N=8 code target at 10 degC: the code at the nominal word 14 at tt
+    # (trimsearch conversion at word 14, tt, 10 degC, schematic: 215)
+    variable target 215
 
     variable word_min 0
     variable word_max 31
@@ -71,7 +71,8 @@ proc ::hodtrim::take_reading {convert word n} {
 # Search the trim word
 
 # The N=8 code rises with the word: a larger word puts more lvt units beside
-# M2, which raises R and so I2/I1. Options: -target code, -n N.
+# M2 and takes svt units off M1, which raises R and so I2/I1. Options:
+# -target code, -n N.
 proc ::hodtrim::search {convert args} {
     variable target
     variable word_min
