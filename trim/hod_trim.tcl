@@ -12,8 +12,8 @@ namespace eval ::hodtrim {
     variable code_max 16383
     variable search_n 8
 
-    # Converter calls per search. Five go to the successive approximation
-    # and one to the word above its result, which leaves six neighbour steps.
+    # Converter calls per search. Five go to the successive approximation,
+    # one to word 0 if it ends there, and up to two to each neighbour step.
     variable call_limit 12
 }
 
@@ -66,6 +66,27 @@ proc ::hodtrim::take_reading {convert word n} {
         error "hodtrim: reading at word $word has code $value(code) beyond $code_max"
     }
     return [dict create word $word n $n code $value(code) ovf 0]
+}
+
+# Pick the nearest reading
+
+# The word whose code lies nearest the goal; of equal distances the lower
+# word, whatever order the readings came in.
+proc ::hodtrim::nearest_reading {readings goal} {
+    if {[llength $readings] == 0} {
+        error "hodtrim: no readings to choose from"
+    }
+    set best {}
+    foreach reading $readings {
+        set word [dict get $reading word]
+        set distance [expr {abs([dict get $reading code] - $goal)}]
+        if {$best eq "" || $distance < $best_distance
+                || ($distance == $best_distance && $word < $best)} {
+            set best $word
+            set best_distance $distance
+        }
+    }
+    return $best
 }
 
 # Search the trim word
@@ -122,36 +143,32 @@ proc ::hodtrim::search {convert args} {
         }
     }
 
-    # Choose between the bracketing words
-    set best $word
-    set distance [expr {abs([apply $measure $word] - $goal)}]
+    # Read the bracket
+    # The approximation has read word + 1 already, and word itself unless it is 0.
+    apply $measure $word
     if {$word < $word_max} {
-        set above [expr {abs([apply $measure [expr {$word + 1}]] - $goal)}]
-        if {$above < $distance} {
-            set best [expr {$word + 1}]
-            set distance $above
-        }
+        apply $measure [expr {$word + 1}]
     }
 
     # Step to a nearer neighbour
-    # Mismatch can make the code fall across a carry, so the successive
-    # approximation may stop one or more words away from the nearest code.
-    set moved 1
-    for {set step 0} {$moved && $step <= $word_max} {incr step} {
-        set moved 0
+    # Mismatch can make the code fall across a carry, so a word read early in
+    # the approximation may be nearer than its final bracket. Start from the
+    # nearest word read so far, read both its neighbours, and repeat until no
+    # reading is nearer.
+    set best [nearest_reading $readings $goal]
+    while 1 {
         foreach neighbour [list [expr {$best - 1}] [expr {$best + 1}]] {
-            if {$neighbour < $word_min || $neighbour > $word_max} {
-                continue
-            }
-            set near [expr {abs([apply $measure $neighbour] - $goal)}]
-            if {$near < $distance} {
-                set best $neighbour
-                set distance $near
-                set moved 1
-                break
+            if {$neighbour >= $word_min && $neighbour <= $word_max} {
+                apply $measure $neighbour
             }
         }
+        set nearer [nearest_reading $readings $goal]
+        if {$nearer == $best} {
+            break
+        }
+        set best $nearer
     }
+    set distance [expr {abs([dict get $codes $best] - $goal)}]
 
     # Report saturation
     set code [dict get $codes $best]

@@ -124,6 +124,94 @@ test carry-1 {neighbour step leaves word 16 for the nearer word 15} -body {
         [nearest carry_dip [curve_code 15]]
 } -result {15 0 1 15}
 
+# Codes of an array whose bit 2 is 30 % strong and whose bit 3 is 40 % weak,
+# from the same law: words 4 to 7 sit above word 8, and 3 to 4 jumps 9 counts.
+set weak_carry_codes {
+    162 168 173 177 186 189 193 196 184 188 191 195 201 204 206 209
+    216 218 220 222 226 228 229 231 225 227 229 230 234 236 237 239
+}
+
+proc weak_carry {word n} {
+    dict create word $word n $n code [lindex $::weak_carry_codes $word] ovf 0
+}
+
+test carry-2 {word read before the final bracket wins over it} -body {
+    # Approximation reads 8 (184) early, then ends between 3 (177) and 4 (186),
+    # where the neighbour step alone stopped 4 counts off
+    set result [::hodtrim::search weak_carry -target 182]
+    list [dict get $result word] [dict get $result error_counts] [words $result] \
+        [nearest weak_carry 182]
+} -result {8 2 {16 8 4 2 3 7 9} 8}
+
+test carry-3 {final bracket wins over a farther word read before it} -body {
+    # Approximation reads 8 (184) and 4 (186) early, then ends on 3 (177)
+    set result [::hodtrim::search weak_carry -target 177]
+    list [dict get $result word] [dict get $result error_counts] [words $result]
+} -result {3 0 {16 8 4 2 3}}
+
+# Check that the result is the nearest of the words read
+
+# The search reads few words, so a curve as uneven as this one can still hide
+# a nearer word it never read (target 226 ends on word 24, one count off,
+# and word 20 holds 226 itself).
+proc nearest_read_misses {converter low high} {
+    set misses {}
+    for {set target $low} {$target <= $high} {incr target} {
+        set result [::hodtrim::search $converter -target $target]
+        set best {}
+        foreach reading [dict get $result readings] {
+            set word [dict get $reading word]
+            set distance [expr {abs([dict get $reading code] - $target)}]
+            if {$best eq "" || $distance < $best_distance
+                    || ($distance == $best_distance && $word < $best)} {
+                set best $word
+                set best_distance $distance
+            }
+        }
+        if {[dict get $result word] != $best || [dict get $result error_counts] != $best_distance} {
+            lappend misses $target
+        }
+    }
+    return $misses
+}
+
+test carry-4 {every target ends on the nearest word read, lower word on a tie} -body {
+    list [nearest_read_misses weak_carry 162 239] \
+        [nearest_read_misses carry_dip [curve_code 0] [curve_code 31]] \
+        [nearest_read_misses curve [curve_code 0] [curve_code 31]]
+} -result {{} {} {}}
+
+# Pick the nearest reading
+
+proc reading {word code} {
+    dict create word $word n 8 code $code ovf 0
+}
+
+test nearest-1 {nearer reading wins in either order} -body {
+    list [::hodtrim::nearest_reading [list [reading 4 186] [reading 8 184]] 182] \
+        [::hodtrim::nearest_reading [list [reading 8 184] [reading 4 186]] 182]
+} -result {8 8}
+
+test nearest-2 {reading above and below the goal are judged by distance} -body {
+    list [::hodtrim::nearest_reading [list [reading 3 177] [reading 4 186]] 182] \
+        [::hodtrim::nearest_reading [list [reading 4 186] [reading 3 177]] 182]
+} -result {4 4}
+
+test nearest-3 {equal distances give the lower word in either order} -body {
+    list [::hodtrim::nearest_reading [list [reading 13 209] [reading 14 211]] 210] \
+        [::hodtrim::nearest_reading [list [reading 14 211] [reading 13 209]] 210]
+} -result {13 13}
+
+test nearest-4 {no readings fail} -body {
+    ::hodtrim::nearest_reading {} 182
+} -returnCodes error -result {hodtrim: no readings to choose from}
+
+test search-7 {equal distances keep the lower word when it is read first} -body {
+    set result [::hodtrim::search curve -target 212]
+    list [curve_code 14] [curve_code 15] [dict get $result word] [dict get $result error_counts] \
+        [lsearch [words $result] 14] [lsearch [words $result] 15]
+} -result {211 213 14 1 3 4}
+
 # Saturate at either end
 
 test saturate-1 {target below word 0} -body {
@@ -187,6 +275,15 @@ test reading-9 {time-out status fails} -body {
 test reading-10 {time-out raised by the converter fails} -body {
     ::hodtrim::search {fail_at 8 raise}
 } -returnCodes error -result {hodtrim: converter failed at word 8: no ready within 20 ms}
+
+test reading-11 {garbled reading in the neighbour step fails} -body {
+    # Target 200 reads word 11 only in the neighbour step
+    ::hodtrim::search {fail_at 11 garbled} -target 200
+} -returnCodes error -match glob -result {*word 11 has a garbled code: '20x'}
+
+test reading-12 {missing reading in the neighbour step fails} -body {
+    ::hodtrim::search {fail_at 11 missing} -target 200
+} -returnCodes error -result {hodtrim: missing reading at word 11}
 
 # Bound the search
 

@@ -141,11 +141,19 @@ samples around the read time are parsed (0.30 s).
 accepts 0x10, nan and inf. Every value is now matched against a decimal
 pattern and converted with `scan %f`.
 
-**Neighbour step of the trim search.** The search stops at a local minimum of
-|code - target|. On a test curve with word 15 raised to code(16) + 3, a target
-of 219 ends at word 17 (error 1 count) and never reads word 15 (error 0). The
-error stays under one step, well inside the specification's 8 counts. It is
-left as it is.
+**Neighbour step of the trim search.** The search used to step from the
+successive approximation's final bracket to nearer neighbours only, so it
+stopped at a local minimum of |code - target| and could end farther off than
+a word it had already read. On an array whose bit 2 is 30 % strong and bit 3
+40 % weak (words 4 to 7 above word 8), a target of 182 ended on word 4, 4
+counts off, after reading word 8 at 2 counts (tests/tcl/trim.test, carry-2).
+The search now starts its neighbour step from the nearest of every word it
+has read, reads both neighbours of that word, and repeats until no reading is
+nearer. Of equal distances it keeps the lower word, in whatever order the
+readings came. It returns the nearest word it read, not always the nearest of
+all 32: on the same uneven curve a target of 226 ends on word 24, 1 count off,
+and never reads word 20, which holds 226. The error stays well inside the
+specification's 8 counts.
 
 ## Control logic
 
