@@ -3,7 +3,7 @@
 source [file join [file dirname [info script]] hod_meas.tcl]
 
 namespace eval ::hodlog {
-    namespace export figures steps average
+    namespace export figures steps carry_steps average
 }
 
 # Read named figures
@@ -54,6 +54,32 @@ proc ::hodlog::steps {values} {
             error "hodlog: ratio $this is not positive"
         }
         lappend result [expr {100.0 * ($next / $this - 1.0)}]
+    }
+    return $result
+}
+
+# Steps across carries
+
+# For each lower word w, 100*(rho(w+1)/rho(w) - 1) from the figures
+# rho_word<w> in a run log, as a dict from w to its step.
+proc ::hodlog::carry_steps {path words} {
+    if {[catch {llength $words} count] || $count == 0} {
+        error "hodlog: carry_steps needs a list of words, not '$words'"
+    }
+    set names {}
+    foreach word $words {
+        if {![regexp {^[0-9]+$} $word]} {
+            error "hodlog: carry word '$word' is not a whole number"
+        }
+        set word [scan $word %d]
+        lappend names rho_word$word rho_word[expr {$word + 1}]
+    }
+    set figures [figures $path [lsort -unique $names]]
+    set result [dict create]
+    foreach word $words {
+        set word [scan $word %d]
+        set pair [list [dict get $figures rho_word$word] [dict get $figures rho_word[expr {$word + 1}]]]
+        dict set result $word [lindex [steps $pair] 0]
     }
     return $result
 }

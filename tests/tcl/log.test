@@ -50,6 +50,65 @@ test steps-garbled "a garbled value fails" -body {
     ::hodlog::steps {10 abc}
 } -returnCodes error -match glob -result {*not a number*}
 
+# Steps across carries
+
+proc carry_figures {name} {
+    set steps [::hodlog::carry_steps [file join $::cases $name] {7 15 23}]
+    lmap word {7 15 23} {format %.2f [dict get $steps $word]}
+}
+
+test carry-steps-known "steps across three carries, with sign" -body {
+    carry_figures log_carries.txt
+} -result {3.00 -1.00 1.00}
+
+test carry-steps-smallest-either-order "the smallest carry step is found wherever it stands" -body {
+    list [carry_figures log_carries_reversed.txt] \
+        [format %.2f [::hodmeas::worst_min [dict values [::hodlog::carry_steps [file join $cases log_carries.txt] {7 15 23}]]]] \
+        [format %.2f [::hodmeas::worst_min [dict values [::hodlog::carry_steps [file join $cases log_carries_reversed.txt] {7 15 23}]]]]
+} -result {{-1.00 3.00 5.00} -1.00 -1.00}
+
+test carry-steps-missing-word "a word above a carry missing from the log fails" -body {
+    carry_figures log_carries_short.txt
+} -returnCodes error -match glob -result {*rho_word24 is missing*}
+
+test carry-steps-garbled "a garbled ratio fails" -body {
+    carry_figures log_carries_garbled.txt
+} -returnCodes error -match glob -result {*rho_word16 is not a number*}
+
+test carry-steps-bad-word "a carry word that is no whole number fails" -body {
+    ::hodlog::carry_steps [file join $cases log_carries.txt] {7 x}
+} -returnCodes error -match glob -result {*'x' is not a whole number*}
+
+# Run the carries bench's script on a log
+
+proc run_carries_post {log} {
+    set dir [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] carries_post_[pid]]
+    file delete -force $dir
+    file mkdir $dir
+    if {$log ne ""} {
+        file copy [file join $::cases $log] [file join $dir run.log]
+    }
+    set status [catch {exec env SIGNOFF_DIR=$dir [info nameofexecutable] \
+        [file join $::root benches trim_carries_post.tcl] 2>@1} output]
+    file delete -force $dir
+    list $status $output
+}
+
+test carry-post-known "the script prints each carry step and the smallest" -body {
+    run_carries_post log_carries.txt
+} -result [list 0 "carry_step_7_pct = 3.0000
+carry_step_15_pct = -1.0000
+carry_step_23_pct = 1.0000
+carry_step_min_pct = -1.0000"]
+
+test carry-post-missing-log "the script fails without a run log" -body {
+    lindex [run_carries_post ""] 0
+} -result 1
+
+test carry-post-short-log "the script fails on a log short of a word" -body {
+    lindex [run_carries_post log_carries_short.txt] 0
+} -result 1
+
 # Time average
 
 test average-ramp "a ramp averages to its middle, with interpolated ends" -body {

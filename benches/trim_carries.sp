@@ -1,0 +1,42 @@
+* Hodtherm trim carries bench
+* I2/I1 on both sides of the trim array's three major carries (7 to 8,
+* 15 to 16, 23 to 24), the generator settled by a transient from a supply
+* ramp at every word, as the trim bench does.
+
+.param word=7
+vdd vdd 0 pwl(0 0 10u {vdd})
+xgen vdd 0 vr x1 x2 hod_gen
+xmirror vdd 0 x1 x2 vb1 vb2 vbr hod_mirror
+
+* trim array: its one instance line
+xtrim vdd 0 vr x2 t0 t1 t2 t3 t4 hod_trim
+
+* trim pins through a pin resistance
+rt0 t0 b0 1k
+rt1 t1 b1 1k
+rt2 t2 b2 1k
+rt3 t3 b3 1k
+rt4 t4 b4 1k
+vb0 b0 0 pwl(0 0 10u {vdd*(word%2)})
+vb1b b1 0 pwl(0 0 10u {vdd*(floor(word/2)%2)})
+vb2b b2 0 pwl(0 0 10u {vdd*(floor(word/4)%2)})
+vb3 b3 0 pwl(0 0 10u {vdd*(floor(word/8)%2)})
+vb4 b4 0 pwl(0 0 10u {vdd*(floor(word/16)%2)})
+
+.save @m.xgen.xn1c.msky130_fd_pr__nfet_01v8[id] @m.xgen.xn2c.msky130_fd_pr__nfet_01v8[id]
+
+.control
+set num_threads=1
+
+* sweep the words beside each carry
+foreach w 7 8 15 16 23 24
+  alterparam word = $w
+  reset
+  tran 1u 300u uic
+  meas tran j1 avg @m.xgen.xn1c.msky130_fd_pr__nfet_01v8[id] from=280u to=300u
+  meas tran j2 avg @m.xgen.xn2c.msky130_fd_pr__nfet_01v8[id] from=280u to=300u
+  let rho = j2/j1
+  echo "rho_word$w = $&rho"
+end
+.endc
+.end

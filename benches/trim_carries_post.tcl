@@ -1,0 +1,13 @@
+# Hodtherm trim carries bench: steps
+
+source [file join [file dirname [info script]] .. lib hod_log.tcl]
+
+# Lower word of each major carry
+set carries {7 15 23}
+
+set log [file join $env(SIGNOFF_DIR) run.log]
+set steps [::hodlog::carry_steps $log $carries]
+foreach word $carries {
+    puts "carry_step_${word}_pct = [format %.4f [dict get $steps $word]]"
+}
+puts "carry_step_min_pct = [format %.4f [::hodmeas::worst_min [dict values $steps]]]"
