@@ -2,7 +2,7 @@
 
 SIGNOFF_CONFIG := signoff/hodtherm.toml
 
-.PHONY: all test check signoff convert clean
+.PHONY: all test check signoff convert crossings trim-mismatch clean
 
 all: ctrl ctrl-synth
 
@@ -15,6 +15,21 @@ check: all
 # Run one conversion at typical
 convert: all
 	signoff sim $(SIGNOFF_CONFIG) convert --corner tt
+
+# Cores for one sign-off run, and subsets to run again
+JOBS ?= 2
+CROSSINGS ?=
+BENCHES ?=
+SAMPLES ?= 100
+
+# Run the leaf benches at the four crossings into docs/crossings.md
+crossings: all
+	tclsh scripts/crossings.tcl -jobs $(JOBS) \
+		$(if $(CROSSINGS),-crossings "$(CROSSINGS)") $(if $(BENCHES),-benches "$(BENCHES)")
+
+# Run the 32-word trim bench under mismatch into docs/trim-mismatch.md
+trim-mismatch: all
+	tclsh scripts/trim_mismatch.tcl -jobs $(JOBS) -samples $(SAMPLES)
 
 # Judge the whole configuration
 signoff: all

@@ -1,0 +1,4 @@
+# Test configuration: a row without its figure
+[[spec]]
+name = "headroom"
+min = 0.15
