@@ -4,7 +4,7 @@ source [file join [file dirname [info script]] hod_meas.tcl]
 
 namespace eval ::hodruns {
     namespace export spec_rows limits judge read_values pick stats \
-        sample_dirs clock_check markdown_table
+        sample_dirs clock_check markdown_table run_command
 
     # A restored clock is full swing within 10% of each rail
     variable rail_share 0.1
@@ -269,4 +269,52 @@ proc ::hodruns::markdown_table {header rows} {
         lappend lines "| [join $row { | }] |"
     }
     join $lines \n
+}
+
+# Run a command and report as it goes
+
+# Prints each output line indented, and every interval evaluates watch (a
+# script that prints a progress line). Returns the exit status; a command
+# that cannot start fails.
+proc ::hodruns::run_command {command {watch {}} {interval_ms 30000}} {
+    variable run_done
+    variable run_timer
+    set channel [open |[concat $command [list 2>@1]] r]
+    fconfigure $channel -blocking 0 -buffering line
+    set run_done 0
+    fileevent $channel readable [list ::hodruns::forward_line $channel]
+    if {$watch ne ""} {
+        set run_timer [after $interval_ms [list ::hodruns::watch_tick $watch $interval_ms]]
+    }
+    vwait ::hodruns::run_done
+    if {$watch ne ""} {
+        after cancel $run_timer
+    }
+    fconfigure $channel -blocking 1
+    if {[catch {close $channel} message options]} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] eq "CHILDSTATUS"} {
+            return [lindex $code 2]
+        }
+        error "hodruns: [lindex $command 0] failed: $message"
+    }
+    return 0
+}
+
+proc ::hodruns::forward_line {channel} {
+    variable run_done
+    if {[gets $channel line] >= 0} {
+        puts "  $line"
+        flush stdout
+    } elseif {[eof $channel]} {
+        fileevent $channel readable {}
+        set run_done 1
+    }
+}
+
+proc ::hodruns::watch_tick {watch interval_ms} {
+    variable run_timer
+    uplevel #0 $watch
+    flush stdout
+    set run_timer [after $interval_ms [list ::hodruns::watch_tick $watch $interval_ms]]
 }

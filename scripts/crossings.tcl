@@ -116,16 +116,10 @@ proc run_group {temp names} {
         --at temp=$temp --samples 0 -j $jobs --out $out]
     progress "run: $command"
     set start [clock seconds]
-    set channel [open |[concat $command [list 2>@1]] r]
-    while {[gets $channel line] >= 0} {
-        puts "  $line"
-        flush stdout
-    }
-    set status 0
-    if {[catch {close $channel} message options]} {
-        set code [dict get $options -errorcode]
-        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : $message}]
-    }
+    set status [::hodruns::run_command $command [list apply {{out start} {
+        progress "[llength [glob -nocomplain -types d $out/spec/*/*]] runs started,\
+            [expr {[clock seconds] - $start}] s"
+    }} $out $start]]
     set seconds [expr {[clock seconds] - $start}]
     progress "[join $names {, }] took $seconds s, signoff exit status $status"
     return [list $command $seconds $status $out]

@@ -82,16 +82,10 @@ if {[catch {exec signoff validate $config 2>@1} message]} {
 set command [list signoff sim $config trim --corner tt --samples $samples -j $jobs --out $out]
 progress "run: $command"
 set start [clock seconds]
-set channel [open |[concat $command [list 2>@1]] r]
-while {[gets $channel line] >= 0} {
-    puts "  $line"
-    flush stdout
-}
-set status 0
-if {[catch {close $channel} message options]} {
-    set code [dict get $options -errorcode]
-    set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : $message}]
-}
+set status [::hodruns::run_command $command {
+    progress "[llength [glob -nocomplain $out/spec/trim/*/post.log]] trim runs done,\
+        [expr {[clock seconds] - $start}] s"
+}]
 set seconds [expr {[clock seconds] - $start}]
 progress "$samples samples took $seconds s, signoff exit status $status"
 

@@ -213,5 +213,24 @@ test table-short-row "a row short of a cell fails" -body {
     ::hodruns::markdown_table {block figure} {{hod_gen}}
 } -returnCodes error -match glob -result {*1 cells, not 2}
 
+# Run commands
+
+set script [makeFile {
+    puts "first line"
+    after 300
+    puts "second line"
+    exit [lindex $argv 0]
+} run_script.tcl]
+
+test run-status "the exit status comes back and the lines pass through" -body {
+    set ticks 0
+    list [::hodruns::run_command [list [info nameofexecutable] $script 0] {incr ::ticks} 100] \
+        [::hodruns::run_command [list [info nameofexecutable] $script 3]] [expr {$ticks >= 1}]
+} -result {0 3 1} -output "  first line\n  second line\n  first line\n  second line\n"
+
+test run-missing "a command that cannot start fails" -body {
+    ::hodruns::run_command [list no_such_command_here]
+} -returnCodes error -match glob -result {*no_such_command_here*}
+
 cleanupTests
 file delete -force $temporary

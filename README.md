@@ -62,6 +62,7 @@ and corner are named. The full table, with every row and corner, is written by
 | trim reach at 10 degC, low and high | tt 14.7% and 12.3%, ss_1v62 67.8% and -26.5%, ff_1v98 -25.6% and 74.4% | 0% | trim |
 | period ratio move, 1.62 to 1.98 V, 27 degC | 0.97% at tt | 1.2% | supply, tt |
 | start-up error at 100 us, 0 and 70 degC | under 0.16% (I1 and I2) at every corner | 1% | startup |
+| smallest step across the carries 7/8, 15/16 and 23/24, 30 seeds, 10 degC | 0.11% (seed 16); the 15/16 step has mean 1.00% and sigma 0.47% | above 0% | trim_carries, tt |
 
 Rows that are not met yet, and parts not built yet, are listed with their
 reasons in signoff/pending. The stretch row error_two_point_stretch is
@@ -85,6 +86,14 @@ configuration, which takes tens of minutes on 8 cores):
 
     make test
 
+Two runs stand outside CI, each through a configuration that it writes into
+build/ and that includes the project's. `make crossings` runs each leaf
+block's shortest bench at four crossings of the specification's ranges and
+writes docs/crossings.md (about 12 minutes on 2 cores; `CROSSINGS=` and
+`BENCHES=` pick a subset). `make trim-mismatch` runs the 32-word trim bench
+in fixed-seed mismatch samples and writes docs/trim-mismatch.md
+(`SAMPLES=100` by default, about 8 minutes on 2 cores; `JOBS=` sets the cores).
+
 ## Layout of the repository
 
 | folder | contents |
@@ -92,7 +101,8 @@ configuration, which takes tens of minutes on 8 cores):
 | spice/ | one subcircuit a block, with the reason for each size beside the device |
 | rtl/ | the control logic and its co-simulation top |
 | benches/ | ngspice decks and their post scripts |
-| lib/ | measurement procedures used by the post scripts |
+| lib/ | measurement procedures used by the post scripts and the runs outside CI |
+| scripts/ | logic build scripts, the crossings run and the trim mismatch run |
 | trim/ | the production trim procedure |
 | tests/ | the project's own tests (`tclsh tests/run.tcl`) and their inputs |
 | signoff/ | the configuration, the locked limits and the pending list |
