@@ -7,6 +7,7 @@ SIGNOFF_CONFIG := signoff/hodtherm.toml
 all: ctrl ctrl-synth
 
 include mk/ctrl.mk
+include mk/layout.mk
 
 # Run the project's own tests
 check: all
@@ -17,7 +18,7 @@ convert: all
 	signoff sim $(SIGNOFF_CONFIG) convert --corner tt
 
 # Judge the whole configuration
-signoff: all
+signoff: all layout
 	signoff run $(SIGNOFF_CONFIG)
 
 test: check signoff

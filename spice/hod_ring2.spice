@@ -29,9 +29,6 @@ xcrossn OUTN OUTP supn VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2
 xholdp OUTP HOLDP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xholdn OUTN HOLDN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* estimated wire load, drop once drawn
-cwirep OUTP VSS 2f
-cwiren OUTN VSS 2f
 .ends hod_ring2_stage
 
 .subckt hod_ring2 VDD VSS VB2 EN OP ON

@@ -1,0 +1,24 @@
+# Hodtherm layout targets
+
+LAYOUT_BUILD := build/layout
+LAYOUT_BLOCKS := hod_ring2 hod_ring8
+LAYOUT_MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: layout layout-png
+
+layout: $(LAYOUT_BLOCKS:%=$(LAYOUT_BUILD)/%.gds)
+
+# Draw a block in Magic; a script error or a Magic DRC error fails the target
+$(LAYOUT_BUILD)/%.gds: layout/%.tcl layout/hod_ring_stage.tcl
+	mkdir -p $(LAYOUT_BUILD)
+	rm -f $@
+	$(LAYOUT_MAGIC) $< < /dev/null > $(LAYOUT_BUILD)/$*.log 2>&1 || true
+	grep '^hod_ring:' $(LAYOUT_BUILD)/$*.log
+	@if ! grep -q '^hod_ring: wrote' $(LAYOUT_BUILD)/$*.log; then \
+		echo "layout: $* failed, see $(LAYOUT_BUILD)/$*.log"; rm -f $@; exit 1; fi
+
+# Render the drawn blocks into doc/layout.png, which is committed with its
+# generator scripts/layout_png.py
+layout-png: layout
+	@test -n "$(PYTHON_EXE)" || { echo "layout-png: PYTHON_EXE (a Python with the klayout module) is not set"; exit 1; }
+	$(PYTHON_EXE) scripts/layout_png.py doc/layout.png $(LAYOUT_BLOCKS)
