@@ -16,7 +16,7 @@ LYP = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech
 # layers left out of the picture: areaid, boundaries and text
 HIDDEN = {(81, 4), (235, 4), (236, 0)}
 GAP_UM = 4.0
-WIDTH_PX = 1200
+WIDTH_PX = 1600
 
 
 def fail(message):
@@ -41,6 +41,7 @@ def main(argv):
     top = sheet.create_cell("layout_sheet")
     text_layer = sheet.layer(236, 0)
     x = 0.0
+    label_height = 0.0
     for block, path in zip(blocks, paths):
         print(f"layout_png: reading {path}")
         src = db.Layout()
@@ -55,20 +56,23 @@ def main(argv):
             fail(f"{path} is empty")
         shift = db.DTrans(x - box.left, -box.bottom)
         top.insert(db.DCellInstArray(cell.cell_index(), shift))
-        # name under the block, drawn as polygons so that it renders
-        height = max(2.0, 0.08 * box.height())
-        gen = db.TextGenerator.default_generator()
-        text = gen.text(block, sheet.dbu, height)
-        tbox = text.bbox()
-        text.move(db.Vector(int((x + 0.0) / sheet.dbu) - tbox.left, int(-1.5 * height / sheet.dbu) - tbox.bottom))
-        top.shapes(text_layer).insert(text)
+        # name under the block
+        height = max(2.0, 0.15 * box.height())
+        label_height = max(label_height, height)
+        label = db.DText(block, db.DTrans(x, -0.4 * height))
+        label.size = height
+        label.valign = db.VAlign.VAlignTop
+        top.shapes(text_layer).insert(label)
         x += box.width() + GAP_UM
 
     # render with the kit's colours
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
-    view.set_config("text-visible", "false")
+    view.set_config("text-visible", "true")
+    view.set_config("apply-text-trans", "true")
+    view.set_config("text-color", "#000000")
+    view.set_config("text-font", "2")
     index = view.create_layout(False)
     view.active_cellview().layout().assign(sheet)
     view.active_cellview().cell_name = "layout_sheet"
@@ -87,9 +91,10 @@ def main(argv):
             node.visible = True
         it.next()
     view.max_hier()
-    view.zoom_fit()
     bbox = top.dbbox()
-    height_px = max(200, int(WIDTH_PX * bbox.height() / bbox.width() * 1.1))
+    bbox = db.DBox(bbox.left - 1, bbox.bottom - 1.6 * label_height, bbox.right + 1, bbox.top + 1)
+    view.zoom_box(bbox)
+    height_px = max(200, int(WIDTH_PX * bbox.height() / bbox.width()))
     view.save_image(out, WIDTH_PX, height_px)
     print(f"layout_png: wrote {out} ({os.path.getsize(out)} bytes, {WIDTH_PX} x {height_px} px)")
 

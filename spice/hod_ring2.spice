@@ -3,7 +3,7 @@
 .subckt hod_ring2_stage VDD VSS VB EN CUTP CUTN HOLDP HOLDN INP INN OUTP OUTN
 
 * tail unit and enable switch
-xtaila tail VB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two units of the bias diode, for f_fast above 1 MHz
+xtaila tail VB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two units of the bias diode: twice its current
 xtailb tail VB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xenable com EN tail VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ in triode at nA, drop under 1 mV
 

@@ -3,7 +3,7 @@
 .subckt hod_ring8_stage VDD VSS VB EN CUTP CUTN HOLDP HOLDN INP INN OUTP OUTN
 
 * tail unit and enable switch
-xtaila tail VB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two units of the bias diode, for f_fast above 1 MHz
+xtaila tail VB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two units of the bias diode: twice its current
 xtailb tail VB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xenable com EN tail VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ in triode at nA, drop under 1 mV
 
@@ -16,10 +16,9 @@ xcutp supp CUTP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 xcutn supn CUTN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * symmetric loads
-* The cross pair is far stronger than the diodes. With about 1.2x the two-stage
-* ring settles into a 50 mV limit cycle near balance, because the latch lets go
-* before the falling node has settled. At 8x each node completes its swing at
-* every corner, as in the eight-stage ring.
+* The stage equals the two-stage ring's. The cross pair, at 8x the diode W/L,
+* is far stronger than the diodes, so that each node completes its swing at
+* every corner.
 xdiodep OUTP OUTP supp VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, so the diode is weak
 xcrossp OUTP OUTN supp VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 8x the diode W/L
 xdioden OUTN OUTN supn VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
