@@ -1,11 +1,9 @@
 # Ring stage cell and ring assembly
 
 # The stage is one cell, placed 2 or 8 times side by side. Each transistor is
-# a kit generator cell with its own guard ring. Metal1 stays at the devices,
-# metal2 runs across and metal3 runs up and down. Coordinates are in um, from
-# the stage's lower left corner; the stage is 13.0 um wide.
-
-set ring_sw 13.0
+# a kit generator cell. Metal1 stays at the devices and tap strips, metal2
+# runs across and metal3 runs up and down. Coordinates are in um, from the
+# stage's lower left corner.
 
 # ---- drawing helpers --------------------------------------------------------
 
@@ -67,52 +65,57 @@ proc layer_bbox {types} {
     return [lmap v $b {expr {$v * 0.005}}]
 }
 
-# Draw one kit transistor in a cell of its own, centred on its guard ring,
-# and return where its strips, gate contact and guard ring lie.
+# Draw one kit transistor in a cell of its own and return where its strips
+# and gate contact lie, from the cell's origin.
 proc ring_device {name gen params} {
     load $name -silent
     box values 0 0 0 0
     sky130::${gen}_draw [dict merge [sky130::${gen}_defaults] $params]
     if {[string match *nfet* $gen]} {
-        lassign {ndc ndiff psc} dc df tc
+        lassign {ndc ndiff} dc df
     } else {
-        lassign {pdc pdiff nsc} dc df tc
+        lassign {pdc pdiff} dc df
     }
     lassign [layer_bbox $dc] cx0 - cx1 -
     lassign [layer_bbox $df] - dy0 - dy1
     lassign [layer_bbox pc] gx0 gy0 gx1 gy1
-    lassign [layer_bbox $tc] tx0 ty0 tx1 ty1
     save $name
     return [dict create \
-        xo [expr {$cx1 - 0.085}] dy0 $dy0 dy1 $dy1 dym [expr {($dy0 + $dy1) / 2.0}] \
-        gy [expr {($gy0 + $gy1) / 2.0}] \
-        tx $tx1 ty0 $ty0 ty1 $ty1 \
-        rb [expr {$ty0 + 0.085}] rt [expr {$ty1 - 0.085}]]
+        xc [expr {($cx0 + $cx1) / 2.0}] xo [expr {($cx1 - $cx0) / 2.0 - 0.085}] \
+        dy0 $dy0 dy1 $dy1 dym [expr {($dy0 + $dy1) / 2.0}] \
+        gy [expr {($gy0 + $gy1) / 2.0}]]
 }
 
-# place a device cell with its centre at x, y
+# place a device cell with its origin at x, y
 proc place {name x y} {
     box values 0 0 0 0
     getcell $name child 0 0 parent [um $x] [um $y]
 }
 
+# The devices carry no guard ring of their own: the stage's tap strips tie the
+# substrate and the n-well.
 proc make_devices {} {
     global dev
-    # NMOS: gate contact on top, guard ring tied on metal1 along its bottom
-    set n {topc 1 botc 0 viagb 100}
-    # PMOS: gate contact below, guard ring tied along its top (row 3) or
-    # through the shared n-well alone (row 2)
-    set p {topc 0 botc 1 viagt 100}
-    set p2 {topc 0 botc 1}
-    set dev(ntail) [ring_device hod_ring_ntail sky130_fd_pr__nfet_01v8 [dict merge {w 2 l 4} $n]]
-    set dev(nsw) [ring_device hod_ring_nsw sky130_fd_pr__nfet_01v8 [dict merge {w 0.42 l 0.15} $n]]
-    set dev(nin) [ring_device hod_ring_nin sky130_fd_pr__nfet_01v8 [dict merge {w 0.42 l 0.5} $n]]
-    set dev(pcut) [ring_device hod_ring_pcut sky130_fd_pr__pfet_01v8 [dict merge {w 0.42 l 0.15} $p]]
-    set dev(pdio) [ring_device hod_ring_pdio sky130_fd_pr__pfet_01v8 [dict merge {w 0.42 l 2} $p2]]
-    set dev(pcross) [ring_device hod_ring_pcross sky130_fd_pr__pfet_01v8 [dict merge {w 0.84 l 0.5} $p]]
+    set top {topc 1 botc 0 guard 0}
+    set bottom {topc 0 botc 1 guard 0}
+    # tail gate contacts at half width, clear of the tail's own strips
+    set dev(ntail_t) [ring_device hod_ring_ntail_t sky130_fd_pr__nfet_01v8 [dict merge {w 2 l 4 polycov 50 viagate 50} $top]]
+    set dev(ntail_b) [ring_device hod_ring_ntail_b sky130_fd_pr__nfet_01v8 [dict merge {w 2 l 4 polycov 50 viagate 50} $bottom]]
+    set dev(nsw) [ring_device hod_ring_nsw sky130_fd_pr__nfet_01v8 [dict merge {w 0.42 l 0.15} $top]]
+    set dev(nin) [ring_device hod_ring_nin sky130_fd_pr__nfet_01v8 [dict merge {w 0.42 l 0.5} $top]]
+    set dev(pcut) [ring_device hod_ring_pcut sky130_fd_pr__pfet_01v8 [dict merge {w 0.42 l 0.15} $bottom]]
+    set dev(pdio) [ring_device hod_ring_pdio sky130_fd_pr__pfet_01v8 [dict merge {w 0.42 l 2} $bottom]]
+    set dev(pcross) [ring_device hod_ring_pcross sky130_fd_pr__pfet_01v8 [dict merge {w 0.84 l 0.5} $bottom]]
 }
 
-# terminal of a placed device: l or r strip, g gate, b or t guard ring strip
+# Devices are placed by their centre. at gives a terminal: l or r strip at its
+# middle, g the gate contact.
+proc put {kind x y} {
+    global dev
+    set d $dev($kind)
+    place hod_ring_$kind [expr {$x - [dict get $d xc]}] $y
+}
+
 proc at {kind cx cy term} {
     global dev
     set d $dev($kind)
@@ -120,153 +123,177 @@ proc at {kind cx cy term} {
         l {return [list [expr {$cx - [dict get $d xo]}] [expr {$cy + [dict get $d dym]}]]}
         r {return [list [expr {$cx + [dict get $d xo]}] [expr {$cy + [dict get $d dym]}]]}
         g {return [list $cx [expr {$cy + [dict get $d gy]}]]}
-        b {return [list $cx [expr {$cy + [dict get $d rb]}]]}
-        t {return [list $cx [expr {$cy + [dict get $d rt]}]]}
     }
 }
 
-# strip of a device stretched on metal1 to its guard ring (source at a rail)
-proc strip_to_ring {kind cx cy side ring} {
+# strip of a device stretched on metal1 to a rail at y
+proc strip_to {kind cx cy side y} {
     global dev
     set d $dev($kind)
     lassign [at $kind $cx $cy $side] x
-    if {$ring eq "b"} {
-        vwire m1 $x [expr {$cy + [dict get $d rb]}] [expr {$cy + [dict get $d dy0]}] 0.23
+    if {$y < $cy} {
+        vwire m1 $x $y [expr {$cy + [dict get $d dy0]}] 0.23
     } else {
-        vwire m1 $x [expr {$cy + [dict get $d dy1]}] [expr {$cy + [dict get $d rt]}] 0.23
+        vwire m1 $x [expr {$cy + [dict get $d dy1]}] $y 0.23
     }
+}
+
+# substrate (psd) or n-well (nsd) tap strip with its metal1 rail
+proc tap_strip {diff contact x0 x1 y} {
+    rect $diff $x0 [expr {$y - 0.205}] $x1 [expr {$y + 0.205}]
+    rect li $x0 [expr {$y - 0.165}] $x1 [expr {$y + 0.165}]
+    rect $contact [expr {$x0 + 0.3}] [expr {$y - 0.085}] [expr {$x1 - 0.3}] [expr {$y + 0.085}]
+    rect mcon [expr {$x0 + 0.3}] [expr {$y - 0.085}] [expr {$x1 - 0.3}] [expr {$y + 0.085}]
+    rect m1 $x0 [expr {$y - 0.2}] $x1 [expr {$y + 0.2}]
 }
 
 # ---- the stage --------------------------------------------------------------
 
-# Rows, from the bottom: 0 the two tail units, 1 the holds, input pair and
-# enable switch, 2 the diode loads, 3 the cross pair and supply cuts. The OUTN
-# half is on the left, the OUTP half on the right.
-set ring_rows {y0 2.065 y1 5.405 y2 9.28 y3 12.09}
+# Rows, from the bottom: the substrate tap, the two tail units, a second
+# substrate tap, the holds, input pair and enable switch, the channel, the
+# diode loads, the cross pair and supply cuts, and the n-well tap. The OUTN
+# half is on the left, the OUTP half on the right. The stage is 7.6 um wide.
+set ring_sw 7.6
+set ring_rows {ys0 0.4 yta 2.06 ytb 4.97 ys1 6.63 y1 7.5 y2 10.7 y3 12.65 yvdd 13.805 ytop 14.3}
 
-# horizontal metal2 tracks: full-width rails, and the channel between rows 1
-# and 2 (A: INP in, OUTP out; B: INN in, OUTN out; C: OUTN across; D/E: the
-# cut and hold gates of each half, joined to ENB or VSS at the ring level)
+# horizontal metal2 tracks: enb, vb and tail over the tails; sd1 and sd3 at
+# the strips of rows 1 and 3; the channel above row 1 (com; A: INP in, OUTP
+# out; EN; B: INN in, OUTN out; D/E: the cut and hold gates of each half,
+# joined to ENB or VSS at the ring level); cross_g (crossp gate and OUTN, on
+# to the right edge) and cross_d (crossn gate) between rows 2 and 3. OUTP and
+# OUTN swing against each other, so their tracks are kept apart: EN lies
+# between A and B, and row 3 stands 0.5 um clear of cross_g.
 set ring_tracks {
-    vss0 0.435 vb 3.185 tail 1.91 vss1 4.565 sd1 5.25 com 5.95
-    a 6.5 b 6.95 en 7.4 de 7.85 enb 8.3 c 9.0
-    cross_g 10.6 cross_d 11.53 sd3 12.27 vdd 13.075
+    enb 1.5 vb 3.515 tail 5.2 sd1 7.345
+    com 8.05 a 8.55 en 9.0 b 9.45 de 9.9
+    cross_g 11.35 cross_d 12.09 sd3 12.83
 }
 
+# metal3 columns: OUTN and OUTP trunks, the OUTN exit, the hookups of D and E
+set ring_cols {xon 0.625 xop 6.975 xexit 5.9 xhook_n 2.0 xhook_p 5.0}
+
 proc draw_stage {name} {
-    global ring_sw ring_rows ring_tracks dev
+    global ring_sw ring_rows ring_tracks ring_cols dev
     dict with ring_rows {}
     dict with ring_tracks {}
+    dict with ring_cols {}
     set sw $ring_sw
     load $name -silent
 
-    # place the devices
-    set xa 3.35; set xb 9.65
-    place hod_ring_ntail $xa $y0 ;# xtaila
-    place hod_ring_ntail $xb $y0 ;# xtailb
-    set xhn 1.25; set xip 3.875; set xen 6.5; set xin 9.125; set xhp 11.75
-    place hod_ring_nsw $xhn $y1 ;# xholdn
-    place hod_ring_nin $xip $y1 ;# xinp
-    place hod_ring_nsw $xen $y1 ;# xenable
-    place hod_ring_nin $xin $y1 ;# xinn
-    place hod_ring_nsw $xhp $y1 ;# xholdp
-    set xdn 3.35; set xdp 9.65
-    place hod_ring_pdio $xdn $y2 ;# xdioden
-    place hod_ring_pdio $xdp $y2 ;# xdiodep
-    set xcn 2.65; set xun 5.275; set xup 7.725; set xcp 10.35
-    place hod_ring_pcross $xcn $y3 ;# xcrossn
-    place hod_ring_pcut $xun $y3 ;# xcutn
-    place hod_ring_pcut $xup $y3 ;# xcutp
-    place hod_ring_pcross $xcp $y3 ;# xcrossp
+    # substrate taps, n-well and its tap
+    tap_strip psd psc 0 $sw $ys0
+    tap_strip psd psc 0 $sw $ys1
+    rect nwell 0 10.1 $sw $ytop
+    tap_strip nsd nsc 0 $sw $yvdd
 
-    # one n-well over both PMOS rows, to the stage edges
-    rect nwell 0 8.1 $sw 13.5
-
-    # VSS: rails on the NMOS guard rings, sources down to their rings
-    hwire m2 $vss0 0 $sw 0.4
-    hwire m2 $vss1 0 $sw 0.4
-    foreach x [list [expr {$xa - 1.2}] $xa [expr {$xa + 1.2}] \
-                    [expr {$xb - 1.2}] $xb [expr {$xb + 1.2}]] {
-        via1 $x $vss0 h h
-    }
-    foreach x [list $xhn $xip $xen $xin $xhp] {
-        via1 $x $vss1 h h
-    }
-    strip_to_ring ntail $xa $y0 l b
-    strip_to_ring ntail $xb $y0 r b
-    strip_to_ring nsw $xhn $y1 l b
-    strip_to_ring nsw $xhp $y1 r b
-    # join the two VSS rows on metal1, clear of the tail gates
-    lassign [at ntail $xa $y0 l] x
-    rect m1 0.6 2.5 [expr {$x + 0.115}] 2.73
-    vwire m1 0.715 2.5 4.68 0.23
-    lassign [at ntail $xb $y0 r] x
-    rect m1 [expr {$x - 0.115}] 2.5 12.4 2.73
-    vwire m1 12.285 2.5 4.68 0.23
-
-    # VB: rail over the tail gates
+    # tails, gate contacts facing
+    set xt [expr {$sw / 2.0}]
+    put ntail_t $xt $yta ;# xtaila
+    put ntail_b $xt $ytb ;# xtailb
+    lassign [at ntail_t $xt $yta g] - yga
+    lassign [at ntail_b $xt $ytb g] - ygb
+    rect m1 [expr {$xt - 0.5}] [expr {$yga - 0.115}] [expr {$xt + 0.5}] [expr {$ygb + 0.115}]
+    via1 $xt $vb h h
     hwire m2 $vb 0 $sw 0.3
-    foreach x [list [expr {$xa - 1}] $xa [expr {$xa + 1}] \
-                    [expr {$xb - 1}] $xb [expr {$xb + 1}]] {
-        via1 $x $vb h h
-    }
+    lassign [at ntail_t $xt $yta l] xtl
+    lassign [at ntail_t $xt $yta r] xtr
+    vwire m1 $xtl [expr {$yta + [dict get $dev(ntail_t) dy0]}] [expr {$ytb + [dict get $dev(ntail_b) dy1]}] 0.23
+    vwire m1 $xtr [expr {$ys0 + 0.1}] [expr {$ys1 - 0.1}] 0.23
+    hwire m2 $enb 0 $sw 0.3
 
-    # tail: both tail drains up to the enable switch
-    lassign [at ntail $xa $y0 r] x1 ys
-    lassign [at ntail $xb $y0 l] x2
-    via1 $x1 $tail v h
-    via1 $x2 $tail v h
-    hwire m2 $tail $x1 $x2 0.2
-    lassign [at nsw $xen $y1 r] xt
-    via2 $xt $tail h
-    stack $xt $sd1 v
-    vwire m3 $xt $tail $sd1 0.42
-
-    # row 1 strips: OUTN, com, OUTP
+    # row 1
+    set xhn 0.79; set xip 2.295; set xen 3.8; set xin 5.305; set xhp 6.81
+    put nsw $xhn $y1 ;# xholdn
+    put nin $xip $y1 ;# xinp
+    put nsw $xen $y1 ;# xenable
+    put nin $xin $y1 ;# xinn
+    put nsw $xhp $y1 ;# xholdp
+    strip_to nsw $xhn $y1 l [expr {$ys1 + 0.1}]
+    strip_to nsw $xhp $y1 r [expr {$ys1 + 0.1}]
     lassign [at nsw $xhn $y1 r] xhn_r
     lassign [at nin $xip $y1 l] xip_l
     lassign [at nin $xip $y1 r] xip_r
     lassign [at nsw $xen $y1 l] xen_l
+    lassign [at nsw $xen $y1 r] xen_r
     lassign [at nin $xin $y1 l] xin_l
     lassign [at nin $xin $y1 r] xin_r
     lassign [at nsw $xhp $y1 l] xhp_l
-    foreach x [list $xhn_r $xip_l $xip_r $xen_l $xin_l $xin_r $xhp_l] {
+    foreach x [list $xhn_r $xip_l $xip_r $xen_l $xen_r $xin_l $xin_r $xhp_l] {
         via1 $x $sd1 v v
     }
-    hwire m2 $sd1 $xhn_r $xip_l 0.2
-    hwire m2 $sd1 $xip_r $xen_l 0.2
-    hwire m2 $sd1 $xin_r $xhp_l 0.2
-    # com over the tail stack
+    # OUTN, com and OUTP at the strips
+    hwire m2 $sd1 [expr {$xon - 0.185}] $xip_l 0.32
+    hwire m2 $sd1 $xip_r $xen_l 0.32
+    hwire m2 $sd1 $xin_r [expr {$xop + 0.185}] 0.32
+    # com over the enable switch
     vwire m2 $xip_r $sd1 $com 0.26
     vwire m2 $xin_l $sd1 $com 0.26
     hwire m2 $com $xip_r $xin_l 0.2
+    # tail: enable switch down to the tail drains
+    vwire m2 $xen_r $tail $sd1 0.26
+    hwire m2 $tail $xtl $xen_r 0.2
+    via1 $xtl $tail v h
 
-    # OUTN and OUTP trunks on metal3, row 1 to row 3
-    set xon 2.23; set xop 10.77
-    via2 $xon $sd1 v
-    via2 $xop $sd1 v
-    lassign [at pdio $xdn $y2 l] xdn_l ys2
-    lassign [at pdio $xdp $y2 r] xdp_r
-    lassign [at pcross $xcn $y3 l] xcn_l ys3
-    lassign [at pcross $xcp $y3 r] xcp_r
-    stack $xdn_l $ys2 v
-    stack $xdp_r $ys2 v
-    stack $xcn_l $sd3 v
-    stack $xcp_r $sd3 v
-    vwire m3 $xon $sd1 $sd3 0.5
-    vwire m3 $xop $sd1 $sd3 0.5
+    # row 1 gates up into the channel
+    foreach {k x trk} [list nsw $xhn $de nin $xip $a nsw $xen $en nin $xin $b nsw $xhp $de] {
+        lassign [at $k $x $y1 g] - yg
+        vwire m1 $x [expr {$yg - 0.115}] $trk 0.23
+        via1 $x $trk v h
+    }
 
-    # diode loads: gate to drain on metal1
+    # row 2: diode loads on the trunks, gate tied to drain
+    set xdn [expr {$xon + [dict get $dev(pdio) xo]}]
+    set xdp [expr {$xop - [dict get $dev(pdio) xo]}]
+    put pdio $xdn $y2 ;# xdioden
+    put pdio $xdp $y2 ;# xdiodep
     set d $dev(pdio)
+    set ys2 [expr {$y2 + [dict get $d dym]}]
     set gb [expr {$y2 + [dict get $d gy] - 0.115}]
     set gt [expr {$y2 + [dict get $d gy] + 0.115}]
-    rect m1 [expr {$xdn_l - 0.115}] $gb [expr {$xdn - 0.9}] $gt
-    vwire m1 $xdn_l $gb [expr {$y2 + [dict get $d dy1]}] 0.23
-    rect m1 [expr {$xdp + 0.9}] $gb [expr {$xdp_r + 0.115}] $gt
-    vwire m1 $xdp_r $gb [expr {$y2 + [dict get $d dy1]}] 0.23
+    rect m1 [expr {$xon - 0.115}] $gb [expr {$xdn - 0.9}] $gt
+    vwire m1 $xon $gb [expr {$y2 + [dict get $d dy1]}] 0.23
+    rect m1 [expr {$xdp + 0.9}] $gb [expr {$xop + 0.115}] $gt
+    vwire m1 $xop $gb [expr {$y2 + [dict get $d dy1]}] 0.23
+    lassign [at pdio $xdn $y2 r] xsupn
+    lassign [at pdio $xdp $y2 l] xsupp
 
-    # cross pair gates: crossn to OUTP on track cross_d, crossp to OUTN on
-    # track cross_g below it
+    # row 3: cross pair on the trunks, supply cuts inside
+    set xcn [expr {$xon + [dict get $dev(pcross) xo]}]
+    set xcp [expr {$xop - [dict get $dev(pcross) xo]}]
+    set xun 2.635; set xup 4.965
+    put pcross $xcn $y3 ;# xcrossn
+    put pcut $xun $y3 ;# xcutn
+    put pcut $xup $y3 ;# xcutp
+    put pcross $xcp $y3 ;# xcrossp
+    strip_to pcut $xun $y3 r [expr {$yvdd - 0.1}]
+    strip_to pcut $xup $y3 l [expr {$yvdd - 0.1}]
+
+    # OUTN and OUTP trunks on metal3, row 1 to row 3
+    foreach x [list $xon $xop] {
+        via2 $x $sd1 h
+        stack $x $ys2 v
+        stack $x $sd3 v
+        vwire m3 $x $sd1 $sd3 0.42
+    }
+
+    # supn and supp: row 3 strips on metal2, down to the diode sources
+    lassign [at pcross $xcn $y3 r] xcn_r
+    lassign [at pcut $xun $y3 l] xun_l
+    lassign [at pcut $xup $y3 r] xup_r
+    lassign [at pcross $xcp $y3 l] xcp_l
+    foreach x [list $xcn_r $xun_l $xup_r $xcp_l] {
+        via1 $x $sd3 v h
+    }
+    hwire m2 $sd3 $xcn_r [expr {$xsupn + 0.185}] 0.32
+    hwire m2 $sd3 [expr {$xsupp - 0.185}] $xcp_l 0.32
+    foreach x [list $xsupn $xsupp] {
+        stack $x $ys2 v
+        via2 $x $sd3 h
+        vwire m3 $x $ys2 $sd3 0.42
+    }
+
+    # cross pair gates: crossn to OUTP on cross_d; crossp to OUTN on cross_g,
+    # which goes on to the right edge as OUTN on track B
     lassign [at pcross $xcn $y3 g] - ygc
     via1 $xcn $ygc h h
     hwire m2 $ygc $xcn $xop 0.2
@@ -275,80 +302,46 @@ proc draw_stage {name} {
     via1 $xcp $cross_g v h
     hwire m2 $cross_g $xon $xcp 0.2
     via2 $xon $cross_g h
+    via2 $xexit $cross_g h
+    rect m2 [expr {$xexit - 0.185}] [expr {$cross_g - 0.14}] [expr {$xcp + 0.16}] [expr {$cross_g + 0.14}]
+    via2 $xexit $b h
+    vwire m3 $xexit $b $cross_g 0.42
 
-    # load supplies: supn and supp on metal2 in row 3, down to the diodes
-    lassign [at pcross $xcn $y3 r] xcn_r
-    lassign [at pcut $xun $y3 l] xun_l
-    lassign [at pcut $xup $y3 r] xup_r
-    lassign [at pcross $xcp $y3 l] xcp_l
-    lassign [at pdio $xdn $y2 r] xdn_r
-    lassign [at pdio $xdp $y2 l] xdp_l
-    foreach x [list $xcn_r $xun_l $xup_r $xcp_l] {
-        via1 $x $sd3 v h
-    }
-    hwire m2 $sd3 $xcn_r $xun_l 0.2
-    hwire m2 $sd3 $xup_r $xcp_l 0.2
-    foreach x [list $xdn_r $xdp_l] {
-        stack $x $ys2 v
-        via2 $x $sd3 h
-        vwire m3 $x $ys2 $sd3 0.42
-    }
-
-    # VDD: cut sources up to their rings, rail over the row 3 rings
-    strip_to_ring pcut $xun $y3 r t
-    strip_to_ring pcut $xup $y3 l t
-    hwire m2 $vdd 0 $sw 0.45
-    foreach {k x} [list pcross $xcn pcut $xun pcut $xup pcross $xcp] {
-        lassign [at $k $x $y3 t] - yt
-        via1 [expr {$x - 0.3}] $yt h h
-        via1 [expr {$x + 0.3}] $yt h h
-    }
-
-    # row 1 gates up into the channel on metal1
-    foreach {k x trk} [list nsw $xhn $de nin $xip $a nsw $xen $en nin $xin $b nsw $xhp $de] {
-        lassign [at $k $x $y1 g] - yg
-        vwire m1 $x [expr {$yg - 0.115}] $trk 0.23
-        via1 $x $trk v h
-    }
+    # channel tracks
     hwire m2 $en 0 $sw 0.3
-    hwire m2 $enb 0 $sw 0.3
-    # A: INP from the left edge, OUTP to the right edge
     hwire m2 $a 0 $xip 0.2
     hwire m2 $a $xop $sw 0.2
     via2 $xop $a h
-    # B: INN from the left edge; C: OUTN across, then down to B at the edge
     hwire m2 $b 0 $xin 0.2
-    vwire m2 $xdn_l $c $ys2 0.28
-    hwire m2 $c $xdn_l 12.4 0.2
-    via2 12.4 $c h
-    via2 12.4 $b h
-    vwire m3 12.4 $b $c 0.42
-    hwire m2 $b 12.4 $sw 0.2
-    # D and E: cut and hold gates of each half
-    hwire m2 $de $xhn $xun 0.2
-    hwire m2 $de $xup $xhp 0.2
-    foreach k {pcut pcut} x [list $xun $xup] {
-        lassign [at $k $x $y3 g] - yg
+    hwire m2 $b $xexit $sw 0.2
+
+    # D and E: hold gates up to the cut gates past the diodes
+    set xun_up 3.4; set xup_up 4.2
+    hwire m2 $de $xhn $xun_up 0.2
+    hwire m2 $de $xup_up $xhp 0.2
+    foreach x [list $xun_up $xup_up] xg [list $xun $xup] {
+        lassign [at pcut $xg $y3 g] - yg
         via1 $x $de v h
         vwire m1 $x $de [expr {$yg + 0.115}] 0.23
+        rect m1 $x [expr {$yg - 0.115}] $xg [expr {$yg + 0.115}]
     }
     save $name
 }
 
 # ---- the ring ---------------------------------------------------------------
 
-# Join a stage's cut and hold gates (tracks D at x 4.0, E at x 9.0) to ENB or
-# VSS with a short metal3 link.
+# Join a stage's cut and hold gates (track D or E at x) to ENB or VSS.
 proc hook {x net} {
-    global ring_tracks
+    global ring_tracks ring_rows
     dict with ring_tracks {}
+    dict with ring_rows {}
     via2 $x $de h
     if {$net eq "ENB"} {
         via2 $x $enb h
-        vwire m3 $x $de $enb 0.42
+        vwire m3 $x $enb $de 0.42
     } else {
-        via2 $x $vss1 h
-        vwire m3 $x $vss1 $de 0.42
+        stack $x $ys1 h
+        vwire m3 $x $ys1 $de 0.42
     }
 }
 
@@ -361,9 +354,10 @@ proc port_label {name x0 y0 x1 y1 layer index} {
 # Draw a ring of n stages. cuts lists, for each stage, the net of its OUTP-half
 # cut and hold gates (the OUTN half takes the other one).
 proc draw_ring {name vbname cuts} {
-    global ring_sw ring_rows ring_tracks dev
+    global ring_sw ring_rows ring_tracks ring_cols dev
     dict with ring_rows {}
     dict with ring_tracks {}
+    dict with ring_cols {}
     set sw $ring_sw
     set n [llength $cuts]
     set w [expr {$n * $sw}]
@@ -371,31 +365,30 @@ proc draw_ring {name vbname cuts} {
 
     # stages side by side
     for {set i 0} {$i < $n} {incr i} {
-        place hod_ring_stage [expr {$i * $sw}] 0
         set ox [expr {$i * $sw}]
+        place hod_ring_stage $ox 0
         if {[lindex $cuts $i] eq "ENB"} {
-            hook [expr {$ox + 9.0}] ENB
-            hook [expr {$ox + 4.0}] VSS
+            hook [expr {$ox + $xhook_p}] ENB
+            hook [expr {$ox + $xhook_n}] VSS
         } else {
-            hook [expr {$ox + 9.0}] VSS
-            hook [expr {$ox + 4.0}] ENB
+            hook [expr {$ox + $xhook_p}] VSS
+            hook [expr {$ox + $xhook_n}] ENB
         }
     }
 
     # enable inverse at the left end (xenbn, xenbp)
-    set xi -1.35
-    place hod_ring_nsw $xi $y1
-    place hod_ring_pcut $xi $y3
-    rect nwell -2.6 8.1 0 13.5
-    foreach t {vss1 en enb} {
-        hwire m2 [set $t] -2.6 0 [expr {$t eq "vss1" ? 0.4 : 0.3}]
-    }
-    hwire m2 $vdd -2.6 0 0.45
-    via1 $xi $vss1 h h
-    strip_to_ring nsw $xi $y1 l b
-    lassign [at pcut $xi $y3 t] - yt
-    via1 $xi $yt h h
-    strip_to_ring pcut $xi $y3 l t
+    set xi -1.0
+    set xl -1.8
+    tap_strip psd psc $xl 0 $ys1
+    rect nwell [expr {$xl - 0.2}] 10.1 0 $ytop
+    rect nwell $w 10.1 [expr {$w + 0.2}] $ytop
+    tap_strip nsd nsc $xl 0 $yvdd
+    hwire m2 $en $xl 0 0.3
+    hwire m2 $enb $xl 0 0.3
+    put nsw $xi $y1
+    put pcut $xi $y3
+    strip_to nsw $xi $y1 l [expr {$ys1 + 0.1}]
+    strip_to pcut $xi $y3 l [expr {$yvdd - 0.1}]
     lassign [at nsw $xi $y1 g] - ygn
     lassign [at pcut $xi $y3 g] - ygp
     vwire m1 $xi [expr {$ygn - 0.115}] [expr {$ygp + 0.115}] 0.23
@@ -404,12 +397,12 @@ proc draw_ring {name vbname cuts} {
     stack $xr $sd1 v
     stack $xr $sd3 v
     via2 $xr $enb h
-    vwire m3 $xr $sd1 $sd3 0.42
+    vwire m3 $xr $enb $sd3 0.42
 
     # crossed link from the last stage back to the first, over the top
-    set top_op 14.2; set top_on 15.8
-    set xr1 [expr {$w + 0.6}]; set xr2 [expr {$w + 1.4}]
-    set xl1 -3.3; set xl2 -4.1
+    set top_op 14.9; set top_on 16.5
+    set xr1 [expr {$w + 0.6}]; set xr2 [expr {$w + 2.0}]
+    set xl1 -2.4; set xl2 -3.8
     hwire m2 $a $w $xr1 0.2
     hwire m2 $b $w $xr2 0.2
     via2 $xr1 $a h
@@ -430,10 +423,10 @@ proc draw_ring {name vbname cuts} {
     hwire m2 $a $xl2 0 0.2
 
     # ports, in the schematic's order
-    port_label VDD 0 [expr {$vdd - 0.2}] 1 [expr {$vdd + 0.2}] metal2 1
-    port_label VSS 0 [expr {$vss0 - 0.2}] 1 [expr {$vss0 + 0.2}] metal2 2
+    port_label VDD 0 [expr {$yvdd - 0.15}] 1 [expr {$yvdd + 0.15}] metal1 1
+    port_label VSS 0 [expr {$ys0 - 0.15}] 1 [expr {$ys0 + 0.15}] metal1 2
     port_label $vbname 0 [expr {$vb - 0.1}] 1 [expr {$vb + 0.1}] metal2 3
-    port_label EN -2.5 [expr {$en - 0.1}] -2.0 [expr {$en + 0.1}] metal2 4
+    port_label EN [expr {$xl + 0.1}] [expr {$en - 0.1}] [expr {$xl + 0.5}] [expr {$en + 0.1}] metal2 4
     port_label OP 0 [expr {$top_op - 0.1}] 1 [expr {$top_op + 0.1}] metal2 5
     port_label ON 0 [expr {$top_on - 0.1}] 1 [expr {$top_on + 0.1}] metal2 6
     save $name
