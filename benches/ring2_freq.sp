@@ -1,12 +1,12 @@
 * hod_ring2 oscillation frequency
 * The ring alone at its nominal tail current: the bias is a current into a
 * reference unit, as the mirror feeds it, the ring is enabled through a kit
-* buffer, and its outputs drive a restorer that drives a kit inverter.
+* buffer, and its outputs drive a restorer that drives a kit inverter. The post
+* script times the ring after its start-up.
 
 .include spice/hod_restore.spice
 
-.param ibias=32n t_on=2u t_settle=10u t_stop=60u cycles=10
-.csparam vdd_v={vdd} t_on={t_on} t_settle={t_settle} t_stop={t_stop} cycles={cycles}
+.param ibias=32n t_on=2u
 
 * supply and bias
 vdd vdd 0 {vdd}
@@ -25,43 +25,14 @@ xlogic clk 0 0 vdd vdd clk_b sky130_fd_sc_hd__inv_1
 
 .control
 set num_threads=1
-save op on clk
-tran 5n $&t_stop 0 10n
-let d = v(op) - v(on)
-let t_start = t_on + t_settle
-let vh = vdd_v / 2
-
-* time whole ring periods after start-up
-let t1 = -1
-let t2 = -1
-meas tran t1 when d=0 rise=1 td=$&t_start
-meas tran t2 when d=0 rise=$&cycles+1 td=$&t_start
-if t1 < 0 or t2 <= t1
-  echo "error: fewer than $&cycles ring periods after $&t_start s"
-  quit 1
-end
-let f_mhz = cycles / (t2 - t1) / 1e6
-
-* swing of each output and edges of the restored clock over the same periods
-let swing_v = -1
-let clk_pp = -1
-meas tran swing_v pp v(op) from=$&t1 to=$&t2
-meas tran clk_pp pp v(clk) from=$&t1 to=$&t2
-if swing_v < 0 or clk_pp < 0
-  echo "error: swing not measured"
-  quit 1
-end
-let n = length(time)
-let inside = (time ge t1) * (time lt t2)
-let c = v(clk) gt vh
-let clk_rises = mean(c[1,n-1] * (1 - c[0,n-2]) * inside[1,n-1]) * (n - 1)
-if clk_pp < 0.9 * vdd_v or abs(clk_rises - cycles) > 0.5
-  echo "error: the restored clock gave $&clk_rises edges over $&cycles ring periods"
-  quit 1
-end
-
-echo "f_mhz = $&f_mhz"
-echo "swing_v = $&swing_v"
-echo "clk_edges = $&clk_rises"
+set wr_singlescale
+set wr_vecnames
+save en op on clk
+tran 5n 40u 0 10n
+let en = v(en)
+let op = v(op)
+let on = v(on)
+let clk = v(clk)
+wrdata ring.txt en op on clk
 .endc
 .end
