@@ -7,6 +7,7 @@ SIGNOFF_CONFIG := signoff/hodtherm.toml
 all: ctrl ctrl-synth
 
 include mk/ctrl.mk
+include mk/layout.mk
 
 # Run the project's own tests
 check: all
@@ -32,7 +33,7 @@ trim-mismatch: all
 	tclsh scripts/trim_mismatch.tcl -jobs $(JOBS) -samples $(SAMPLES)
 
 # Judge the whole configuration
-signoff: all
+signoff: all layout
 	signoff run $(SIGNOFF_CONFIG)
 
 test: check signoff

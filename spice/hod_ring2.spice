@@ -3,7 +3,7 @@
 .subckt hod_ring2_stage VDD VSS VB EN CUTP CUTN HOLDP HOLDN INP INN OUTP OUTN
 
 * tail unit and enable switch
-xtaila tail VB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two units of the bias diode, for f_fast above 1 MHz
+xtaila tail VB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two units of the bias diode: twice its current
 xtailb tail VB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xenable com EN tail VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ in triode at nA, drop under 1 mV
 
@@ -29,9 +29,6 @@ xcrossn OUTN OUTP supn VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2
 xholdp OUTP HOLDP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xholdn OUTN HOLDN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* estimated wire load, drop once drawn
-cwirep OUTP VSS 2f
-cwiren OUTN VSS 2f
 .ends hod_ring2_stage
 
 .subckt hod_ring2 VDD VSS VB2 EN OP ON
