@@ -6,10 +6,10 @@
 .param word=7
 vdd vdd 0 pwl(0 0 10u {vdd})
 xgen vdd 0 vr x1 x2 hod_gen
-xmirror vdd 0 x1 x2 vb1 vb2 vbr hod_mirror
+xmirror vdd 0 x1 x2 vb1 vb2 hod_mirror
 
 * trim array: its one instance line
-xtrim vdd 0 vr x2 t0 t1 t2 t3 t4 hod_trim
+xtrim vdd 0 vr x1 x2 t0 t1 t2 t3 t4 hod_trim
 
 * trim pins through a pin resistance
 rt0 t0 b0 1k
