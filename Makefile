@@ -1,6 +1,7 @@
 # Hodtherm build and test
 
 SIGNOFF_CONFIG := signoff/hodtherm.toml
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all test check signoff convert crossings trim-mismatch clean
 
@@ -32,9 +33,12 @@ crossings: all
 trim-mismatch: all
 	tclsh scripts/trim_mismatch.tcl -jobs $(JOBS) -samples $(SAMPLES)
 
-# Judge the whole configuration
+# Judge every configuration, each whole
 signoff: all layout
-	signoff run $(SIGNOFF_CONFIG)
+	status=0; for config in $(SIGNOFF_CONFIGS); do \
+		echo "== signoff run $$config"; \
+		signoff run $$config || status=1; \
+	done; exit $$status
 
 test: check signoff
 

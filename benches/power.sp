@@ -8,7 +8,7 @@
 .include spice/hod_core.spice
 .include build/ctrl/hod_ctrl_gates.spice
 
-.param word=10 tstart=120u
+.param word=14 tstart=120u
 
 * macro supplies and host supply
 vdd vdd 0 pwl(0 0 10u {vdd})
@@ -24,11 +24,10 @@ rn0 nsel0 0 1k
 rn1 nsel1 0 1k
 rn2 nsel2 0 1k
 vt1 w1 0 pwl(0 0 10u {vdd})
-vt3 w3 0 pwl(0 0 10u {vdd})
 rt0 trim0 0 1k
 rt1 w1 trim1 1k
-rt2 trim2 0 1k
-rt3 w3 trim3 1k
+rt2 w1 trim2 1k
+rt3 w1 trim3 1k
 rt4 trim4 0 1k
 
 * the macro: core and gates

@@ -20,7 +20,7 @@ xbuffer en_drive 0 0 vdd vdd en sky130_fd_sc_hd__buf_1
 
 * ring, its restorer and the logic input behind it
 xring vdd 0 vb1 en op on hod_ring8
-xrestore vdd 0 vbr op on clk hod_restore
+xrestore vdd 0 op on clk hod_restore
 xlogic clk 0 0 vdd vdd clk_b sky130_fd_sc_hd__inv_1
 
 .control

@@ -20,9 +20,10 @@ namespace eval ::trimsearch {
     variable stop 3e-3
     variable table conversion.txt
 
-    # The time limit only guards against a hung ngspice. A run took under
-    # 2 min at tt and 10 degC, so 900 s never cuts a working conversion short.
-    variable time_limit 900
+    # The time limit only guards against a hung ngspice. The longest run
+    # seen took 7 min (ff_1v98, 0 degC), so 1800 s leaves room for a loaded
+    # machine without cutting a working conversion short.
+    variable time_limit 1800
     variable simulator {ngspice}
 
     # Set from the environment by setup

@@ -294,7 +294,7 @@ proc falling {word n} {
 }
 
 test bound-1 {call limit stops a runaway search} -body {
-    ::hodtrim::search falling
+    ::hodtrim::search falling -target 132
 } -returnCodes error -result {hodtrim: no result within 12 converter calls}
 
 test bound-2 {bad option fails} -body {
