@@ -176,9 +176,11 @@ proc ::trimsearch::log_failure {path} {
 
 # The code is read by ::hodconv::judge, at logic levels of the supply in use.
 # ovf is read at the same moment as the code.
-proc ::trimsearch::reading {path word n vdd} {
-    variable start
+proc ::trimsearch::reading {path word n vdd {start {}}} {
     variable judged
+    if {$start eq ""} {
+        set start $::trimsearch::start
+    }
     set result [::hodconv::judge $path $n $start 4 $vdd]
     set table [::hodmeas::read_table $path]
     if {![dict exists $table ovf]} {
@@ -194,8 +196,10 @@ proc ::trimsearch::reading {path word n vdd} {
 
 # The callback of ::hodtrim::search. A run that timed out returns a reading
 # with status timeout, which the search refuses. Any other failure is an
-# error, with the run's folder in the message.
-proc ::trimsearch::convert {word n {temp {}}} {
+# error, with the run's folder in the message. With a word in from, the pins
+# hold that word until change (s), and the conversion starts the procedure's
+# settle time later.
+proc ::trimsearch::convert {word n {temp {}} {from {}} {change {}}} {
     variable template
     variable root
     variable dir
@@ -224,13 +228,28 @@ proc ::trimsearch::convert {word n {temp {}}} {
     } else {
         set folder [file join $dir temp_${temp}_word_$word]
     }
+    set begin $start
+    if {$from eq ""} {
+        set from $word
+        set change 20e-6
+    } else {
+        if {![string is integer -strict $from] || $from < 0 || $from > 31} {
+            error "trimsearch: trim word '$from' is not 0 to 31"
+        }
+        if {![string is double -strict $change] || $change < 20e-6} {
+            error "trimsearch: word change time '$change' is not a time after the supply ramp"
+        }
+        set begin [expr {$change + $::hodtrim::settle_us * 1e-6}]
+        append folder _from_$from
+    }
     file delete -force $folder
     file mkdir $folder
     set channel [open $template r]
     set text [read $channel]
     close $channel
     set deck [fill $text [dict create HEADER $header NETLIST $netlist KIT_CELLS $kit_file \
-        ROOT $root WORD $word NSEL 0 START $start STOP $stop TABLE $table TEMP $temp]]
+        ROOT $root WORD $word FROM $from CHANGE $change NSEL 0 START $begin STOP $stop \
+        TABLE $table TEMP $temp]]
     set channel [open [file join $folder conversion.sp] w]
     puts -nonewline $channel $deck
     close $channel
@@ -269,7 +288,7 @@ proc ::trimsearch::convert {word n {temp {}}} {
     # A judged table is deleted, since twelve of them would fill the run
     # folder. A table that fails to read stays for inspection.
     set path [file join $folder $table]
-    if {[catch {reading $path $word $n $vdd} result]} {
+    if {[catch {reading $path $word $n $vdd $begin} result]} {
         error "trimsearch: no reading at word $word: $result"
     }
     file delete $path

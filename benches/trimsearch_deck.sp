@@ -1,4 +1,5 @@
 * Hodtherm trim search conversion at word @WORD@
+* The trim pins hold word @FROM@ until @CHANGE@ s, then word @WORD@.
 * benches/trimsearch.tcl fills each placeholder and runs one copy per trim word.
 * Circuit and stimulus follow benches/convert.sp, with the trim word and N set.
 
@@ -14,7 +15,7 @@
 .model hod_ctrl_rtl d_cosim simulation="ivlng"
 + sim_args=["@ROOT@/build/ctrl/hod_ctrl.vvp"] delay=300p
 
-.param word=@WORD@ nsel=@NSEL@ tstart=@START@
+.param word=@WORD@ from=@FROM@ tchange=@CHANGE@ nsel=@NSEL@ tstart=@START@
 
 * supply
 vdd vdd 0 pwl(0 0 10u {vdd})
@@ -30,15 +31,15 @@ vn1 n1 0 pwl(0 0 10u {vdd*(floor(nsel/2)%2)})
 rn1 n1 nsel1 1k
 vn2 n2 0 pwl(0 0 10u {vdd*(floor(nsel/4)%2)})
 rn2 n2 nsel2 1k
-vt0 w0 0 pwl(0 0 10u {vdd*(word%2)})
+vt0 w0 0 pwl(0 0 10u {vdd*(from%2)} {tchange} {vdd*(from%2)} {tchange+5n} {vdd*(word%2)})
 rt0 w0 trim0 1k
-vt1 w1 0 pwl(0 0 10u {vdd*(floor(word/2)%2)})
+vt1 w1 0 pwl(0 0 10u {vdd*(floor(from/2)%2)} {tchange} {vdd*(floor(from/2)%2)} {tchange+5n} {vdd*(floor(word/2)%2)})
 rt1 w1 trim1 1k
-vt2 w2 0 pwl(0 0 10u {vdd*(floor(word/4)%2)})
+vt2 w2 0 pwl(0 0 10u {vdd*(floor(from/4)%2)} {tchange} {vdd*(floor(from/4)%2)} {tchange+5n} {vdd*(floor(word/4)%2)})
 rt2 w2 trim2 1k
-vt3 w3 0 pwl(0 0 10u {vdd*(floor(word/8)%2)})
+vt3 w3 0 pwl(0 0 10u {vdd*(floor(from/8)%2)} {tchange} {vdd*(floor(from/8)%2)} {tchange+5n} {vdd*(floor(word/8)%2)})
 rt3 w3 trim3 1k
-vt4 w4 0 pwl(0 0 10u {vdd*(floor(word/16)%2)})
+vt4 w4 0 pwl(0 0 10u {vdd*(floor(from/16)%2)} {tchange} {vdd*(floor(from/16)%2)} {tchange+5n} {vdd*(floor(word/16)%2)})
 rt4 w4 trim4 1k
 
 * the macro

@@ -7,6 +7,11 @@ namespace eval ::hodtrim {
     # (trimsearch conversion at word 14, tt, 10 degC, schematic: 215)
     variable target 215
 
+    # Wait after a trim-word change before a conversion starts, so that the
+    # generator's stacks have settled (trimsettle bench: the code then reads
+    # within 1 count of a fresh start)
+    variable settle_us 150
+
     variable word_min 0
     variable word_max 31
     variable code_max 16383
