@@ -2,8 +2,9 @@
 * I1 and I2 are copied by a replica of their own stack: the top nfet takes its
 * gate from X1 (or X2) and stands on two diodes of the branch's size, so the
 * replica repeats the branch's body-effect chain and carries its current.
-* VB1 carries 1.6 I1 and VB2 carries 2 I2 into W=2 L=4 diodes, whose copies
-* form the ring tails.
+* VB1 carries 3 I1 and VB2 carries 4 I2 into W=2 L=4 diodes, whose copies
+* form the ring tails. The ratio of the two sets the code scale, and their
+* size the ring frequencies against the drawn rings' wiring.
 
 .subckt hod_mirror VDD VSS X1 X2 VB1 VB2
 
@@ -19,9 +20,9 @@ xr2c r2c r2c VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58
 
 * turn up to VDD
 xp1d p1 p1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit: the replica top keeps its VDS at 0 degC
-xp1o VB1 p1 VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=2 nf=8 ad=2.32 as=2.9 pd=2.32 ps=6.9 $ eight units of the diode's finger: VB1 carries 1.6 I1 for the code scale
+xp1o VB1 p1 VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=2 nf=15 ad=4.06 as=4.64 pd=4.06 ps=8.64 $ 15 units of the diode's finger: VB1 carries 3 I1
 xp2d p2 p2 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp2o VB2 p2 VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=2 nf=10 ad=2.9 as=3.48 pd=2.9 ps=6.32 $ ten units of the diode's finger: VB2 carries 2 I2
+xp2o VB2 p2 VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 nf=20 ad=5.8 as=6.38 pd=5.8 ps=9.28 $ 20 units of the diode's finger: VB2 carries 4 I2
 
 * reference diodes: the ring tail unit
 xd1 VB1 VB1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit, IC under 0.05
