@@ -5,92 +5,10 @@
 # runs across and metal3 runs up and down. Coordinates are in um, from the
 # stage's lower left corner.
 
-# ---- drawing helpers --------------------------------------------------------
-
-proc um {v} {
-    return [format "%.3fum" $v]
-}
-
-proc rect {layer x0 y0 x1 y1} {
-    if {$x0 > $x1} {lassign [list $x1 $x0] x0 x1}
-    if {$y0 > $y1} {lassign [list $y1 $y0] y0 y1}
-    box values [um $x0] [um $y0] [um $x1] [um $y1]
-    paint $layer
-}
-
-proc hwire {layer y x0 x1 w} {
-    rect $layer $x0 [expr {$y - $w / 2.0}] $x1 [expr {$y + $w / 2.0}]
-}
-
-proc vwire {layer x y0 y1 w} {
-    rect $layer [expr {$x - $w / 2.0}] $y0 [expr {$x + $w / 2.0}] $y1
-}
-
-# pad of half sizes a, b, long side along dir (h or v)
-proc pad {layer x y a b dir} {
-    if {$dir eq "v"} {lassign [list $b $a] a b}
-    rect $layer [expr {$x - $a}] [expr {$y - $b}] [expr {$x + $a}] [expr {$y + $b}]
-}
-
-# via1 with metal1 and metal2 pads, each stretched along dir1 / dir2
-proc via1 {x y {dir1 v} {dir2 h}} {
-    pad via1 $x $y 0.13 0.13 h
-    pad m1 $x $y 0.16 0.13 $dir1
-    pad m2 $x $y 0.16 0.13 $dir2
-}
-
-proc via2 {x y {dir2 h}} {
-    pad via2 $x $y 0.14 0.14 h
-    pad m2 $x $y 0.185 0.14 $dir2
-    pad m3 $x $y 0.205 0.205 h
-}
-
-# metal1 up to metal3 on a device strip
-proc stack {x y {dir2 v}} {
-    via1 $x $y v $dir2
-    via2 $x $y $dir2
-}
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
+set prefix hod_ring
 
 # ---- device cells -----------------------------------------------------------
-
-# bounding box of some layers in the loaded cell, in um
-proc layer_bbox {types} {
-    select top cell
-    set all [box values]
-    select clear
-    select area $types
-    set b [select bbox]
-    select clear
-    box values {*}$all
-    return [lmap v $b {expr {$v * 0.005}}]
-}
-
-# Draw one kit transistor in a cell of its own and return where its strips
-# and gate contact lie, from the cell's origin.
-proc ring_device {name gen params} {
-    load $name -silent
-    box values 0 0 0 0
-    sky130::${gen}_draw [dict merge [sky130::${gen}_defaults] $params]
-    if {[string match *nfet* $gen]} {
-        lassign {ndc ndiff} dc df
-    } else {
-        lassign {pdc pdiff} dc df
-    }
-    lassign [layer_bbox $dc] cx0 - cx1 -
-    lassign [layer_bbox $df] - dy0 - dy1
-    lassign [layer_bbox pc] gx0 gy0 gx1 gy1
-    save $name
-    return [dict create \
-        xc [expr {($cx0 + $cx1) / 2.0}] xo [expr {($cx1 - $cx0) / 2.0 - 0.085}] \
-        dy0 $dy0 dy1 $dy1 dym [expr {($dy0 + $dy1) / 2.0}] \
-        gy [expr {($gy0 + $gy1) / 2.0}]]
-}
-
-# place a device cell with its origin at x, y
-proc place {name x y} {
-    box values 0 0 0 0
-    getcell $name child 0 0 parent [um $x] [um $y]
-}
 
 # The devices carry no guard ring of their own: the stage's tap strips tie the
 # substrate and the n-well.
@@ -99,52 +17,13 @@ proc make_devices {} {
     set top {topc 1 botc 0 guard 0}
     set bottom {topc 0 botc 1 guard 0}
     # tail gate contacts at half width, clear of the tail's own strips
-    set dev(ntail_t) [ring_device hod_ring_ntail_t sky130_fd_pr__nfet_01v8 [dict merge {w 2 l 4 polycov 50 viagate 50} $top]]
-    set dev(ntail_b) [ring_device hod_ring_ntail_b sky130_fd_pr__nfet_01v8 [dict merge {w 2 l 4 polycov 50 viagate 50} $bottom]]
-    set dev(nsw) [ring_device hod_ring_nsw sky130_fd_pr__nfet_01v8 [dict merge {w 0.42 l 0.15} $top]]
-    set dev(nin) [ring_device hod_ring_nin sky130_fd_pr__nfet_01v8 [dict merge {w 0.42 l 0.5} $top]]
-    set dev(pcut) [ring_device hod_ring_pcut sky130_fd_pr__pfet_01v8 [dict merge {w 0.42 l 0.15} $bottom]]
-    set dev(pdio) [ring_device hod_ring_pdio sky130_fd_pr__pfet_01v8 [dict merge {w 0.42 l 2} $bottom]]
-    set dev(pcross) [ring_device hod_ring_pcross sky130_fd_pr__pfet_01v8 [dict merge {w 0.84 l 0.5} $bottom]]
-}
-
-# Devices are placed by their centre. at gives a terminal: l or r strip at its
-# middle, g the gate contact.
-proc put {kind x y} {
-    global dev
-    set d $dev($kind)
-    place hod_ring_$kind [expr {$x - [dict get $d xc]}] $y
-}
-
-proc at {kind cx cy term} {
-    global dev
-    set d $dev($kind)
-    switch $term {
-        l {return [list [expr {$cx - [dict get $d xo]}] [expr {$cy + [dict get $d dym]}]]}
-        r {return [list [expr {$cx + [dict get $d xo]}] [expr {$cy + [dict get $d dym]}]]}
-        g {return [list $cx [expr {$cy + [dict get $d gy]}]]}
-    }
-}
-
-# strip of a device stretched on metal1 to a rail at y
-proc strip_to {kind cx cy side y} {
-    global dev
-    set d $dev($kind)
-    lassign [at $kind $cx $cy $side] x
-    if {$y < $cy} {
-        vwire m1 $x $y [expr {$cy + [dict get $d dy0]}] 0.23
-    } else {
-        vwire m1 $x [expr {$cy + [dict get $d dy1]}] $y 0.23
-    }
-}
-
-# substrate (psd) or n-well (nsd) tap strip with its metal1 rail
-proc tap_strip {diff contact x0 x1 y} {
-    rect $diff $x0 [expr {$y - 0.205}] $x1 [expr {$y + 0.205}]
-    rect li $x0 [expr {$y - 0.165}] $x1 [expr {$y + 0.165}]
-    rect $contact [expr {$x0 + 0.3}] [expr {$y - 0.085}] [expr {$x1 - 0.3}] [expr {$y + 0.085}]
-    rect mcon [expr {$x0 + 0.3}] [expr {$y - 0.085}] [expr {$x1 - 0.3}] [expr {$y + 0.085}]
-    rect m1 $x0 [expr {$y - 0.2}] $x1 [expr {$y + 0.2}]
+    set dev(ntail_t) [device hod_ring_ntail_t sky130_fd_pr__nfet_01v8 [dict merge {w 2 l 4 polycov 50 viagate 50} $top]]
+    set dev(ntail_b) [device hod_ring_ntail_b sky130_fd_pr__nfet_01v8 [dict merge {w 2 l 4 polycov 50 viagate 50} $bottom]]
+    set dev(nsw) [device hod_ring_nsw sky130_fd_pr__nfet_01v8 [dict merge {w 0.42 l 0.15} $top]]
+    set dev(nin) [device hod_ring_nin sky130_fd_pr__nfet_01v8 [dict merge {w 0.42 l 0.5} $top]]
+    set dev(pcut) [device hod_ring_pcut sky130_fd_pr__pfet_01v8 [dict merge {w 0.42 l 0.15} $bottom]]
+    set dev(pdio) [device hod_ring_pdio sky130_fd_pr__pfet_01v8 [dict merge {w 0.42 l 2} $bottom]]
+    set dev(pcross) [device hod_ring_pcross sky130_fd_pr__pfet_01v8 [dict merge {w 0.84 l 0.5} $bottom]]
 }
 
 # ---- the stage --------------------------------------------------------------
@@ -343,12 +222,6 @@ proc hook {x net} {
         stack $x $ys1 h
         vwire m3 $x $ys1 $de 0.42
     }
-}
-
-proc port_label {name x0 y0 x1 y1 layer index} {
-    box values [um $x0] [um $y0] [um $x1] [um $y1]
-    label $name c $layer
-    port make $index
 }
 
 # Draw a ring of n stages. cuts lists, for each stage, the net of its OUTP-half
