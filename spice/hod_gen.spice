@@ -14,7 +14,8 @@ xmp1 ng pg VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.
 xmp2 pg pg VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * I_T into VR
-xmpt VR pg VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half a loop copy, about 15 nA
+xmpt tsw pg VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half a loop copy, about 15 nA
+xmts VR su tsw VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ open once the kick ends: the kick's flood of I_T stays out of VR
 
 * loop start-up: su high only while the loop is dead
 * The supply ramp lifts su through its gate capacitor, and the weak hvt device
