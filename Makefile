@@ -2,7 +2,7 @@
 
 SIGNOFF_CONFIG := signoff/hodtherm.toml
 
-.PHONY: all test check signoff convert clean
+.PHONY: all test check signoff convert power-convergence clean
 
 all: ctrl ctrl-synth
 
@@ -15,6 +15,13 @@ check: all
 # Run one conversion at typical
 convert: all
 	signoff sim $(SIGNOFF_CONFIG) convert --corner tt
+
+# Halve the power bench's largest step until the power settles
+# About an hour on one core, too long for CI: the record is committed.
+POWER_START_STEP ?= 100e-9
+POWER_SMALLEST_STEP ?= 1.5625e-9
+power-convergence: all
+	tclsh scripts/power_convergence.tcl $(POWER_START_STEP) $(POWER_SMALLEST_STEP) 5 docs/power-convergence.md
 
 # Judge the whole configuration
 signoff: all

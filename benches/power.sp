@@ -3,12 +3,21 @@
 * the nominal word. Supply power is written for three windows: idle before
 * start, the conversion from start to ready, and ready high with the rings
 * stopped. The logic has a supply of its own, so that its share is known, and
-* host pins and their loads run from a third.
+* host pins and their loads run from a third. The clocks and the code are
+* written too, so that the post script checks the code the gates counted.
+*
+* The clock edges come from the restorers, so they are no breakpoints, and
+* the largest step max_step sets how finely the kit flops' switching charge
+* is resolved; `make power-convergence` halves it (see the design notes).
 
 .include spice/hod_core.spice
 .include build/ctrl/hod_ctrl_gates.spice
 
 .param word=10 tstart=120u
+.param max_step=10n first_step=10n gear=0
+.csparam max_step_value={max_step}
+.csparam first_step_value={first_step}
+.csparam gear_value={gear}
 
 * macro supplies and host supply
 vdd vdd 0 pwl(0 0 10u {vdd})
@@ -59,20 +68,41 @@ covf ovf 0 5f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vdd) i(vdd) i(vlogic) v(ready)
+save v(vdd) v(vdd_logic) i(vdd) i(vlogic) v(ready) v(clk_fast) v(clk_slow)
++ v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
++ v(code8) v(code9) v(code10) v(code11) v(code12) v(code13)
+
+* choose the integration method
+if gear_value > 0
+  option method=gear
+end
 
 * run until 40 us past ready
 stop when v(ready) > 1.2
-tran 10n 3m
+tran $&first_step_value 3m 0 $&max_step_value
 delete all
 let until = time[length(time)-1] + 40u
 stop when time > $&until
 resume
 
-* write supply power and ready
-let power = -v(vdd)*(i(vdd) + i(vlogic))
-let logic = -v(vdd)*i(vlogic)
+* write supply power, clocks and code
+let power = -v(vdd)*i(vdd) - v(vdd_logic)*i(vlogic)
+let logic = -v(vdd_logic)*i(vlogic)
 let ready = v(ready)
-wrdata power.txt power logic ready
+let clk_fast = v(clk_fast)
+let clk_slow = v(clk_slow)
+let bit = 0
+while bit < 14
+  let code$&bit = v(code$&bit)
+  let bit = bit + 1
+end
+let time_points = length(time)
+let max_step_ns = max_step_value * 1e9
+let first_step_ns = first_step_value * 1e9
+echo "max_step_ns = $&max_step_ns"
+echo "first_step_ns = $&first_step_ns"
+echo "time_points = $&time_points"
+wrdata power.txt power logic ready clk_fast clk_slow code0 code1 code2 code3
++ code4 code5 code6 code7 code8 code9 code10 code11 code12 code13
 .endc
 .end
