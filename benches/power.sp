@@ -14,10 +14,12 @@
 .include build/ctrl/hod_ctrl_gates.spice
 
 .param word=10 tstart=120u
-.param max_step=10n first_step=10n gear=0
+.param max_step=10n first_step=10n gear=0 trtol=7 reltol=1e-3
 .csparam max_step_value={max_step}
 .csparam first_step_value={first_step}
 .csparam gear_value={gear}
+.csparam trtol_value={trtol}
+.csparam reltol_value={reltol}
 
 * macro supplies and host supply
 vdd vdd 0 pwl(0 0 10u {vdd})
@@ -72,10 +74,11 @@ save v(vdd) v(vdd_logic) i(vdd) i(vlogic) v(ready) v(clk_fast) v(clk_slow)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
 + v(code8) v(code9) v(code10) v(code11) v(code12) v(code13)
 
-* choose the integration method
+* choose the integration method and the truncation tolerances
 if gear_value > 0
   option method=gear
 end
+option trtol=$&trtol_value reltol=$&reltol_value
 
 * run until 40 us past ready
 stop when v(ready) > 1.2
@@ -101,6 +104,9 @@ let max_step_ns = max_step_value * 1e9
 let first_step_ns = first_step_value * 1e9
 echo "max_step_ns = $&max_step_ns"
 echo "first_step_ns = $&first_step_ns"
+echo "gear = $&gear_value"
+echo "trtol = $&trtol_value"
+echo "reltol = $&reltol_value"
 echo "time_points = $&time_points"
 wrdata power.txt power logic ready clk_fast clk_slow code0 code1 code2 code3
 + code4 code5 code6 code7 code8 code9 code10 code11 code12 code13

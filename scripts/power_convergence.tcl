@@ -26,27 +26,43 @@ set deck_names {first_step_ns time_points}
 cd $root
 
 # Run the bench at one largest step
-# The run's folder holds the deck's log and the post script's output.
+# The run's folder holds the deck's log and the post script's output. A run
+# whose post script fails (ready never rose, too few clock edges) is kept in
+# the record with its reason, and never counts as settled.
 proc run_bench {step} {
     global config out_root post_names deck_names
     set out [file join $out_root [format step_%.4gns [expr {$step * 1e9}]]]
     set began [clock milliseconds]
     set command [list taskset -c [cpu_list] signoff sim $config power --corner tt \
         --at max_step=$step --out $out]
-    if {[catch {exec {*}$command 2>@1} output]} {
-        error "power bench at a largest step of $step s failed:\n$output"
-    }
+    catch {exec {*}$command 2>@1} output
     set seconds [expr {([clock milliseconds] - $began) / 1000.0}]
+    set figures [dict create max_step_ns [expr {$step * 1e9}] seconds $seconds]
     set folders [glob -nocomplain -type d [file join $out spec power *]]
     if {[llength $folders] != 1} {
-        error "expected one run folder under $out, found [llength $folders]"
+        error "expected one run folder under $out, found [llength $folders]:\n$output"
     }
     set folder [lindex $folders 0]
-    set figures [::hodlog::figures [file join $folder post.log] $post_names]
-    set figures [dict merge $figures [::hodlog::figures [file join $folder run.log] $deck_names]]
-    dict set figures max_step_ns [expr {$step * 1e9}]
-    dict set figures seconds $seconds
+    if {[catch {::hodlog::figures [file join $folder post.log] $post_names} post]} {
+        dict set figures failed [failure_reason [file join $folder post.log] $post]
+        return $figures
+    }
+    set figures [dict merge $figures $post [::hodlog::figures [file join $folder run.log] $deck_names]]
     return $figures
+}
+
+# First error line of a failed post script
+proc failure_reason {path fallback} {
+    if {![catch {open $path r} channel]} {
+        set text [read $channel]
+        close $channel
+        foreach line [split $text \n] {
+            if {[regexp {^(hodconv|hodmeas|hodlog|power):} $line]} {
+                return [string trim $line]
+            }
+        }
+    }
+    return $fallback
 }
 
 # Cores for the runs, as this process was given them
@@ -55,6 +71,11 @@ proc cpu_list {} {
         error "cannot read this process's cores"
     }
     return $cpus
+}
+
+# Whether a run converted and its gates counted within one count
+proc counted_right {run} {
+    return [expr {![dict exists $run failed] && [dict get $run code_error_counts] <= 1.0}]
 }
 
 # Write the record
@@ -66,11 +87,17 @@ proc write_record {path runs settled} {
     puts $channel "Written by scripts/power_convergence.tcl (`make power-convergence`); do not"
     puts $channel "edit. The power bench (benches/power.sp) at tt, 27 degC, 1.8 V, schematic,"
     puts $channel "N=8, word 10, with its largest step halved from one run to the next."
-    puts $channel "Power is the average over the conversion, from start to ready."
+    puts $channel "Power is the average over the conversion, from start to ready. Only two"
+    puts $channel "successive runs that both counted the code within one count are compared."
     puts $channel ""
     puts $channel "| largest step (ns) | first step (ns) | total (uW) | logic (uW) | logic static (uW) | code | code error (counts) | f_fast (MHz) | f_slow (kHz) | time points | run time (s) |"
     puts $channel "|---|---|---|---|---|---|---|---|---|---|---|"
     foreach run $runs {
+        if {[dict exists $run failed]} {
+            puts $channel [format "| %g | | failed: %s | | | | | | | | %.0f |" \
+                [dict get $run max_step_ns] [dict get $run failed] [dict get $run seconds]]
+            continue
+        }
         puts $channel [format "| %g | %g | %.4f | %.4f | %.5f | %d | %.3f | %.4f | %.4f | %d | %.0f |" \
             [dict get $run max_step_ns] [dict get $run first_step_ns] \
             [dict get $run power_uw] [dict get $run logic_uw] [dict get $run logic_static_uw] \
@@ -102,14 +129,21 @@ for {set step $start_step} {$step >= $smallest_step * 0.999} {set step [expr {$s
     set figures [run_bench $step]
     lappend steps $step
     lappend runs $figures
+    if {[dict exists $figures failed]} {
+        puts "power-convergence:   failed: [dict get $figures failed]"
+        flush stdout
+        continue
+    }
     puts [format "power-convergence:   total %.4f uW, logic %.4f uW, code error %.3f, %d points, %.0f s" \
         [dict get $figures power_uw] [dict get $figures logic_uw] \
         [dict get $figures code_error_counts] [expr {int([dict get $figures time_points])}] \
         [dict get $figures seconds]]
     flush stdout
-    if {[llength $runs] >= 2} {
-        set settled [::hodstep::settled $steps $runs $compared $limit_pct]
-        if {$settled >= 0} {
+    # Compare the last two runs, both whole and both counting the right code
+    set previous [lindex $runs end-1]
+    if {[llength $runs] >= 2 && [counted_right $previous] && [counted_right $figures]} {
+        if {[::hodstep::settled [lrange $steps end-1 end] [lrange $runs end-1 end] $compared $limit_pct] == 0} {
+            set settled [expr {[llength $runs] - 2}]
             break
         }
     }

@@ -52,7 +52,7 @@ and corner are named. The full table, with every row and corner, is written by
 | N=8 code at 27 degC against N T_slow/T_fast | 114 against 114.34 (0.34 counts) | 1 count | convert, tt |
 | clock frequencies at 27 degC | f_fast 1.24 MHz, f_slow 86.6 kHz | | convert, tt |
 | N=8 code at 10 degC, nominal word 10 | 132 (the trim target) | | trimsearch converter, tt |
-| conversion power, 27 degC, 1.8 V | 3.34 uW, of which the logic 2.28 uW; a trial with finer time steps gave 7.27 uW and 5.62 uW, so the figure is not settled (docs/design-notes.md) | 10 uW | power, tt |
+| conversion power, 27 degC, 1.8 V | not settled: every power-bench run at a step setting that fits CI ended its conversion early with a wrong code, so the earlier 3.34 uW (logic 2.28 uW) and 7.27 uW (logic 5.62 uW) belong to broken conversions (docs/design-notes.md, Power bench time step) | 10 uW | power, power_code, tt |
 | idle power and ready-high power | 0.25 uW and 0.25 uW | 10 uW | power, tt |
 | I2/I1 at word 10, run temperature | 10.0 (tt), 6.6 (ss_1v62), 15.1 (ff_1v98) | | gen |
 | sigma of I2/I1, 30 seeds, 27 degC | 2.0% | 3% | gen, tt |

@@ -88,10 +88,10 @@ tt only.
 
 **Two power figures at tt.** The power bench gave 2.37 uW during conversion
 with the logic on the macro's supply, and 3.34 uW (logic 2.28 uW) once the
-logic had a supply of its own, with the same circuit otherwise. The cause of
-the difference has not been found yet. The larger figure stands in the
-README, and both are under the 10 uW limit. The logic share is above the
-plan's 1.5 uW budget.
+logic had a supply of its own, with the same circuit otherwise. The 3.34 uW
+run ended its conversion at 164 us with code 16383, so it is no power
+figure; the 2.37 uW run was not repeated, and the difference is not
+explained by a run (see Power bench time step).
 
 ## Rings and restorers
 
@@ -189,3 +189,72 @@ them. The logic power on transistors is therefore not settled. Every figure
 is under the 10 uW limit, but the power row is not trusted until the stepping
 and the restorer's clock edge into the kit flops are resolved and the bench
 checks the code that the gates count.
+
+
+### Power bench time step
+
+Runs of the power bench (benches/power.sp) at tt, 27 degC and 1.8 V,
+schematic, N=8, word 10, with the code check of the post script. The rings
+start at 120 us; a whole conversion should end near 300 us (two reset
+edges, four warm-up and eight window cycles of the slow ring at about
+11.5 us). `power.sp` takes its step settings as the bench parameters
+max_step, first_step, gear, trtol and reltol.
+
+| run | settings | total | logic | end of the conversion | run time |
+|---|---|---|---|---|---|
+| power, as committed | trap, max_step 10 ns, first_step 10 ns | 3.34 uW | 2.28 uW | ready at 164 us, code 16383 | 13.5 min |
+| power | trap, max_step 100 ns, first_step 10 ps | 8.26 uW | 6.69 uW | ready at 124 us, code 16383 | 2.7 min |
+| power | gear, max_step 100 ns, first_step 10 ns | 5.26 uW | 3.96 uW | ready at 126 us, code 0 | 3.5 min |
+
+Copies of the deck that stop at 132 us, all with max_step 100 ns: trap with
+trtol = 1, trap with reltol = 1e-4, gear with trtol = 1 and gear with
+reltol = 1e-4 each raised ready before 130 us; gear with reltol = 1e-4 and
+trtol = 1 still converted correctly at 132 us, at 400 steps a microsecond.
+
+**Symptom.** No setting that fits a CI run gives a whole conversion. Every
+run in the table ended its conversion early with a code that the clocks do
+not give (N x T_slow/T_fast of their own clocks), so the post script now stops
+with "only 2 slow edges after start" or a code error. Its power figures,
+2.28 uW and the trial's 5.62 uW among them, are those of a broken
+conversion, not of a coarse one.
+
+**Cause.** Three faults of the integration, seen in the saved steps:
+
+- At the default tolerances ngspice steps over the restorer's clock edge:
+  at 130.25 us the committed run takes clk_fast from 0 to 1.79 V in one
+  10 ns step and never refines it, so the kit flops see no edge at all.
+- With trap, every edge leaves a point-to-point ringing that does not decay:
+  the clock node alternates by 10 mV and the logic supply current by 30 to
+  55 uA at every step for microseconds. The tie cell sky130_fd_sc_hd__conb_1
+  holds its output through a poly resistor of a tenth of a square, a node far
+  stiffer than any step, which trap cannot damp. The ringing current widens
+  the current tolerance of the truncation test, so the steps keep growing.
+- With gear and reltol = 1e-4 the edges are resolved in 10 to 50 ps steps,
+  but a ring edge that arrives after a 21 ns step is taken in one 2.6 ns
+  step, and in that step counter stages 3, 7 and 14 turn on with the count
+  clock low throughout. Stage 14 is the overflow flag, so ready rises with
+  code 16383. No kit flop does that; the step spans an edge and Newton
+  settles in a state that no physical path reaches.
+
+The clocks come from the restorers, so their edges are no breakpoints, and
+only the truncation test can shorten the step at them.
+
+**Fix so far.** The bench checks its own code (row power_code), prints the
+logic's static power, and takes its step settings as parameters, and
+`make power-convergence` halves max_step and writes
+docs/power-convergence.md. Halving max_step alone cannot settle it in CI
+time: the committed 10 ns already takes 13.5 min, and a step fine enough to
+never span a 0.3 ns clock edge would take hours. Gear with reltol = 1e-4
+and trtol = 1 is the only setting seen to count correctly so far; a whole
+conversion at it is the reference run for the sweep. The power rows stay
+untrusted until that run and one halving of it agree within 5%.
+
+**Static logic current.** With the rings stopped and start low (the 40 us
+before start), the logic supply alone draws 3.9 nW (power bench, every
+setting above, logic_static_uw = 0.0039).
+
+**The two figures of 2.37 and 3.34 uW.** The 3.34 uW run is the committed
+bench's, whose conversion ended at 164 us with code 16383. The 2.37 uW run
+(logic on the macro's supply) was not repeated, so its difference from
+3.34 uW is not explained; the same fault, which ends the conversion at a
+time that depends on the netlist's order, is the likely cause.
