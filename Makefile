@@ -3,7 +3,7 @@
 SIGNOFF_CONFIG := signoff/hodtherm.toml
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test check signoff convert crossings trim-mismatch clean
+.PHONY: all test check signoff convert crossings trim-mismatch power-convergence clean
 
 all: ctrl ctrl-synth
 
@@ -32,6 +32,13 @@ crossings: all
 # Run the 32-word trim bench under mismatch into doc/trim-mismatch.md
 trim-mismatch: all
 	tclsh scripts/trim_mismatch.tcl -jobs $(JOBS) -samples $(SAMPLES)
+
+# Halve the power bench's largest step until the power settles
+# About an hour on one core, too long for CI: the record is committed.
+POWER_START_STEP ?= 100e-9
+POWER_SMALLEST_STEP ?= 1.5625e-9
+power-convergence: all
+	tclsh scripts/power_convergence.tcl $(POWER_START_STEP) $(POWER_SMALLEST_STEP) 5 doc/power-convergence.md
 
 # Judge every configuration, each whole
 signoff: all layout
