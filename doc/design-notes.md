@@ -10,16 +10,75 @@ unless another deck is named.
 **The k = 3 stack does not fit under 1.62 V at ss and 0 degC.** An exploration
 deck with an ideal 30 nA into VR (three nfet_01v8 diodes of W/L 80 under
 pfet_01v8 of W/L 80) gave VR = 1.90 V at ss and 0 degC, 1.76 V at tt and
-0 degC (schematic). Wider or shorter nfet_01v8 moved VR by under 0.1 V, because
-the body effect makes each upper diode repeat the one below it times n, so the
-stack needs about 4.75 times the bottom VGS. Cause: the headroom target of the
-plan (VR at most VDD - 0.15 V at ss, 0 degC, 1.62 V) assumed about 0.25 V a
-diode. Fix: I_T was halved to about 16 nA (half a loop copy) so that tt keeps
-0.14 V at 0 degC and 1.8 V (gen bench, tt: headroom 0.137 to 0.168 V over 30
-samples). At ss_1v62 the headroom is 0.013 V (gen bench), so I_T leaves its
-current-source region there. The row gen_headroom stays open. k = 2 would fit,
-but the same exploration deck gave x of about 3.5 at ff against the cap of 3.3,
-which the two-point curvature needs, so k stays 3.
+0 degC (schematic). Cause: the headroom target of the plan (VR at most
+VDD - 0.15 V at ss, 0 degC, 1.62 V) assumed about 0.25 V a diode. First fix:
+I_T was halved to about 16 nA (half a loop copy); at ss_1v62 the headroom was
+then 0.013 V (gen bench). The first version of this note also said that
+wider or shorter nfet_01v8 moved VR by under 0.1 V; that was wrong, see the
+next entry.
+
+**Widening does move VR (correction).** A deck of separate instances (three
+stacked nfet_01v8 diodes, 1.4 nA, ss, 0 degC, body at VSS) gives 0.828 V at
+ten times the W/L of the first cut, as the kit run of the design review
+gives (0.82 V), and the generator's own branch with an ideal 30 nA gives
+VR = 2.22 V at W = 40 and 1.95 V at W = 400 (schematic). The exploration deck
+behind the old statement was not kept, so it cannot be run again. It changed
+the width with `alterparam`, and "Sign-off notes", Simulation, says that
+`alterparam` on W keeps the model bin chosen when the deck was read, so a
+sweep across bins prints the old bin's figure: the likely cause of its flat
+result. Geometry is now swept only with separate instances or separate runs.
+
+**Headroom against start-up (three attempts).** Stacks of W/L 400
+(W = 200, L = 0.5, five fingers) give 0.068 V of headroom at ss_1v62 and
+0 degC (gen bench, schematic; 0.35 V at tt, 0.64 V at ff_1v98), short of the
+0.15 V of row gen_headroom. Each wider or lower-current stack that reached
+further broke the start-up rows, because the stacks' gate charge is what the
+start-up branch must deliver within 100 us. Scratch decks of the generator
+at ss_1v62, 0 degC, with the startup bench at every corner (schematic; the
+decks were not kept):
+
+| attempt | headroom at ss_1v62, 0 degC | worst startup_i1 |
+|---|---|---|
+| stacks of W/L 800 (ten fingers) | 0.134 to 0.140 V | 38% |
+| stacks of W/L 1120 | 0.179 V | 73% |
+| L = 0.25 or 0.35 um at equal area | below 0.068 V | |
+| L = 0.75 or 1.0 um at equal area | below 0.068 V | |
+| I_T halved again, W/L 400 | 0.142 V | 15% |
+| I_T servo with a booster branch, W/L 560 | 0.149 to 0.153 V | 7% or more |
+
+The short devices lose to their higher threshold ("Sign-off notes",
+Simulation), and the long ones to their lower W/L per area. A booster that
+injects into X1 or the stack's inner nodes also moves x whenever it is not
+fully off at rest. The row stays open at 0.068 V with W/L 400, which keeps
+every start-up row met.
+
+**The stacks take 200 us to charge.** With W/L 400 the stacks hold about
+3 pC, and I_T alone, after the kick, needed about 200 us (startup bench,
+ss_1v62). Fix: a bang-bang stack charger in hod_gen. Two fingers of each
+bottom diode sense (I1 + I2)/2.5 against a stack of five I_T devices in
+series; until the branches pass it, four I_T copies charge VR and half a copy
+charges X1 directly. Three failures on the way:
+
+- A detector gated by VR (an hvt device) stuck on at ff_1v98 and 70 degC,
+  where a live VR sits under 1 V: the charger leaked 426% of I1 at rest.
+  The charger now senses the branch currents, not VR.
+- Branch 1 starved while X2 charged, because the lvt M2 takes VR's charge
+  first; the half I_T copy into X1 fixed it.
+- Narrow PMOS copies (W = 2 against a W = 15 reference) gave half the
+  expected current; every copy now uses fingers equal to its reference.
+
+**The kick flooded VR at ff and 70 degC.** startup_i1 read 1.02% at
+ff_1v98 and 70 degC (limit 1%). The supply ramp lifts VR through the gates
+of the off trim units, which face VR, and the kick, by pulling the loop's
+PMOS gate to ground, drove up to 200 nA of I_T into VR; X1 then settled from
+the overshoot with a time constant near 18 us. Fix: a switch in the I_T path
+that opens only once the kick ends (xmts). Startup bench, schematic, errors
+of I1 at 0 and 70 degC: tt 0.95% and 0.73%, ss_1v62 0.71% and 0.66%, ff_1v98
+0.20% and 0.99%; I2 at most 0.44%. Two other tries at ff_1v98 and 70 degC did
+not help: a weaker kick (L = 4 to 16 um: 1.03 to 1.04%) and a sink that
+discharges VR while the branches carry more than 1.25 I_T (1.4% to 10.6%,
+because I1 lags I2 and the sink undershoots). The margin at ff and 70 degC
+is small; the extracted core is judged by the same rows.
 
 **x with k = 3.** gen bench, schematic, fitted over 0, 35 and 70 degC:
 x = 2.60 (tt), 2.46 (ss_1v62), 2.94 (ff_1v98), all under 3.3.
