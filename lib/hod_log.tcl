@@ -3,7 +3,7 @@
 source [file join [file dirname [info script]] hod_meas.tcl]
 
 namespace eval ::hodlog {
-    namespace export figures steps carry_steps average
+    namespace export figures steps carry_steps settled average
 }
 
 # Read named figures
@@ -60,11 +60,16 @@ proc ::hodlog::steps {values} {
 
 # Steps across carries
 
-# For each lower word w, 100*(rho(w+1)/rho(w) - 1) from the figures
-# rho_word<w> in a run log, as a dict from w to its step.
-proc ::hodlog::carry_steps {path words} {
+# For each lower word w, 100*(v(w+1)/v(w) - 1) from the figures <prefix><w>
+# in a run log, as a dict from w to its step. With sense falling, for a
+# figure that should fall as the word rises, the step is 100*(v(w)/v(w+1) - 1).
+# Either way a negative step is one the wrong way.
+proc ::hodlog::carry_steps {path words {prefix rho_word} {sense rising}} {
     if {[catch {llength $words} count] || $count == 0} {
         error "hodlog: carry_steps needs a list of words, not '$words'"
+    }
+    if {$sense ni {rising falling}} {
+        error "hodlog: carry sense '$sense' is neither rising nor falling"
     }
     set names {}
     foreach word $words {
@@ -72,16 +77,47 @@ proc ::hodlog::carry_steps {path words} {
             error "hodlog: carry word '$word' is not a whole number"
         }
         set word [scan $word %d]
-        lappend names rho_word$word rho_word[expr {$word + 1}]
+        lappend names $prefix$word $prefix[expr {$word + 1}]
     }
     set figures [figures $path [lsort -unique $names]]
     set result [dict create]
     foreach word $words {
         set word [scan $word %d]
-        set pair [list [dict get $figures rho_word$word] [dict get $figures rho_word[expr {$word + 1}]]]
+        set pair [list [dict get $figures $prefix$word] [dict get $figures $prefix[expr {$word + 1}]]]
+        if {$sense eq "falling"} {
+            set pair [lreverse $pair]
+        }
         dict set result $word [lindex [steps $pair] 0]
     }
     return $result
+}
+
+# Check that a run has settled
+
+# For each name, the figure late and the figure early<name's tail>: late is
+# <prefix><w>, early <early_prefix><w>. Fails when any pair differs by more
+# than tol_pct of the late figure; else returns the largest difference in %.
+proc ::hodlog::settled {path words prefix early_prefix tol_pct} {
+    set tol_pct [::hodmeas::number $tol_pct tol_pct]
+    set names {}
+    foreach word $words {
+        lappend names $prefix$word $early_prefix$word
+    }
+    set figures [figures $path $names]
+    set worst 0.0
+    foreach word $words {
+        set late [dict get $figures $prefix$word]
+        set early [dict get $figures $early_prefix$word]
+        if {$late == 0} {
+            error "hodlog: $prefix$word is zero"
+        }
+        set change [expr {100.0 * abs($late - $early) / abs($late)}]
+        if {$change > $tol_pct} {
+            error "hodlog: $prefix$word has not settled: [format %.4g $change]% since $early_prefix$word"
+        }
+        set worst [expr {max($worst, $change)}]
+    }
+    return $worst
 }
 
 # Time average of a sampled signal

@@ -109,6 +109,77 @@ test carry-post-short-log "the script fails on a log short of a word" -body {
     lindex [run_carries_post log_carries_short.txt] 0
 } -result 1
 
+# Steps of the trim array bench
+
+test array-steps-rising "the lvt branch's steps, named by prefix" -body {
+    set steps [::hodlog::carry_steps [file join $cases log_array.txt] {1 15} i2_word rising]
+    lmap word {1 15} {format %.2f [dict get $steps $word]}
+} -result {100.00 6.67}
+
+test array-steps-falling "the svt branch's steps, taken as it falls" -body {
+    set steps [::hodlog::carry_steps [file join $cases log_array.txt] {1 15} i1_word falling]
+    lmap word {1 15} {format %.2f [dict get $steps $word]}
+} -result {3.45 6.67}
+
+test array-steps-bad-sense "a sense other than rising or falling fails" -body {
+    ::hodlog::carry_steps [file join $cases log_array.txt] {1} i1_word down
+} -returnCodes error -match glob -result {*neither rising nor falling*}
+
+test settled-known "the largest change between the windows, in %" -body {
+    format %.4f [::hodlog::settled [file join $cases log_array.txt] {1 2 3 4 7 8 15 16} i2_word i2_early_word 0.05]
+} -result 0.0100
+
+test settled-drift "a figure that still moves by 1% fails" -body {
+    ::hodlog::settled [file join $cases log_array_drift.txt] {1 16} i2_word i2_early_word 0.05
+} -returnCodes error -match glob -result {*i2_word16 has not settled*}
+
+proc run_array_post {log} {
+    set dir [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] array_post_[pid]]
+    file delete -force $dir
+    file mkdir $dir
+    if {$log ne ""} {
+        file copy [file join $::cases $log] [file join $dir run.log]
+    }
+    set status [catch {exec env SIGNOFF_DIR=$dir [info nameofexecutable] \
+        [file join $::root benches trim_array_post.tcl] 2>@1} output]
+    file delete -force $dir
+    list $status $output
+}
+
+proc array_figure {log name} {
+    lassign [run_array_post $log] status output
+    if {$status != 0} {
+        error $output
+    }
+    regexp -line "^$name = (\\S+)$" $output -> value
+    return $value
+}
+
+test array-post-known "the script prints the smallest step, here the svt branch's first" -body {
+    list [array_figure log_array.txt step_min_pct] [array_figure log_array.txt lvt_step_2_pct] \
+        [array_figure log_array.txt svt_step_7_pct]
+} -result {3.4483 50.0000 4.3478}
+
+test array-post-lvt-wrong "a misplaced lvt unit turns the 15 to 16 step negative" -body {
+    array_figure log_array_lvt_wrong.txt step_min_pct
+} -result -6.2500
+
+test array-post-svt-wrong "a misplaced svt unit turns the 1 to 2 step negative" -body {
+    array_figure log_array_svt_wrong.txt step_min_pct
+} -result -3.3333
+
+test array-post-drift "the script fails on a run that has not settled" -body {
+    lindex [run_array_post log_array_drift.txt] 0
+} -result 1
+
+test array-post-short-log "the script fails on a log short of a word" -body {
+    lindex [run_array_post log_array_short.txt] 0
+} -result 1
+
+test array-post-missing-log "the script fails without a run log" -body {
+    lindex [run_array_post ""] 0
+} -result 1
+
 # Time average
 
 test average-ramp "a ramp averages to its middle, with interpolated ends" -body {
