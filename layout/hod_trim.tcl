@@ -3,9 +3,11 @@
 # Complementary binary trim arrays with their bit selectors. Each unit is a
 # kit generator cell of one finger, placed in the same orientation as every
 # other unit of its array; the schematic's multi-finger groups come back as
-# parallel devices. Metal1 stays at the devices and tap strips, metal2 runs
-# across and metal3 runs up and down. Coordinates are in um, from the block's
-# lower left corner.
+# parallel devices. Neighbouring units share their strips, so that two units
+# have one drain strip on X1 or X2 between them, as the schematic's fingers
+# do: a unit with a drain of its own leaks from that strip's far edge.
+# Metal1 stays at the devices and tap strips, metal2 runs across and metal3
+# runs up and down. Coordinates are in um, from the block's lower left corner.
 
 # ---- sizes ------------------------------------------------------------------
 
@@ -104,55 +106,90 @@ set slice_x {inv 1.2 lsel 4.78 ssel 9.86 offl 3.28 offs 8.36}
 # an array row: VR and drain tracks below the units, the gate tracks above
 set track_pitch 0.6
 
-# Device pitch in a row: diffusion width and 0.3 um
-proc unit_pitch {kind} {
+# Gap between two diffusion islands of a row: the distance of their nearest
+# strips' centres, diffusion spacing 0.3 um
+proc island_gap {kind} {
     global dev
-    return [expr {2 * ([dict get $dev($kind) xo] + 0.145) + 0.3}]
+    return [expr {2 * 0.145 + 0.3}]
 }
 
-# Draw one array row of units from x0, its tracks based at y and running from
-# xa to xb. groups lists the row's slots; a dummy stands at each end. Returns
-# the tracks' heights: vr, drain and g0 up.
+# Lay out one array row. Units stand side by side in one orientation at the
+# pitch of their strips, so that neighbours share a strip: two units share
+# their drain strip, then the next shares the source strip, and so on (S D S
+# D S). A dummy has VR on both strips, so it joins a neighbour only at a
+# source strip; where it meets a drain the diffusion breaks. Returns the
+# row's width and a list of slots, each a dict: cx (from the row's left
+# strip centre), g (group or d), l and r (the nets of its strips, vr or x).
+proc row_plan {kind groups} {
+    global dev
+    set xo [dict get $dev($kind) xo]
+    set slots {}
+    set x 0.0
+    set prev ""
+    foreach g [concat d $groups d] {
+        if {$g eq "d"} {
+            if {$prev eq "x"} {
+                set x [expr {$x + [island_gap $kind]}]
+            }
+            lassign {vr vr} l r
+        } elseif {$prev eq "x"} {
+            lassign {x vr} l r
+        } else {
+            lassign {vr x} l r
+        }
+        lappend slots [dict create cx [expr {$x + $xo}] g $g l $l r $r]
+        set x [expr {$x + 2 * $xo}]
+        set prev $r
+    }
+    return [list $x $slots]
+}
+
+# Width of a row's diffusion, from its first strip's left edge to its last
+# strip's right edge
+proc row_width {kind groups} {
+    return [expr {[lindex [row_plan $kind $groups] 0] + 2 * 0.145}]
+}
+
+# Draw one array row of units from x0 (its diffusion's left edge), its
+# tracks based at y and running from xa to xb. groups lists the row's slots;
+# a dummy stands at each end. Returns the tracks' heights: vr, drain, g0 up
+# and vrg, the dummies' gate track.
 proc draw_row {kind x0 y groups xa xb} {
     global dev track_pitch bits
     set d $dev($kind)
-    set p [unit_pitch $kind]
     set xo [dict get $d xo]
     set yvr [expr {$y + 0.3}]
     set ydr [expr {$y + 0.3 + $track_pitch}]
     set yd [expr {$ydr + 0.5 - [dict get $d dy0]}]
     set ygate [expr {$yd + [dict get $d gy]}]
     set yg0 [expr {$ygate + 0.7}]
-    set slots [concat d $groups d]
-    set i 0
-    foreach g $slots {
-        set cx [expr {$x0 + ($i + 0.5) * $p}]
-        incr i
+    set yvrg [expr {$yg0 + $bits * $track_pitch}]
+    set ybot [expr {$yd + [dict get $d dy0] + 0.1}]
+    set x0 [expr {$x0 + 0.145}]
+    set done {}
+    foreach slot [lindex [row_plan $kind $groups] 1] {
+        dict with slot {}
+        set cx [expr {$x0 + $cx}]
         put $kind $cx $yd
-        set xl [expr {$cx - $xo}]
-        set xr [expr {$cx + $xo}]
-        set ybot [expr {$yd + [dict get $d dy0] + 0.1}]
-        # source to VR
-        vwire m1 $xr $yvr $ybot 0.23
-        via1 $xr $yvr v h
-        if {$g eq "d"} {
-            # dummy: drain and gate on VR too, so it stays off
-            vwire m1 $xl $yvr $ybot 0.23
-            via1 $xl $yvr v h
-            vwire m1 $xr [expr {$yd + [dict get $d dy1] - 0.2}] [expr {$ygate + 0.115}] 0.23
-            hwire m1 $ygate $cx [expr {$xr + 0.115}] 0.23
-        } else {
-            vwire m1 $xl $ydr $ybot 0.23
-            via1 $xl $ydr v h
-            set yg [expr {$yg0 + $g * $track_pitch}]
-            vwire m1 $cx $ygate $yg 0.23
-            via1 $cx $yg v h
+        # each strip down to its track, once where two units share it
+        foreach side {l r} net [list $l $r] {
+            set xs [format %.3f [expr {$side eq "l" ? $cx - $xo : $cx + $xo}]]
+            if {$xs in $done} continue
+            lappend done $xs
+            set yt [expr {$net eq "vr" ? $yvr : $ydr}]
+            vwire m1 $xs $yt $ybot 0.23
+            via1 $xs $yt v h
         }
+        # gate up to its group's track; a dummy's to VR, so it stays off
+        set yg [expr {$g eq "d" ? $yvrg : $yg0 + $g * $track_pitch}]
+        vwire m1 $cx $ygate $yg 0.23
+        via1 $cx $yg v h
     }
     set tracks [list vr $yvr drain $ydr]
     for {set k 0} {$k < $bits} {incr k} {
         lappend tracks g$k [expr {$yg0 + $k * $track_pitch}]
     }
+    lappend tracks vrg $yvrg
     foreach {- yt} $tracks {
         hwire m2 $yt $xa $xb 0.3
     }
@@ -254,8 +291,10 @@ proc draw_trim {name} {
     set slots [expr {1 << $bits}]
     set lvt_cols [expr {$slots / $lvt_rows}]
     set svt_cols [expr {$slots / $svt_rows}]
-    set lvt_w [expr {($lvt_cols + 2) * [unit_pitch lvt]}]
-    set svt_w [expr {($svt_cols + 2) * [unit_pitch svt]}]
+    set svt_groups [slot_groups $svt_rows $svt_cols $bits]
+    set lvt_groups [slot_groups $lvt_rows $lvt_cols $bits]
+    set svt_w [tcl::mathfunc::max {*}[lmap r $svt_groups {row_width svt $r}]]
+    set lvt_w [tcl::mathfunc::max {*}[lmap r $lvt_groups {row_width lvt $r}]]
     set w [tcl::mathfunc::max [expr {$bits * $slice_w}] $lvt_w $svt_w]
     set xcx1 [expr {$w + 0.6}]
     set xcx2 [expr {$w + 1.4}]
@@ -290,25 +329,25 @@ proc draw_trim {name} {
     lappend taps $y
     set y [expr {$y + 0.4}]
     set svt_tracks {}
-    set svt_groups [slot_groups $svt_rows $svt_cols $bits]
-    set x0 [expr {($w - $svt_w) / 2.0}]
     for {set r 0} {$r < $svt_rows} {incr r} {
         puts "hod_trim: drawing svt row $r"
-        set t [draw_row svt $x0 $y [lindex $svt_groups $r] -0.4 $xcvr]
+        set groups [lindex $svt_groups $r]
+        set x0 [expr {($w - [row_width svt $groups]) / 2.0}]
+        set t [draw_row svt $x0 $y $groups -0.4 $xcvr]
         lappend svt_tracks $t
-        set y [expr {[dict get $t g[expr {$bits - 1}]] + 0.5}]
+        set y [expr {[dict get $t vrg] + 0.5}]
     }
     set y [expr {$y + 0.2}]
     lappend taps $y
     set y [expr {$y + 0.4}]
     set lvt_tracks {}
-    set lvt_groups [slot_groups $lvt_rows $lvt_cols $bits]
-    set x0 [expr {($w - $lvt_w) / 2.0}]
     for {set r 0} {$r < $lvt_rows} {incr r} {
         puts "hod_trim: drawing lvt row $r"
-        set t [draw_row lvt $x0 $y [lindex $lvt_groups $r] -0.4 $xcvr]
+        set groups [lindex $lvt_groups $r]
+        set x0 [expr {($w - [row_width lvt $groups]) / 2.0}]
+        set t [draw_row lvt $x0 $y $groups -0.4 $xcvr]
         lappend lvt_tracks $t
-        set y [expr {[dict get $t g[expr {$bits - 1}]] + 0.5}]
+        set y [expr {[dict get $t vrg] + 0.5}]
     }
     set y [expr {$y + 0.2}]
     lappend taps $y
@@ -324,10 +363,12 @@ proc draw_trim {name} {
     foreach t $svt_tracks {
         via2 $xcx1 [dict get $t drain] h
         via2 $xcvr [dict get $t vr] h
+        via2 $xcvr [dict get $t vrg] h
     }
     foreach t $lvt_tracks {
         via2 $xcx2 [dict get $t drain] h
         via2 $xcvr [dict get $t vr] h
+        via2 $xcvr [dict get $t vrg] h
     }
     vwire m3 $xcx1 $x1 [dict get [lindex $svt_tracks end] drain] 0.42
     vwire m3 $xcx2 $x2 [dict get [lindex $lvt_tracks end] drain] 0.42

@@ -130,6 +130,38 @@ Fix: two tail units in every stage of both rings. With the mirrors of the
 core (VB1 = 4 I1, VB2 = 2 I2) the convert bench at tt gives f_fast 1.24 MHz and
 f_slow 86.6 kHz.
 
+## Trim layout
+
+Runs of the trim bench with hod_trim's layout key active, `--at temp=70`,
+ff_1v98. The trim_off_share row's figure off_share_pct is the larger of
+off_lvt_pct (word 0) and off_svt_pct (word 31); the svt array sets it. Gmin
+trials ran a copy of that deck at word 31 only, with `.option gmin=1e-15`.
+
+**Units with drains of their own leaked four times the schematic.** The first
+drawn array gave off_share_pct 1.928% extracted against 0.480% schematic.
+Cause: each one-finger unit had its own drain strip, and its far edge is
+junction sidewall that the schematic's fingers, which share their drains, do
+not have (31 svt units of pd 20.58 um on X1, 10.58 um of it off the gate).
+With gmin lowered the drawn array still leaked 0.94% against 0.07% after the
+fix, so the leak was real. Fix: the units of a row stand at the pitch of
+their strips and share them, S D S D, so that two units have one drain strip
+(Magic gives each ad 1.45 um2, pd 10.29 um); a dummy joins a neighbour at a
+source strip, and the diffusion breaks only where a dummy meets a drain. One
+unit of each row with an odd count keeps a drain of its own.
+
+**Shared drains leave the figure at 1.0%.** off_share_pct 1.009% extracted
+against 0.480% schematic. Cause: ngspice puts gmin (1e-12 S) across every
+MOS junction, and X1 sits about 1 V below VR, so each device with its drain on
+X1 adds about 1 pA whatever its size: the extracted array has 31 svt devices
+on X1, the schematic 5 multi-finger instances. A kit operating point at ff,
+70 degC (gate 1.98 V, source 1.8 V, drain 0.8 V) gives 1.01 pA of drain
+junction current for one W=10 L=0.5 unit at ad = pd = 0, and 0.064 pA a finger
+for one 16-finger instance. With gmin lowered: 0.072% extracted, 0.037%
+schematic, and 0.94% for the first array. Not fixed: Magic extracts a device
+for each gate, so the layout can't hold fewer instances than units. The row
+stays missed on the extracted array until the bench's treatment of gmin is
+settled.
+
 ## Measurement code
 
 **Slow bus read.** Reading 14 bits of a 100,000-row table took 7.3 s. Cause:
