@@ -3,6 +3,13 @@
 * from a supply ramp at every word. At word 0 every lvt unit is off, and at
 * word 31 every svt unit: their leakage is printed as a share of the branch.
 
+* ngspice puts gmin (1e-12 S by default) across every device's junctions. On
+* X1, about 1 V below the arrays' bulk VR, that is 1 pA for each device
+* instance, whatever its size: the extracted array has one instance a unit
+* against the schematic's one a group, so the default counted instances, not
+* leakage. The junctions' own leakage stays in the models.
+.option gmin=1e-15
+
 .param word=0
 vdd vdd 0 pwl(0 0 10u {vdd})
 xgen vdd 0 vr x1 x2 hod_gen

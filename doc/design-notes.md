@@ -216,10 +216,13 @@ on X1, the schematic 5 multi-finger instances. A kit operating point at ff,
 70 degC (gate 1.98 V, source 1.8 V, drain 0.8 V) gives 1.01 pA of drain
 junction current for one W=10 L=0.5 unit at ad = pd = 0, and 0.064 pA a finger
 for one 16-finger instance. With gmin lowered: 0.072% extracted, 0.037%
-schematic, and 0.94% for the first array. Not fixed: Magic extracts a device
-for each gate, so the layout can't hold fewer instances than units. The row
-stays missed on the extracted array until the bench's treatment of gmin is
-settled.
+schematic, and 0.94% for the first array. Magic extracts a device for each gate,
+so the layout can't hold fewer instances than units. Fix: the trim bench sets
+`.option gmin=1e-15`, so that the figure counts the junctions' own leakage,
+which the models hold, and not a conductance for each instance. Trim bench,
+ff_1v98, 70 degC, hod_trim extracted: off_share_pct 0.080% (row met), trim
+steps and reach within 0.02 points of the default gmin run (run folder
+build/runs/trim_ff70x).
 
 ## Measurement code
 
