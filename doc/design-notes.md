@@ -220,9 +220,8 @@ schematic, and 0.94% for the first array. Magic extracts a device for each gate,
 so the layout can't hold fewer instances than units. Fix: the trim bench sets
 `.option gmin=1e-15`, so that the figure counts the junctions' own leakage,
 which the models hold, and not a conductance for each instance. Trim bench,
-ff_1v98, 70 degC, hod_trim extracted: off_share_pct 0.080% (row met), trim
-steps and reach within 0.02 points of the default gmin run (run folder
-build/runs/trim_ff70x).
+ff_1v98, 70 degC, hod_trim extracted: off_share_pct 0.080% (row met); the
+largest step 3.23% against 3.24% on the schematic at the default gmin.
 
 ## Measurement code
 
