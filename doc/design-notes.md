@@ -103,6 +103,59 @@ W=10 L=2 PMOS in the mirrors (VSG about 0.6 V); the copy is now within 4% at
 low by a loop copy) leaks 0.25% of I1 at ff_1v98 and 70 degC (startup bench),
 against the plan's 0.1%. The start-up error rows are met, so this stays a note.
 
+## Trim reach (three attempts)
+
+The rows trim_reach_low and trim_reach_high ask that the lowest word reach
+the target I2/I1 (7.99, word 14 at tt and 10 degC) from ff plus 3 sigma, and
+the highest word from ss minus 3 sigma: about x2.82 in I2/I1 over the 32
+words, with every step at most 4% (row trim_step). rho follows the PMOS
+ratio R = (W/L)2/(W/L)1 as R^beta with beta near 0.25 at tt (0.31 at the
+worst corner and temperature), so the largest possible span of a linear
+array is limited by its end steps. Trim bench at 10 degC, `signoff sim
+signoff/hodtherm.toml trim --corner C --at temp=10`, schematic unless said;
+the 3 sigma of each corner is the trim bench's own.
+
+**Attempt 1, the complementary arrays (the design).** Bit k adds 2^k lvt
+units of 1.2/4.8 beside M2 (10 base units) and takes 2^k svt units of 10/0.5
+off M1 (11 base units). rho spans 5.70 to 11.20 at tt (x1.97), 3.774 to 7.354
+at ss_1v62 (reach_high -16.3%) and 8.569 to 16.954 at ff_1v98 (reach_low
+-14.4%); the largest step is 3.72% (ff_1v98). Against the lvt-only array of
+the first cut (x1.54, both rows -26%) it gains about 10 points, but the end
+steps, 1/10 and 1/11 of a branch, hold R to a span of (41/10)(42/11) = 15.7.
+
+**Attempt 2, smaller bases (9 lvt, 9 svt).** The end steps grow and the span
+with them: rho 3.694 to 7.612 at ss_1v62 (reach_high -13.3%), 8.380 to
+17.535 at ff_1v98 (reach_low -12.5%). The first step at ff_1v98 is then
+4.10%, so trim_step fails at 10 degC; not taken. Changing the unit sizes
+instead does not help: any two linear arrays have their largest relative
+steps at the ends, so the span at a given end step stays near x2 in rho.
+
+**Attempt 3, the stacks trimmed too.** Scaling all three diodes of branch 2
+by two moves rho by x1.61 (beta 0.68), the bottom diode alone by x1.20
+(beta 0.26), against x1.19 for the PMOS (tt, 10 degC, word 14, scratch copies
+of the trim deck). A trial netlist added complementary arrays of W=6 L=0.5
+nfet_01v8 units beside the two bottom diodes, switched by the same bits, with
+22 base units on all four arrays. rho then spans 5.166 to 13.882 at tt
+(x2.69, largest step 3.76%), 3.411 to 9.094 at ss_1v62 and 7.779 to 21.021
+at ff_1v98 (largest step 3.98%); with attempt 1's 3 sigma the reach would be
++3.5% at ss and -5.7% at ff. But the mirrors copy I1 and I2 with replicas of
+a fixed stack, so a bottom diode that changes with the word changes the
+copy: the ratio of the ring tail currents to rho falls from 1.39 at word 0 to
+0.67 at word 31 (0.97 to 0.96 with attempt 1), and the code's span drops to
+about x1.3. Not taken: a trimmed stack needs a mirror that copies each
+branch through the same switched units.
+
+The reach rows stay open with attempt 1's figures, and trim_centre with
+them: at 10 degC the highest word at ss_1v62 (7.354) and the lowest at
+ff_1v98 (8.569) both miss the target by about 8%, about 17 counts of the
+N=8 code target 215, against the row's 8.
+
+**Off units at ff and 70 degC.** With the gates of off units on VDD through
+hvt pull-ups, the off share at ff_1v98, 70 degC was 0.52%: the leak came
+through the transmission gates' nfets (L = 1 um) from the VDD-held gate
+node into X1. L = 4 um gives 0.48% (schematic, default gmin), and 0.080% once
+the bench stops counting gmin (see Trim layout).
+
 ## Benches
 
 **A supply ramp makes the operating point dead.** The start-up bench first
