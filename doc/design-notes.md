@@ -147,7 +147,7 @@ branch through the same switched units.
 
 The reach rows stay open with attempt 1's figures, and trim_centre with
 them: at 10 degC the highest word at ss_1v62 (7.354) and the lowest at
-ff_1v98 (8.569) both miss the target by about 8%, about 17 counts of the
+ff_1v98 (8.569) miss the target by 8.0% and 7.2%, about 17 and 15 counts of the
 N=8 code target 215, against the row's 8.
 
 **Off units at ff and 70 degC.** With the gates of off units on VDD through
