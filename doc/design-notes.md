@@ -121,7 +121,7 @@ off M1 (11 base units). rho spans 5.70 to 11.20 at tt (x1.97), 3.774 to 7.354
 at ss_1v62 (reach_high -16.3%) and 8.569 to 16.954 at ff_1v98 (reach_low
 -14.4%); the largest step is 3.72% (ff_1v98). Against the lvt-only array of
 the first cut (x1.54, both rows -26%) it gains about 10 points, but the end
-steps, 1/10 and 1/11 of a branch, hold R to a span of (41/10)(42/11) = 15.7. The plan's table ("Hodtherm architecture", Corner closure) expects x2.4 from the beta of 0.31 to 0.33 measured on the first cut; on the wider stacks the effective beta over the whole word range is ln(1.965)/ln(15.7) = 0.245 at tt and 10 degC, so the same arrays give x1.97.
+steps, 1/10 and 1/11 of a branch, hold R to a span of (41/10)(42/11) = 15.7. The plan's table ("Hodtherm architecture", Corner closure) expects x2.4 from the beta of 0.31 to 0.33 measured on the first cut; on the present generator the effective beta over the whole word range is ln(1.965)/ln(15.7) = 0.245 at tt and 10 degC, so the same arrays give x1.97.
 
 **Attempt 2, smaller bases (9 lvt, 9 svt).** The end steps grow and the span
 with them: rho 3.694 to 7.612 at ss_1v62 (reach_high -13.3%), 8.380 to
