@@ -16,8 +16,8 @@ xslow VDD VSS vb1 EN slow_p slow_n hod_ring8
 xrestore_fast VDD VSS fast_p fast_n CLK_FAST hod_restore
 xrestore_slow VDD VSS slow_p slow_n CLK_SLOW hod_restore
 
-* estimated wire load between blocks: each block is drawn and extracted, the
-* wiring between them is not drawn yet
+* estimated wire load between blocks: hod_gen, hod_trim and the rings are
+* drawn and extracted, but the wiring between blocks is not drawn yet
 cw_vr vr VSS 5f
 cw_x1 x1 VSS 10f
 cw_x2 x2 VSS 10f
