@@ -78,11 +78,50 @@ proc device {name gen params} {
     lassign [layer_bbox $dc] cx0 - cx1 -
     lassign [layer_bbox $df] - dy0 - dy1
     lassign [layer_bbox pc] gx0 gy0 gx1 gy1
+    select top cell
+    lassign [lmap v [box values] {expr {$v * 0.005}}] bx0 - bx1 -
+    select clear
     save $name
+    set nf [expr {[dict exists $params nf] ? [dict get $params nf] : 1}]
     return [dict create \
         xc [expr {($cx0 + $cx1) / 2.0}] xo [expr {($cx1 - $cx0) / 2.0 - 0.085}] \
         dy0 $dy0 dy1 $dy1 dym [expr {($dy0 + $dy1) / 2.0}] \
-        gy [expr {($gy0 + $gy1) / 2.0}]]
+        gy [expr {($gy0 + $gy1) / 2.0}] nf $nf bx0 $bx0 bx1 $bx1]
+}
+
+# x of strip i (0 to nf, left to right) of a device placed by its centre
+proc strip_x {kind cx i} {
+    global dev
+    set d $dev($kind)
+    set xo [dict get $d xo]
+    return [expr {$cx - $xo + $i * 2.0 * $xo / [dict get $d nf]}]
+}
+
+# x of the gate contact: the middle finger's, since a finger's contacts
+# don't reach across the strips between fingers
+proc gate_x {kind cx} {
+    global dev
+    set k [expr {([dict get $dev($kind) nf] - 1) / 2}]
+    return [expr {([strip_x $kind $cx $k] + [strip_x $kind $cx [expr {$k + 1}]]) / 2.0}]
+}
+
+# metal1 bar joining the gate contacts of every finger
+proc gate_bar {kind cx cy} {
+    global dev
+    set d $dev($kind)
+    set nf [dict get $d nf]
+    if {$nf < 2} {
+        return
+    }
+    set pitch [expr {2.0 * [dict get $d xo] / $nf}]
+    set y [expr {$cy + [dict get $d gy]}]
+    hwire m1 $y [expr {[strip_x $kind $cx 0] + $pitch / 2.0}] [expr {[strip_x $kind $cx $nf] - $pitch / 2.0}] 0.23
+}
+
+# width of a device cell
+proc device_width {kind} {
+    global dev
+    return [expr {[dict get $dev($kind) bx1] - [dict get $dev($kind) bx0]}]
 }
 
 # place a device cell with its origin at x, y
@@ -122,12 +161,24 @@ proc strip_to {kind cx cy side y} {
 }
 
 # substrate (psd) or n-well (nsd) tap strip with its metal1 rail
-proc tap_strip {diff contact x0 x1 y} {
+# (metal 0: local interconnect only, so that metal1 wires may cross it)
+proc tap_strip {diff contact x0 x1 y {metal 1}} {
     rect $diff $x0 [expr {$y - 0.205}] $x1 [expr {$y + 0.205}]
     rect li $x0 [expr {$y - 0.165}] $x1 [expr {$y + 0.165}]
     rect $contact [expr {$x0 + 0.3}] [expr {$y - 0.085}] [expr {$x1 - 0.3}] [expr {$y + 0.085}]
-    rect mcon [expr {$x0 + 0.3}] [expr {$y - 0.085}] [expr {$x1 - 0.3}] [expr {$y + 0.085}]
-    rect m1 $x0 [expr {$y - 0.2}] $x1 [expr {$y + 0.2}]
+    if {$metal} {
+        rect mcon [expr {$x0 + 0.3}] [expr {$y - 0.085}] [expr {$x1 - 0.3}] [expr {$y + 0.085}]
+        rect m1 $x0 [expr {$y - 0.2}] $x1 [expr {$y + 0.2}]
+    }
+}
+
+# upright tap strip with its metal1, from y0 to y1
+proc tap_column {diff contact x y0 y1} {
+    rect $diff [expr {$x - 0.205}] $y0 [expr {$x + 0.205}] $y1
+    rect li [expr {$x - 0.165}] $y0 [expr {$x + 0.165}] $y1
+    rect $contact [expr {$x - 0.085}] [expr {$y0 + 0.3}] [expr {$x + 0.085}] [expr {$y1 - 0.3}]
+    rect mcon [expr {$x - 0.085}] [expr {$y0 + 0.3}] [expr {$x + 0.085}] [expr {$y1 - 0.3}]
+    rect m1 [expr {$x - 0.2}] $y0 [expr {$x + 0.2}] $y1
 }
 
 proc port_label {name x0 y0 x1 y1 layer index} {

@@ -1,7 +1,7 @@
 # Hodtherm layout targets
 
 LAYOUT_BUILD := build/layout
-LAYOUT_BLOCKS := hod_ring2 hod_ring8
+LAYOUT_BLOCKS := hod_ring2 hod_ring8 hod_gen
 LAYOUT_MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: layout layout-png
