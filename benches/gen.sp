@@ -21,15 +21,17 @@ vb2b b2 0 pwl(0 0 10u {vdd*(floor(word/4)%2)})
 vb3 b3 0 pwl(0 0 10u {vdd*(floor(word/8)%2)})
 vb4 b4 0 pwl(0 0 10u {vdd*(floor(word/16)%2)})
 
-.save v(vdd) v(vr) v(x1) v(x2) @m.xgen.xn1c.msky130_fd_pr__nfet_01v8[id] @m.xgen.xn2c.msky130_fd_pr__nfet_01v8[id]
+.save v(vdd) v(vr) v(x1) v(x2) @SAVE(xgen.xn1c)@ @SAVE(xgen.xn2c)@
 
 .control
 set num_threads=1
 
 * settle at the run's temperature
 tran 1u 300u uic
-meas tran i1 avg @m.xgen.xn1c.msky130_fd_pr__nfet_01v8[id] from=280u to=300u
-meas tran i2 avg @m.xgen.xn2c.msky130_fd_pr__nfet_01v8[id] from=280u to=300u
+let i_xn1c = @ID(xgen.xn1c)@
+meas tran i1 avg i_xn1c from=280u to=300u
+let i_xn2c = @ID(xgen.xn2c)@
+meas tran i2 avg i_xn2c from=280u to=300u
 meas tran vr_end avg v(vr) from=280u to=300u
 meas tran vdd_end avg v(vdd) from=280u to=300u
 if i1 > 0
@@ -49,8 +51,10 @@ end
 foreach t 0 35 70
   set temp = $t
   tran 1u 300u uic
-  meas tran j1 avg @m.xgen.xn1c.msky130_fd_pr__nfet_01v8[id] from=280u to=300u
-  meas tran j2 avg @m.xgen.xn2c.msky130_fd_pr__nfet_01v8[id] from=280u to=300u
+  let i_xn1c = @ID(xgen.xn1c)@
+  meas tran j1 avg i_xn1c from=280u to=300u
+  let i_xn2c = @ID(xgen.xn2c)@
+  meas tran j2 avg i_xn2c from=280u to=300u
   meas tran vrt avg v(vr) from=280u to=300u
   meas tran vdt avg v(vdd) from=280u to=300u
   let rho = j2/j1

@@ -2,7 +2,7 @@
 
 source [file join [file dirname [info script]] .. lib hod_log.tcl]
 
-set log [file join $env(SIGNOFF_DIR) run.log]
+set log [expr {$argc > 0 ? [lindex $argv 0] : [file join $env(SIGNOFF_DIR) run.log]}]
 set temps {0 35 70}
 set names {}
 foreach temp $temps {

@@ -18,7 +18,7 @@ rt3 t3 b1 1k
 rt4 t4 0 1k
 vb1b b1 0 pwl(0 {vdd*(1-ramp)} 10u {vdd})
 
-.save @m.xgen.xn1c.msky130_fd_pr__nfet_01v8[id] @m.xgen.xn2c.msky130_fd_pr__nfet_01v8[id] @m.xgen.xmsu.msky130_fd_pr__nfet_01v8[id]
+.save @SAVE(xgen.xn1c)@ @SAVE(xgen.xn2c)@ @SAVE(xgen.xmsu)@
 
 .control
 set num_threads=1
@@ -27,9 +27,9 @@ set num_threads=1
 alterparam ramp = 0
 reset
 op
-let f1 = @m.xgen.xn1c.msky130_fd_pr__nfet_01v8[id]
-let f2 = @m.xgen.xn2c.msky130_fd_pr__nfet_01v8[id]
-let leak = abs(@m.xgen.xmsu.msky130_fd_pr__nfet_01v8[id])
+let f1 = @ID(xgen.xn1c)@
+let f2 = @ID(xgen.xn2c)@
+let leak = abs(@ID(xgen.xmsu)@)
 let i1_final_na = f1*1e9
 let i2_final_na = f2*1e9
 let startup_leak_pct = 100*leak/f1
@@ -43,8 +43,10 @@ set final2 = $&f2
 alterparam ramp = 1
 reset
 tran 0.2u 120u uic
-meas tran a1 find @m.xgen.xn1c.msky130_fd_pr__nfet_01v8[id] at=100u
-meas tran a2 find @m.xgen.xn2c.msky130_fd_pr__nfet_01v8[id] at=100u
+let i_xn1c = @ID(xgen.xn1c)@
+meas tran a1 find i_xn1c at=100u
+let i_xn2c = @ID(xgen.xn2c)@
+meas tran a2 find i_xn2c at=100u
 let i1_err_pct = 100*abs(a1 - $final1)/$final1
 let i2_err_pct = 100*abs(a2 - $final2)/$final2
 echo "i1_err_pct = $&i1_err_pct"

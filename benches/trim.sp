@@ -21,7 +21,7 @@ vb2b b2 0 pwl(0 0 10u {vdd*(floor(word/4)%2)})
 vb3 b3 0 pwl(0 0 10u {vdd*(floor(word/8)%2)})
 vb4 b4 0 pwl(0 0 10u {vdd*(floor(word/16)%2)})
 
-.save @m.xgen.xn1c.msky130_fd_pr__nfet_01v8[id] @m.xgen.xn2c.msky130_fd_pr__nfet_01v8[id] @m.xgen.xm1.msky130_fd_pr__pfet_01v8[id] @m.xgen.xm2.msky130_fd_pr__pfet_01v8_lvt[id]
+.save @SAVE(xgen.xn1c)@ @SAVE(xgen.xn2c)@ @SAVE(xgen.xm1)@ @SAVE(xgen.xm2)@
 
 .control
 set num_threads=1
@@ -31,8 +31,10 @@ foreach w 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26
   alterparam word = $w
   reset
   tran 1u 300u uic
-  meas tran j1 avg @m.xgen.xn1c.msky130_fd_pr__nfet_01v8[id] from=280u to=300u
-  meas tran j2 avg @m.xgen.xn2c.msky130_fd_pr__nfet_01v8[id] from=280u to=300u
+  let i_xn1c = @ID(xgen.xn1c)@
+  meas tran j1 avg i_xn1c from=280u to=300u
+  let i_xn2c = @ID(xgen.xn2c)@
+  meas tran j2 avg i_xn2c from=280u to=300u
   let rho = j2/j1
   echo "rho_word$w = $&rho"
 
@@ -40,12 +42,14 @@ foreach w 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26
   * Whatever reaches X2 besides M2's channel at word 0 (or X1 besides M1's
   * at word 31) is leakage: the off units' channels and every junction.
   if $w = 0
-    meas tran base avg @m.xgen.xm2.msky130_fd_pr__pfet_01v8_lvt[id] from=280u to=300u
+    let i_xm2 = @ID(xgen.xm2)@
+    meas tran base avg i_xm2 from=280u to=300u
     let share = 100*(j2 - abs(base))/j2
     echo "off_lvt_pct = $&share"
   end
   if $w = 31
-    meas tran base avg @m.xgen.xm1.msky130_fd_pr__pfet_01v8[id] from=280u to=300u
+    let i_xm1 = @ID(xgen.xm1)@
+    meas tran base avg i_xm1 from=280u to=300u
     let share = 100*(j1 - abs(base))/j1
     echo "off_svt_pct = $&share"
   end

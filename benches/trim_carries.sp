@@ -23,7 +23,7 @@ vb2b b2 0 pwl(0 0 10u {vdd*(floor(word/4)%2)})
 vb3 b3 0 pwl(0 0 10u {vdd*(floor(word/8)%2)})
 vb4 b4 0 pwl(0 0 10u {vdd*(floor(word/16)%2)})
 
-.save @m.xgen.xn1c.msky130_fd_pr__nfet_01v8[id] @m.xgen.xn2c.msky130_fd_pr__nfet_01v8[id]
+.save @SAVE(xgen.xn1c)@ @SAVE(xgen.xn2c)@
 
 .control
 set num_threads=1
@@ -33,8 +33,10 @@ foreach w 7 8 15 16 23 24
   alterparam word = $w
   reset
   tran 1u 300u uic
-  meas tran j1 avg @m.xgen.xn1c.msky130_fd_pr__nfet_01v8[id] from=280u to=300u
-  meas tran j2 avg @m.xgen.xn2c.msky130_fd_pr__nfet_01v8[id] from=280u to=300u
+  let i_xn1c = @ID(xgen.xn1c)@
+  meas tran j1 avg i_xn1c from=280u to=300u
+  let i_xn2c = @ID(xgen.xn2c)@
+  meas tran j2 avg i_xn2c from=280u to=300u
   let rho = j2/j1
   echo "rho_word$w = $&rho"
 end

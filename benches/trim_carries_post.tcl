@@ -5,7 +5,7 @@ source [file join [file dirname [info script]] .. lib hod_log.tcl]
 # Lower word of each major carry
 set carries {7 15 23}
 
-set log [file join $env(SIGNOFF_DIR) run.log]
+set log [expr {$argc > 0 ? [lindex $argv 0] : [file join $env(SIGNOFF_DIR) run.log]}]
 set steps [::hodlog::carry_steps $log $carries]
 foreach word $carries {
     puts "carry_step_${word}_pct = [format %.4f [dict get $steps $word]]"

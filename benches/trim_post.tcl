@@ -9,7 +9,7 @@ set rho_target 7.9922
 # Three times the specification's 3% sigma of I2/I1
 set three_sigma 0.09
 
-set log [file join $env(SIGNOFF_DIR) run.log]
+set log [expr {$argc > 0 ? [lindex $argv 0] : [file join $env(SIGNOFF_DIR) run.log]}]
 set names {}
 for {set word 0} {$word < 32} {incr word} {
     lappend names rho_word$word

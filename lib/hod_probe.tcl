@@ -1,0 +1,124 @@
+# Hodtherm device current probes
+
+# A drawn block's extracted netlist numbers its devices afresh and splits them
+# into fingers, so a bench names a device by its schematic instance and gets
+# the sum of every device of the simulated netlist that has the same model,
+# gate, body and drain-source pair, in either order. ngspice gives a MOS
+# drain current in its conducting direction whichever terminal is named the
+# drain (a diode finger extracted as VSS n1c n1c reads +2.2 nA, as its
+# schematic does), so every finger adds.
+
+namespace eval ::hodprobe {
+    namespace export subckt_devices drain_current fill_deck
+}
+
+# Read the devices of one subcircuit
+
+# Returns a dict from lower-case instance name to {model drain gate source
+# body}, for X instances of kit transistors (sky130_fd_pr__[np]fet_*).
+proc ::hodprobe::subckt_devices {path cell} {
+    if {![file isfile $path] || ![file readable $path]} {
+        error "hodprobe: no readable netlist '$path'"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    # join continuation lines
+    regsub -all {\n\+} $text { } text
+    set cell [string tolower $cell]
+    set inside 0
+    set found 0
+    set devices [dict create]
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} [string tolower $line]]
+        if {[llength $words] == 0 || [string index [lindex $words 0] 0] eq "*"} {
+            continue
+        }
+        if {[lindex $words 0] eq ".subckt"} {
+            set inside [expr {[lindex $words 1] eq $cell}]
+            if {$inside} {
+                if {$found} {
+                    error "hodprobe: '$path' defines $cell twice"
+                }
+                set found 1
+            }
+            continue
+        }
+        if {[lindex $words 0] eq ".ends"} {
+            set inside 0
+            continue
+        }
+        if {!$inside || [string index [lindex $words 0] 0] ne "x" || [llength $words] < 6} {
+            continue
+        }
+        set model [lindex $words 5]
+        if {![regexp {^sky130_fd_pr__[np]fet_} $model]} {
+            continue
+        }
+        dict set devices [lindex $words 0] [concat [list $model] [lrange $words 1 4]]
+    }
+    if {!$found} {
+        error "hodprobe: '$path' has no subcircuit $cell"
+    }
+    return $devices
+}
+
+# Drain current of a schematic device in the simulated netlist
+
+# instance is the path in the deck (xgen.xn1c): its last name is looked up in
+# the schematic, and the devices that match it in the netlist's copy of cell
+# are summed into one ngspice expression.
+proc ::hodprobe::drain_current {schematic netlist cell instance} {
+    set parts [split [string tolower $instance] .]
+    set name [lindex $parts end]
+    set prefix [join [lrange $parts 0 end-1] .]
+    set reference [subckt_devices $schematic $cell]
+    if {![dict exists $reference $name]} {
+        error "hodprobe: $cell in '$schematic' has no device $name"
+    }
+    lassign [dict get $reference $name] model drain gate source body
+
+    set terms {}
+    dict for {device terminals} [subckt_devices $netlist $cell] {
+        lassign $terminals m d g s b
+        if {$m ne $model || $g ne $gate || $b ne $body} {
+            continue
+        }
+        if {($d eq $drain && $s eq $source) || ($d eq $source && $s eq $drain)} {
+            lappend terms "@m.$prefix.$device.m$model\[id\]"
+        }
+    }
+    if {[llength $terms] == 0} {
+        error "hodprobe: no device of '$netlist' matches $name of $cell ($model $drain $gate $source $body)"
+    }
+    return "([join $terms +])"
+}
+
+# Fill a deck's probes
+
+# Replaces each @ID(path)@ with the drain current expression and each
+# @SAVE(path)@ with the vectors that it sums. cells maps an instance at the
+# deck's top (xgen) to its cell and schematic file.
+proc ::hodprobe::fill_deck {text netlist cells} {
+    set result {}
+    set rest $text
+    while {[regexp -indices {@(ID|SAVE)\(([A-Za-z0-9_.]+)\)@} $rest whole kind path]} {
+        append result [string range $rest 0 [expr {[lindex $whole 0] - 1}]]
+        set kind [string range $rest {*}$kind]
+        set path [string range $rest {*}$path]
+        set top [lindex [split [string tolower $path] .] 0]
+        if {![dict exists $cells $top]} {
+            error "hodprobe: no cell is given for instance $top of $path"
+        }
+        lassign [dict get $cells $top] cell schematic
+        set expression [drain_current $schematic $netlist $cell $path]
+        if {$kind eq "SAVE"} {
+            set expression [join [split [string trim $expression ()] +] " "]
+        }
+        append result $expression
+        set rest [string range $rest [expr {[lindex $whole 1] + 1}] end]
+    }
+    append result $rest
+    return $result
+}
