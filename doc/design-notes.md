@@ -197,3 +197,51 @@ them. The logic power on transistors is therefore not settled. Every figure
 is under the 10 uW limit, but the power row is not trusted until the stepping
 and the restorer's clock edge into the kit flops are resolved and the bench
 checks the code that the gates count.
+
+## Generator layout
+
+layout/hod_gen.tcl, built by `make layout`. Figures are from
+`signoff run signoff/hod_gen.toml` and from `signoff sim signoff/hodtherm.toml
+BENCH --corner tt`, with `--schematic` for the schematic figures.
+
+**Multi-finger devices came out eight times too wide.** The first draw had
+hundreds of overlap and spacing errors around the loop devices. Cause: the
+kit's generators take w per finger, and w = 16, nf = 8 drew eight 16 um
+fingers. Fix: the script passes the finger width (w = 2, nf = 8).
+
+**A gate wire on the middle strip.** Metal1 spacing errors at the gates of the
+eight-finger and two-finger devices. Cause: the gate was tied at the device's
+centre, which for an even finger count is a source/drain strip between two
+fingers' gate contacts. Fix: the gate is tied at the middle finger
+(gate_x in layout/draw.tcl), and a metal1 bar joins every finger's contact
+(gate_bar).
+
+**Tap straps and n-well ends.** A strap's metal2 pad stood 0.03 um from a
+gate track (met2.2), and the tap strips ran to the n-well's edge (diff/tap.10).
+Fix: the N-row tap moved 0.3 um up, and both wells reach 0.5 um past their
+strips.
+
+**LU.2 in sign-off, not in `make layout`.** The script's own DRC was clean, but
+sign-off's Magic run of the full rules found 72 places where the 40 um stack
+fingers lay more than 15 um from a substrate tap. Fix: upright tap strips at
+both ends of the stack row and one in its middle, between the mirrored halves.
+
+**LVS lost a net while the drawing was under way.** The schematic gained the
+switch xmts between xmpt and VR (net tsw), and LVS reported tsw unmatched.
+Fix: the switch is drawn beside xmpt.
+
+**Benches could not find the branch currents.** The extracted netlist
+numbers its devices afresh (X0, X1 and so on) and splits each diode into five
+fingers, so @m.xgen.xn1c... no longer exists once the layout key is set. Fix:
+benches name a device by its schematic instance (@ID(xgen.xn1c)@) and
+benches/probed.tcl sums every device of the simulated netlist with the same
+model, gate, body and drain-source pair (lib/hod_probe.tcl, tests in
+tests/tcl/probe.test). Fingers drawn with drain and source swapped read
+positive in ngspice, so every finger adds: gen_ratio gives I1 = 2.208 nA
+extracted against 2.271 nA on the schematic.
+
+**Start-up misses with the drawn generator.** startup bench at tt, 0 degC:
+I1 is 6.90% over its final value at 100 us and I2 2.20% (extracted hod_gen),
+against 0.95% and 0.16% on the schematic. The extracted VR net carries 0.196 pF
+to VSS, most of it the n-well of the branch PMOS, which sits at VR. The fix is
+open (rows startup_i1 and startup_i2 in signoff/pending).
