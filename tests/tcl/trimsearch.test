@@ -287,8 +287,9 @@ test fill-deck "the bench's template fills completely" -body {
     set text [read $channel]
     close $channel
     set deck [::trimsearch::fill $text [dict create HEADER h.spice NETLIST c.spice \
-        KIT_CELLS k.spice ROOT /project WORD 21 NSEL 0 START 80e-6 STOP 3e-3 TABLE t.txt TEMP 10]]
-    list [regexp -line {^\.param word=21 nsel=0 tstart=80e-6$} $deck] [regexp -line {^set temp = 10$} $deck] \
+        KIT_CELLS k.spice ROOT /project WORD 21 FROM 21 CHANGE 20e-6 NSEL 0 START 80e-6 STOP 3e-3 \
+        TABLE t.txt TEMP 10]]
+    list [regexp -line {^\.param word=21 from=21 tchange=20e-6 nsel=0 tstart=80e-6$} $deck] [regexp -line {^set temp = 10$} $deck] \
         [regexp -line {^\.include h.spice$} $deck] [regexp -line {^tran 10n 3e-3$} $deck] \
         [regexp {sim_args=\["/project/build/ctrl/hod_ctrl.vvp"\]} $deck]
 } -result {1 1 1 1 1}
@@ -333,8 +334,29 @@ test convert-known "a run at word 7 writes its deck and reads code 194" -body {
     set deck [read $channel]
     close $channel
     list [dict get $reading code] [dict get $reading word] [dict get $reading status] \
-        [regexp -line {^\.param word=7 nsel=0 } $deck]
+        [regexp -line {^\.param word=7 from=7 tchange=20e-6 nsel=0 } $deck]
 } -result {194 7 ok 1}
+
+test convert-change "a run after a word change holds the old word until the change and starts the settle time later" -body {
+    use_fake good
+    set reading [::trimsearch::convert 0 8 {} 31 40e-6]
+    set channel [open [file join $scratch word_0_from_31 conversion.sp] r]
+    set deck [read $channel]
+    close $channel
+    set begin [expr {40e-6 + $::hodtrim::settle_us * 1e-6}]
+    list [dict get $reading word] [regexp -line {^\.param word=0 from=31 tchange=40e-6 nsel=0 } $deck] \
+        [regexp -line "tstart=$begin\$" $deck]
+} -result {0 1 1}
+
+test convert-change-bad-word "a word change from a word out of range is refused" -body {
+    use_fake good
+    ::trimsearch::convert 0 8 {} 32 40e-6
+} -returnCodes error -match glob -result {*trim word '32' is not 0 to 31*}
+
+test convert-change-bad-time "a word change before the supply has settled is refused" -body {
+    use_fake good
+    ::trimsearch::convert 0 8 {} 31 5e-6
+} -returnCodes error -match glob -result {*is not a time after the supply ramp*}
 
 test convert-stale "a table left by an earlier run is never judged" -body {
     use_fake silent
