@@ -1,7 +1,8 @@
 * Hodtherm trim bench
 * I2/I1 at each of the 32 trim words, the generator settled by a transient
 * from a supply ramp at every word. At word 0 every lvt unit is off, and at
-* word 31 every svt unit: their leakage is printed as a share of the branch.
+* word 31 every svt unit: what the array then gives into X2 (or X1) through
+* its port is their leakage, printed as a share of the branch.
 
 * ngspice puts gmin (1e-12 S by default) across every device's junctions. On
 * X1, about 1 V below the arrays' bulk VR, that is 1 pA for each device
@@ -13,7 +14,10 @@
 .param word=0
 vdd vdd 0 pwl(0 0 10u {vdd})
 xgen vdd 0 vr x1 x2 hod_gen
-xtrim vdd 0 vr x1 x2 t0 t1 t2 t3 t4 hod_trim
+xtrim vdd 0 vr x1t x2t t0 t1 t2 t3 t4 hod_trim
+* the array's branch ports through ammeters: positive out of the array
+vx1t x1t x1 0
+vx2t x2t x2 0
 xmirror vdd 0 x1 x2 vb1 vb2 hod_mirror
 
 * trim pins through a pin resistance
@@ -28,7 +32,7 @@ vb2b b2 0 pwl(0 0 10u {vdd*(floor(word/4)%2)})
 vb3 b3 0 pwl(0 0 10u {vdd*(floor(word/8)%2)})
 vb4 b4 0 pwl(0 0 10u {vdd*(floor(word/16)%2)})
 
-.save @SAVE(xgen.xn1c)@ @SAVE(xgen.xn2c)@ @SAVE(xgen.xm1)@ @SAVE(xgen.xm2)@
+.save @SAVE(xgen.xn1c)@ @SAVE(xgen.xn2c)@ i(vx1t) i(vx2t)
 
 .control
 set num_threads=1
@@ -46,18 +50,17 @@ foreach w 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26
   echo "rho_word$w = $&rho"
 
   * off units' share of their branch
-  * Whatever reaches X2 besides M2's channel at word 0 (or X1 besides M1's
-  * at word 31) is leakage: the off units' channels and every junction.
+  * At word 0 every lvt unit is off, so all that the array gives into X2 is
+  * leakage of its off units and their selectors; at word 31 the same for the
+  * svt units and X1.
   if $w = 0
-    let i_xm2 = @ID(xgen.xm2)@
-    meas tran base avg i_xm2 from=280u to=300u
-    let share = 100*(j2 - abs(base))/j2
+    meas tran leak avg i(vx2t) from=280u to=300u
+    let share = 100*leak/j2
     echo "off_lvt_pct = $&share"
   end
   if $w = 31
-    let i_xm1 = @ID(xgen.xm1)@
-    meas tran base avg i_xm1 from=280u to=300u
-    let share = 100*(j1 - abs(base))/j1
+    meas tran leak avg i(vx1t) from=280u to=300u
+    let share = 100*leak/j1
     echo "off_svt_pct = $&share"
   end
 end
