@@ -14,15 +14,16 @@ pfet_01v8_lvt), and each stands on three diode-connected nfet_01v8, so that
 falls with temperature ("Design of CMOS based Temperature Sensor", chapter
 II.I). I2 starves a two-stage differential ring and I1 an eight-stage ring of
 the same cell. The control logic counts fast-ring edges during N slow-ring
-periods, so the code is N f_fast / f_slow. A 5-bit array of lvt units in
-parallel with the lvt PMOS trims the ratio.
+periods, so the code is N f_fast / f_slow. A 5-bit word trims the ratio
+from both sides: bit k adds 2^k lvt units beside the lvt PMOS and takes 2^k
+svt units off the svt PMOS.
 
 ## Block diagram
 
-    VDD ┬─ hod_gen: bias loop + start-up ─I_T─> VR ┬─ pfet_01v8 ──X1── 3 nfet diodes ─ VSS
-        │                                          └─ pfet_01v8_lvt ∥ hod_trim ──X2── 3 nfet diodes ─ VSS
+    VDD ┬─ hod_gen: bias loop, start-up, stack charger ─I_T─> VR ┬─ pfet_01v8 ∥ hod_trim svt ──X1── 3 nfet diodes ─ VSS
+        │                                                        └─ pfet_01v8_lvt ∥ hod_trim lvt ──X2── 3 nfet diodes ─ VSS
         │  trim[4:0] ─> hod_trim
-        │  hod_mirror: replicas of X1 and X2 -> VB1 (4 I1), VB2 (2 I2)
+        │  hod_mirror: replicas of X1 and X2 -> VB1 (3 I1), VB2 (4 I2)
         │  hod_ring2: 2 stages on VB2 ─> hod_restore ─> clk_fast ┐
         │  hod_ring8: 8 stages on VB1 ─> hod_restore ─> clk_slow ┤
         │  hod_ctrl (SystemVerilog): ring_en, counters, code, ready, ovf <┘
@@ -31,11 +32,11 @@ parallel with the lvt PMOS trims the ratio.
 | block | file | ports |
 |---|---|---|
 | hod_gen | spice/hod_gen.spice | VDD VSS VR X1 X2 |
-| hod_trim | spice/hod_trim.spice | VDD VSS VR X2 T0..T4 |
-| hod_mirror | spice/hod_mirror.spice | VDD VSS X1 X2 VB1 VB2 VBR |
+| hod_trim | spice/hod_trim.spice | VDD VSS VR X1 X2 T0..T4 |
+| hod_mirror | spice/hod_mirror.spice | VDD VSS X1 X2 VB1 VB2 |
 | hod_ring2 | spice/hod_ring2.spice | VDD VSS VB2 EN OP ON |
 | hod_ring8 | spice/hod_ring8.spice | VDD VSS VB1 EN OP ON |
-| hod_restore | spice/hod_restore.spice | VDD VSS VBR INP INN OUT |
+| hod_restore | spice/hod_restore.spice | VDD VSS INP INN OUT |
 | hod_core | spice/hod_core.spice | VDD VSS T0..T4 EN CLK_FAST CLK_SLOW |
 | hod_ctrl | rtl/hod_ctrl.sv | rst_n start nsel[2:0] clk_fast clk_slow ring_en code[13:0] ready ovf |
 | hodtherm | spice/hodtherm.spice | VDD VSS rst_n start nsel0..2 trim0..4 code0..13 ready ovf |
