@@ -455,8 +455,36 @@ tests/tcl/probe.test). Fingers drawn with drain and source swapped read
 positive in ngspice, so every finger adds: gen_ratio gives I1 = 2.208 nA
 extracted against 2.271 nA on the schematic.
 
-**Start-up misses with the drawn generator.** startup bench at tt, 0 degC:
-I1 is 6.90% over its final value at 100 us and I2 2.20% (extracted hod_gen),
-against 0.95% and 0.16% on the schematic. The extracted VR net carries 0.196 pF
-to VSS, most of it the n-well of the branch PMOS, which sits at VR. The fix is
-open (rows startup_i1 and startup_i2 in signoff/pending).
+**Start-up misses with the drawn generator.** startup bench, extracted
+hod_gen and hod_trim, error of I1 and I2 at 100 us (0 and 70 degC):
+
+| corner | I1 | I2 | schematic I1 |
+|---|---|---|---|
+| tt | 23.7% and 1.8% | 9.7% and 1.0% | 0.95% and 0.73% |
+| ss_1v62 | 73.0% and 3.8% | 14.8% and 3.0% | 0.71% and 0.66% |
+| ff_1v98 | 10.5% and 3.5% | 2.3% and 1.8% | 0.20% and 0.99% |
+
+(run folders build/final/startup_C). Cause, from the waveforms at tt and
+0 degC: the charger's comparator node cmp carries the drains of the four
+40 um sense fingers and, drawn, about 56 fF of wire (mostly to VSS and VR).
+The five-high I_T stack that pulls it up gives about 3 nA, so cmp needs about
+15 us to turn the charger on after the kick, and the sense current needs as
+long again to turn it off. By then the branch currents, which grow by e in
+about 3 us near the end, have passed twice their final values, and X1 settles
+from that overshoot with a time constant near 20 us. The drawn VR net also
+carries 0.20 pF to VSS (the branch PMOS well). Trials in a copy of the
+extracted deck at tt and 0 degC, none enough:
+
+| trial | I1 error | I2 error |
+|---|---|---|
+| as drawn | 23.7% | 9.7% |
+| a cascode (W=4 L=1, gate ng) between the sense fingers and cmp, the wire moved to the sense side | 14.6% | 4.9% |
+| the same with the reference stack at half, or 1.7 or 2.5 times its current | 0.3% to 15.9% | 4.5% to 5.4% |
+| the VR charger at half or a quarter of its current | 20.0% to 22.0% | 6.2% to 6.6% |
+| the X1 charger path weaker or removed | 10.7% to 18.6% | 4.6% to 5.2% |
+| the kick's switch xmts left out | 17.9% | 7.2% |
+
+The one trial under 1% for I1 left I2 at 5.3%. The charger needs a decision
+that does not wait on a large node: a charge current that falls as the
+branch currents approach their final values, instead of a bang-bang switch.
+Rows startup_i1 and startup_i2 stay open with these figures.
