@@ -83,7 +83,7 @@ set command [list signoff sim $config trim --corner tt --samples $samples -j $jo
 progress "run: $command"
 set start [clock seconds]
 set status [::hodruns::run_command $command {
-    progress "[llength [glob -nocomplain $out/spec/trim/*/post.log]] trim runs done,\
+    progress "[llength [glob -nocomplain $out/spec/trim/*/command.log]] trim runs started,\
         [expr {[clock seconds] - $start}] s"
 }]
 set seconds [expr {[clock seconds] - $start}]
@@ -102,7 +102,9 @@ for {set word 0} {$word < 32} {incr word} {
 }
 set steps_by_sample {}
 foreach dir [::hodruns::sample_dirs $out/spec/trim $prefix $samples] {
-    set figures [::hodlog::figures [file join $dir run.log] $names]
+    # the trim bench is a command bench (benches/probed.tcl): its deck's
+    # figures are in command.log
+    set figures [::hodlog::figures [file join $dir command.log] $names]
     lappend steps_by_sample [::hodlog::steps [lmap name $names {dict get $figures $name}]]
 }
 progress "read $samples samples of 31 steps"
