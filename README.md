@@ -43,68 +43,93 @@ svt units off the svt PMOS.
 
 ## Results
 
-Every figure below comes from the transistor schematic (no block is drawn
-yet) through `signoff sim signoff/hodtherm.toml BENCH --corner C`; the bench
-and corner are named. The full table, with every row and corner, is written by
-`signoff run` to build/signoff/hodtherm/report.json on each CI run.
+hod_gen, hod_trim, hod_ring2 and hod_ring8 are drawn in Magic (layout/, built
+by `make layout`, below) and every bench simulates their extracted layout;
+hod_mirror, hod_restore and the wiring between blocks are still schematic, and
+the logic runs in Icarus through ngspice's d_cosim (or on the kit's cell
+transistors in the power bench). "Extracted" below means that netlist;
+"schematic" means every block from its schematic. Each figure names its run,
+`signoff sim signoff/hodtherm.toml BENCH --corner C`, at the row's own
+temperatures unless one is named. The full table, every row at every corner,
+is written by `signoff run` to build/signoff/hodtherm/report.json on each CI
+run.
 
-| figure | value | limit | run |
+| figure | value | limit | netlist, run |
 |---|---|---|---|
-| N=8 code at 27 degC against N T_slow/T_fast | 114 against 114.34 (0.34 counts) | 1 count | convert, tt |
-| clock frequencies at 27 degC | f_fast 1.24 MHz, f_slow 86.6 kHz | | convert, tt |
-| N=8 code at 10 degC, nominal word 10 | 132 (the trim target) | | trimsearch converter, tt |
-| conversion power, 27 degC, 1.8 V | not settled: every power-bench run at a step setting that fits CI ended its conversion early with a wrong code, so the earlier 3.34 uW (logic 2.28 uW) and 7.27 uW (logic 5.62 uW) belong to broken conversions (doc/design-notes.md, Power bench time step) | 10 uW | power, power_code, tt |
-| idle power and ready-high power | 0.25 uW and 0.25 uW | 10 uW | power, tt |
-| I2/I1 at word 10, run temperature | 10.0 (tt), 6.6 (ss_1v62), 15.1 (ff_1v98) | | gen |
-| sigma of I2/I1, 30 seeds, 27 degC | 2.0% | 3% | gen, tt |
-| x at 35 degC | 2.60 (tt), 2.46 (ss_1v62), 2.94 (ff_1v98) | 3.3 | gen |
-| headroom VDD - VR, least over 0 to 70 degC | 0.14 V (tt), 0.013 V (ss_1v62), 0.43 V (ff_1v98) | 0.15 V | gen |
-| largest trim step | 3.41% | 4% | trim, every corner at 0, 10 and 70 degC |
-| trim reach at 10 degC, low and high | tt 14.7% and 12.3%, ss_1v62 67.8% and -26.5%, ff_1v98 -25.6% and 74.4% | 0% | trim |
-| period ratio move, 1.62 to 1.98 V, 27 degC | 0.97% at tt | 1.2% | supply, tt |
-| start-up error at 100 us, 0 and 70 degC | under 0.16% (I1 and I2) at every corner | 1% | startup |
-| smallest step across the carries 7/8, 15/16 and 23/24, 30 seeds, 10 degC | 0.11% (seed 16); the 15/16 step has mean 1.00% and sigma 0.47% | above 0% | trim_carries, tt |
+| N=8 code at 27 degC against N T_slow/T_fast | 207 against 206.76 (0.24 counts) | 1 count | extracted, convert, tt |
+| clock frequencies at 27 degC | f_fast 1.123 MHz, f_slow 43.5 kHz | f_fast under 1.3 MHz (plan) | extracted, convert, tt |
+| N=8 span, 0 to 70 degC | 113 (tt), 70 (ss_1v62), 191 (ff_1v98) counts | 40 (plan: 60) | extracted, span |
+| N=8 code at 0 degC at ff_1v98, times 32 | 389, so about 12,448 (an estimate of the N=256 code, not the model's code_fits row) | 14,000 | extracted, span, ff_1v98 |
+| trim search at 10 degC | TRIMSEARCH | 8 counts | extracted, trimsearch |
+| N=8 code after a word change from 31 to 0 and 150 us, against a fresh start | TRIMSETTLE | 1 count | extracted, trimsettle |
+| conversion power, 27 degC, 1.8 V | POWER | 10 uW | schematic and kit cell transistors, power, tt |
+| sigma of I2/I1, 30 seeds, 27 degC | 0.86% at each corner | 3% | extracted, gen |
+| x at 35 degC | 2.53 (tt), 2.11 (ss_1v62), 2.99 (ff_1v98) | 3.3 | extracted, gen |
+| headroom VDD - VR, least over 0 to 70 degC | 0.36 V (tt), 0.071 V (ss_1v62, missed), 0.65 V (ff_1v98) | 0.15 V | extracted, gen |
+| I2/I1 at word 14, 10 degC | 8.01 (tt), 5.16 (ss_1v62), 12.36 (ff_1v98) | | extracted, trim |
+| trim reach at 10 degC | tt 28.3% and 27.7%, ss_1v62 -17.9% (high, missed), ff_1v98 -16.5% (low, missed) | 0% | extracted, trim |
+| largest trim step, 0 and 70 degC | 3.54% (ff_1v98, 0 degC) | 4% | extracted, trim |
+| off trim units' leakage, word 0 or 31, ff_1v98, 70 degC | 0.083% of the branch | 0.5% | extracted, trim |
+| smallest step across the carries 7/8, 15/16 and 23/24, 30 seeds, 10 degC | 0.62% (tt) | above 0% | extracted, trim_carries, tt |
+| period ratio move, 1.62 to 1.98 V, 27 degC | 0.92% | 1.2% | extracted, supply, tt |
+| start-up error at 100 us, 0 and 70 degC | up to 73% (I1, ss_1v62, 0 degC), missed; 0.99% or less on the schematic | 1% | extracted, startup |
+| I1 of the live operating point | 1.25 nA or more | 0.3 nA | extracted, startup |
+| drawn blocks alone | hod_gen I2/I1 6.846 at word 14 (schematic 6.830); ring and array rows in their configurations | | extracted, signoff run signoff/hod_*.toml |
 
 Rows that are not met yet, and parts not built yet, are listed with their
 reasons in signoff/pending. The stretch row error_two_point_stretch is
 printed unmeasured until the model exists; it gates nothing, so it is not on
 that list.
 
+![The drawn blocks: hod_ring2, hod_ring8, hod_trim and hod_gen](doc/layout.png)
+
+doc/layout.png is made by `make layout-png` (scripts/layout_png.py) from the
+GDS that `make layout` draws.
+
 ## Getting started
 
 You need the tools of this machine kind (ngspice 45 with XSPICE and Icarus
-co-simulation, Icarus Verilog, Yosys, Tcl 8.6) and the sky130A kit under
-$PDK_ROOT. The project also needs `signoff`, the sign-off command installed on
-the machine: only its last line SIGNOFF PASS means signed off. Today it ends
-SIGNOFF OPEN, because the rows in signoff/pending are still open.
+co-simulation, Icarus Verilog, Yosys, Magic, Netgen, KLayout's Python module
+as $PYTHON_EXE, Tcl 8.6) and the sky130A kit under $PDK_ROOT. The project
+also needs `signoff`, the sign-off command installed on the machine: only its
+last line SIGNOFF PASS means signed off. Today it ends SIGNOFF OPEN, because
+the rows in signoff/pending are still open.
+
+Draw the four blocks (GDS and Magic's own DRC into build/layout):
+
+    make layout
 
 Run one conversion at typical (N=8, 27 °C, nominal trim word):
 
     make convert
 
-Run the tests (the project's own tests, then `signoff run` on the whole
-configuration, which takes tens of minutes on 8 cores):
+Run the tests (the project's own tests, then `signoff run` on every
+configuration in signoff/, the macro's and one for each drawn block):
 
     make test
 
-Two runs stand outside CI, each through a configuration that it writes into
+Three runs stand outside CI, each through a configuration that it writes into
 build/ and that includes the project's. `make crossings` runs each leaf
 block's shortest bench at four crossings of the specification's ranges and
-writes doc/crossings.md (about 12 minutes on 2 cores; `CROSSINGS=` and
-`BENCHES=` pick a subset). `make trim-mismatch` runs the 32-word trim bench
-in fixed-seed mismatch samples and writes doc/trim-mismatch.md
-(`SAMPLES=100` by default, about 8 minutes on 2 cores; `JOBS=` sets the cores).
+writes doc/crossings.md (`CROSSINGS=` and `BENCHES=` pick a subset).
+`make trim-mismatch` runs the 32-word trim bench in fixed-seed mismatch
+samples and writes doc/trim-mismatch.md (`SAMPLES=100` by default; `JOBS=`
+sets the cores). `make power-convergence` halves the power bench's largest
+step and writes doc/power-convergence.md. Each takes from tens of minutes to
+hours on 2 cores with the extracted blocks.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | spice/ | one subcircuit a block, with the reason for each size beside the device |
+| layout/ | Magic Tcl scripts that draw hod_gen, hod_trim, hod_ring2 and hod_ring8 from the kit's device generators, and their shared drawing helpers |
+| mk/ | make rules for the logic and the layouts |
 | rtl/ | the control logic and its co-simulation top |
 | benches/ | ngspice decks and their post scripts |
 | lib/ | measurement procedures used by the post scripts and the runs outside CI |
 | scripts/ | logic build scripts, the crossings run and the trim mismatch run |
 | trim/ | the production trim procedure |
 | tests/ | the project's own tests (`tclsh tests/run.tcl`) and their inputs |
-| signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | design notes and the review table |
+| signoff/ | the configurations (the macro, and one for each drawn block), the locked limits and the pending list |
+| doc/ | design notes, the review table, the crossings and trim-mismatch records, the layout picture |
