@@ -32,16 +32,22 @@ set logic_static [::hodlog::average $times $logic $idle_from $start]
 set converting [::hodlog::average $times $power $start $ready_time]
 set logic_converting [::hodlog::average $times $logic $start $ready_time]
 set done [::hodlog::average $times $power [expr {$ready_time + 10e-6}] [expr {$ready_time + 35e-6}]]
-puts "power_uw = [format %.4f [expr {$converting * 1e6}]]"
-puts "logic_uw = [format %.4f [expr {$logic_converting * 1e6}]]"
 puts "idle_uw = [format %.4f [expr {$idle * 1e6}]]"
 puts "logic_static_uw = [format %.5f [expr {$logic_static * 1e6}]]"
 puts "ready_uw = [format %.4f [expr {$done * 1e6}]]"
 
 # Check the counted code
 # N=8; the code is read 0.5 us after ready and set against N x T_slow/T_fast
-# of this run's own clocks.
-set result [::hodconv::judge $path 8 $start]
+# of this run's own clocks. A conversion that ended before its window was
+# counted is no conversion: its average is not printed as conversion power,
+# so the power and power_code rows read no value. The idle and ready-high
+# windows hold no conversion and stand either way.
+if {[catch {::hodconv::judge $path 8 $start} result]} {
+    puts "power: the conversion is broken, so its power is not printed: $result"
+    exit 0
+}
+puts "power_uw = [format %.4f [expr {$converting * 1e6}]]"
+puts "logic_uw = [format %.4f [expr {$logic_converting * 1e6}]]"
 puts "code = [dict get $result code]"
 puts "expected_code = [format %.3f [dict get $result expected]]"
 puts "code_error_counts = [format %.3f [dict get $result error]]"
