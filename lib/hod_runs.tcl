@@ -95,6 +95,38 @@ proc ::hodruns::close_row {rows_name row path} {
 }
 
 # Read one TOML value: a basic string, a number, or the text as written
+# Blocks that a configuration simulates from their layouts: the names of its
+# [[cell]] entries that carry a layout key, in their order
+proc ::hodruns::drawn_blocks {root path} {
+    set file [file join $root $path]
+    if {![file readable $file]} {
+        error "hodruns: cannot read $file"
+    }
+    set channel [open $file r]
+    set text [read $channel]
+    close $channel
+    set names {}
+    foreach entry [lrange [split [string map {"\[\[cell\]\]" "\x01"} $text] "\x01"] 1 end] {
+        set body [lindex [split $entry "\["] 0]
+        if {![regexp -line {^\s*name\s*=\s*"([^"]+)"\s*$} $body -> name]} {
+            error "hodruns: a \[\[cell\]\] entry of $file has no name"
+        }
+        if {[regexp -line {^\s*layout\s*=} $body]} {
+            lappend names $name
+        }
+    }
+    return $names
+}
+
+# The netlist that runs of a configuration simulate, in words
+proc ::hodruns::netlist_words {root path} {
+    set names [::hodruns::drawn_blocks $root $path]
+    if {[llength $names] == 0} {
+        return "every block's schematic"
+    }
+    return "[join $names {, }] extracted from their layouts, the other blocks from their schematics"
+}
+
 proc ::hodruns::toml_value {text} {
     if {[regexp {^"((?:[^"\\]|\\.)*)"\s*(#.*)?$} $text -> string]} {
         return [subst -nocommands -novariables $string]

@@ -232,5 +232,25 @@ test run-missing "a command that cannot start fails" -body {
     ::hodruns::run_command [list no_such_command_here]
 } -returnCodes error -match glob -result {*no_such_command_here*}
 
+# Drawn blocks of a configuration
+
+test drawn-known "the blocks with a layout key, in their order" -body {
+    list [::hodruns::drawn_blocks $root tests/cases/runs_cells.toml] \
+        [::hodruns::netlist_words $root tests/cases/runs_cells.toml]
+} -result {{hod_ring8 hod_gen} {hod_ring8, hod_gen extracted from their layouts, the other blocks from their schematics}}
+
+test drawn-none "a configuration with no drawn block runs every schematic" -body {
+    list [::hodruns::drawn_blocks $root tests/cases/runs_config.toml] \
+        [::hodruns::netlist_words $root tests/cases/runs_config.toml]
+} -result {{} {every block's schematic}}
+
+test drawn-no-name "a cell entry without its name fails" -body {
+    ::hodruns::drawn_blocks $root tests/cases/runs_cells_noname.toml
+} -returnCodes error -match glob -result {*entry of * has no name*}
+
+test drawn-missing "a missing configuration fails" -body {
+    ::hodruns::drawn_blocks $root tests/cases/no_such_config.toml
+} -returnCodes error -match glob -result {*cannot read*}
+
 cleanupTests
 file delete -force $temporary

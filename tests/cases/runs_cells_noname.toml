@@ -1,0 +1,3 @@
+# Test configuration: a [[cell]] entry without its name
+[[cell]]
+layout = "build/layout/hod_gen.gds"
