@@ -10,7 +10,7 @@ namespace eval ::hodtrim {
     # Wait after a trim-word change before a conversion starts, so that the
     # generator's stacks have settled (trimsettle bench: the code then reads
     # within 1 count of a fresh start)
-    variable settle_us 150
+    variable settle_us 250
 
     variable word_min 0
     variable word_max 31

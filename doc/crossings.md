@@ -21,40 +21,40 @@ read from the supply bench's run at the crossing's own supply.
 
 | Block | Crossing | Figure | Value | Limit | Netlist | Result |
 |---|---|---|---|---|---|---|
-| hod_gen, hod_trim, hod_mirror | x_ss_0c_1v98 | gen_headroom (gen) | 0.2054 V | at least 0.15 | schematic | pass |
-| hod_gen, hod_trim, hod_mirror | x_ss_0c_1v98 | gen_x (gen) | 2.166 | at most 3.3 | schematic | pass |
-| hod_trim | x_ss_0c_1v98 | trim_step (trim) | 3.287 % | at most 4.0 | schematic | pass |
-| hod_gen | x_ss_0c_1v98 | startup_i1 (startup) | 0.0001234 % | at most 1.0 | schematic | pass |
-| hod_gen | x_ss_0c_1v98 | startup_i2 (startup) | 0.0003033 % | at most 1.0 | schematic | pass |
-| hod_gen | x_ss_0c_1v98 | startup_live (startup) | 1.62 nA | at least 0.3 | schematic | pass |
-| hod_ring2, hod_ring8, hod_restore | x_ss_0c_1v98 | supply_move (supply) | 1.324 % | at most 1.2 | schematic | miss |
-| hod_ring2, hod_ring8, hod_restore | x_ss_0c_1v98 | restored clocks (supply) | clk_fast 548 edges, -0.019 to 2.016 V; clk_slow 45 edges, -0.010 to 2.006 V | 5 edges, full swing | schematic | pass |
-| hod_gen, hod_trim, hod_mirror | x_ff_70c_1v62 | gen_headroom (gen) | 0.0985 V | at least 0.15 | schematic | miss |
-| hod_gen, hod_trim, hod_mirror | x_ff_70c_1v62 | gen_x (gen) | 3.095 | at most 3.3 | schematic | pass |
-| hod_trim | x_ff_70c_1v62 | trim_step (trim) | 2.579 % | at most 4.0 | schematic | pass |
-| hod_gen | x_ff_70c_1v62 | startup_i1 (startup) | 5.066e-05 % | at most 1.0 | schematic | pass |
-| hod_gen | x_ff_70c_1v62 | startup_i2 (startup) | 0 % | at most 1.0 | schematic | pass |
-| hod_gen | x_ff_70c_1v62 | startup_live (startup) | 1.974 nA | at least 0.3 | schematic | pass |
-| hod_ring2, hod_ring8, hod_restore | x_ff_70c_1v62 | supply_move (supply) | 0.1216 % | at most 1.2 | schematic | pass |
-| hod_ring2, hod_ring8, hod_restore | x_ff_70c_1v62 | restored clocks (supply) | clk_fast 506 edges, -0.017 to 1.651 V; clk_slow 35 edges, -0.007 to 1.636 V | 5 edges, full swing | schematic | pass |
-| hod_gen, hod_trim, hod_mirror | x_ss_lowrc_0c_1v62 | gen_headroom (gen) | 0.0104 V | at least 0.15 | schematic | miss |
-| hod_gen, hod_trim, hod_mirror | x_ss_lowrc_0c_1v62 | gen_x (gen) | 2.517 | at most 3.3 | schematic | pass |
-| hod_trim | x_ss_lowrc_0c_1v62 | trim_step (trim) | 2.844 % | at most 4.0 | schematic | pass |
-| hod_gen | x_ss_lowrc_0c_1v62 | startup_i1 (startup) | 0.08516 % | at most 1.0 | schematic | pass |
-| hod_gen | x_ss_lowrc_0c_1v62 | startup_i2 (startup) | 0.0009368 % | at most 1.0 | schematic | pass |
-| hod_gen | x_ss_lowrc_0c_1v62 | startup_live (startup) | 0.5405 nA | at least 0.3 | schematic | pass |
-| hod_ring2, hod_ring8, hod_restore | x_ss_lowrc_0c_1v62 | supply_move (supply) | 3.703 % | at most 1.2 | schematic | miss |
-| hod_ring2, hod_ring8, hod_restore | x_ss_lowrc_0c_1v62 | restored clocks (supply) | clk_fast 188 edges, -0.011 to 1.640 V; clk_slow 15 edges, -0.010 to 1.639 V | 5 edges, full swing | schematic | pass |
-| hod_gen, hod_trim, hod_mirror | x_ff_highrc_70c_1v98 | gen_headroom (gen) | 0.4926 V | at least 0.15 | schematic | pass |
-| hod_gen, hod_trim, hod_mirror | x_ff_highrc_70c_1v98 | gen_x (gen) | 3.025 | at most 3.3 | schematic | pass |
-| hod_trim | x_ff_highrc_70c_1v98 | trim_step (trim) | 2.281 % | at most 4.0 | schematic | pass |
-| hod_gen | x_ff_highrc_70c_1v98 | startup_i1 (startup) | 12.75 % | at most 1.0 | schematic | miss |
-| hod_gen | x_ff_highrc_70c_1v98 | startup_i2 (startup) | 14.16 % | at most 1.0 | schematic | miss |
-| hod_gen | x_ff_highrc_70c_1v98 | startup_live (startup) | 1.931 nA | at least 0.3 | schematic | pass |
-| hod_ring2, hod_ring8, hod_restore | x_ff_highrc_70c_1v98 | supply_move (supply) | 10.75 % | at most 1.2 | schematic | miss |
-| hod_ring2, hod_ring8, hod_restore | x_ff_highrc_70c_1v98 | restored clocks (supply) | clk_fast 736 edges, -0.030 to 2.035 V; clk_slow 56 edges, -0.010 to 1.996 V | 5 edges, full swing | schematic | pass |
+| hod_gen, hod_trim, hod_mirror | x_ss_0c_1v98 | gen_headroom (gen) | 0.4158 V | at least 0.15 | schematic | pass |
+| hod_gen, hod_trim, hod_mirror | x_ss_0c_1v98 | gen_x (gen) | 2.088 | at most 3.3 | schematic | pass |
+| hod_trim | x_ss_0c_1v98 | trim_step (trim) | 3.42 % | at most 4.0 | schematic | pass |
+| hod_gen | x_ss_0c_1v98 | startup_i1 (startup) | 30.48 % | at most 1.0 | schematic | miss |
+| hod_gen | x_ss_0c_1v98 | startup_i2 (startup) | 18.79 % | at most 1.0 | schematic | miss |
+| hod_gen | x_ss_0c_1v98 | startup_live (startup) | 2.201 nA | at least 0.3 | schematic | pass |
+| hod_ring2, hod_ring8, hod_restore | x_ss_0c_1v98 | supply_move (supply) | 3.332 % | at most 1.2 | schematic | miss |
+| hod_ring2, hod_ring8, hod_restore | x_ss_0c_1v98 | restored clocks (supply) | clk_fast 490 edges, -0.020 to 2.020 V; clk_slow 22 edges, -0.009 to 2.007 V | 5 edges, full swing | schematic | pass |
+| hod_gen, hod_trim, hod_mirror | x_ff_70c_1v62 | gen_headroom (gen) | 0.2973 V | at least 0.15 | schematic | pass |
+| hod_gen, hod_trim, hod_mirror | x_ff_70c_1v62 | gen_x (gen) | 2.997 | at most 3.3 | schematic | pass |
+| hod_trim | x_ff_70c_1v62 | trim_step (trim) | 3.06 % | at most 4.0 | schematic | pass |
+| hod_gen | x_ff_70c_1v62 | startup_i1 (startup) | 0.5677 % | at most 1.0 | schematic | pass |
+| hod_gen | x_ff_70c_1v62 | startup_i2 (startup) | 0.3011 % | at most 1.0 | schematic | pass |
+| hod_gen | x_ff_70c_1v62 | startup_live (startup) | 2.729 nA | at least 0.3 | schematic | pass |
+| hod_ring2, hod_ring8, hod_restore | x_ff_70c_1v62 | supply_move (supply) | 0.4717 % | at most 1.2 | schematic | pass |
+| hod_ring2, hod_ring8, hod_restore | x_ff_70c_1v62 | restored clocks (supply) | clk_fast 470 edges, -0.015 to 1.649 V; clk_slow 19 edges, -0.006 to 1.635 V | 5 edges, full swing | schematic | pass |
+| hod_gen, hod_trim, hod_mirror | x_ss_lowrc_0c_1v62 | gen_headroom (gen) | 0.0472 V | at least 0.15 | schematic | miss |
+| hod_gen, hod_trim, hod_mirror | x_ss_lowrc_0c_1v62 | gen_x (gen) | 2.136 | at most 3.3 | schematic | pass |
+| hod_trim | x_ss_lowrc_0c_1v62 | trim_step (trim) | 3.244 % | at most 4.0 | schematic | pass |
+| hod_gen | x_ss_lowrc_0c_1v62 | startup_i1 (startup) | 56.89 % | at most 1.0 | schematic | miss |
+| hod_gen | x_ss_lowrc_0c_1v62 | startup_i2 (startup) | 0.6461 % | at most 1.0 | schematic | pass |
+| hod_gen | x_ss_lowrc_0c_1v62 | startup_live (startup) | 2.33 nA | at least 0.3 | schematic | pass |
+| hod_ring2, hod_ring8, hod_restore | x_ss_lowrc_0c_1v62 | supply_move (supply) | 4.481 % | at most 1.2 | schematic | miss |
+| hod_ring2, hod_ring8, hod_restore | x_ss_lowrc_0c_1v62 | restored clocks (supply) | clk_fast 474 edges, -0.040 to 1.678 V; clk_slow 22 edges, -0.007 to 1.634 V | 5 edges, full swing | schematic | pass |
+| hod_gen, hod_trim, hod_mirror | x_ff_highrc_70c_1v98 | gen_headroom (gen) | 0.7002 V | at least 0.15 | schematic | pass |
+| hod_gen, hod_trim, hod_mirror | x_ff_highrc_70c_1v98 | gen_x (gen) | 3.017 | at most 3.3 | schematic | pass |
+| hod_trim | x_ff_highrc_70c_1v98 | trim_step (trim) | 3.007 % | at most 4.0 | schematic | pass |
+| hod_gen | x_ff_highrc_70c_1v98 | startup_i1 (startup) | 10.57 % | at most 1.0 | schematic | miss |
+| hod_gen | x_ff_highrc_70c_1v98 | startup_i2 (startup) | 5.463 % | at most 1.0 | schematic | miss |
+| hod_gen | x_ff_highrc_70c_1v98 | startup_live (startup) | 2.059 nA | at least 0.3 | schematic | pass |
+| hod_ring2, hod_ring8, hod_restore | x_ff_highrc_70c_1v98 | supply_move (supply) | 0.4231 % | at most 1.2 | schematic | pass |
+| hod_ring2, hod_ring8, hod_restore | x_ff_highrc_70c_1v98 | restored clocks (supply) | clk_fast 394 edges, -0.017 to 2.013 V; clk_slow 16 edges, -0.007 to 1.992 V | 5 edges, full swing | schematic | pass |
 
 Runs (signoff exits 1 when a row misses):
 
-- x_ss_0c_1v98, x_ss_lowrc_0c_1v62: `signoff sim build/crossings/crossings.toml gen startup supply trim --corner x_ss_0c_1v98,x_ss_lowrc_0c_1v62 --at temp=0 --samples 0 -j 2 --out build/crossings/temp_0`, 356 s, exit status 1
-- x_ff_70c_1v62, x_ff_highrc_70c_1v98: `signoff sim build/crossings/crossings.toml gen startup supply trim --corner x_ff_70c_1v62,x_ff_highrc_70c_1v98 --at temp=70 --samples 0 -j 2 --out build/crossings/temp_70`, 340 s, exit status 1
+- x_ss_0c_1v98, x_ss_lowrc_0c_1v62: `signoff sim build/crossings/crossings.toml gen startup supply trim --corner x_ss_0c_1v98,x_ss_lowrc_0c_1v62 --at temp=0 --samples 0 -j 2 --out build/crossings/temp_0`, 504 s, exit status 1
+- x_ff_70c_1v62, x_ff_highrc_70c_1v98: `signoff sim build/crossings/crossings.toml gen startup supply trim --corner x_ff_70c_1v62,x_ff_highrc_70c_1v98 --at temp=70 --samples 0 -j 2 --out build/crossings/temp_70`, 491 s, exit status 1

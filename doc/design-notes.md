@@ -91,7 +91,8 @@ about x/÷ 1.5 matches the plan's x/÷ 1.6 (R2).
 **First trim step too large.** With six units in M2 the trim bench gave a first
 step of 4.9% at tt and 10 degC (schematic). Cause: the measured beta of rho
 against R is 0.31, not 0.2. Fix: nine units in M2, first step 3.26% (trim
-bench, tt, 10 degC), largest step 3.41% at any corner and temperature.
+bench, tt, 10 degC), largest step 3.41% at any corner and temperature. The
+complementary arrays later replaced this array (Trim reach, below).
 
 **Mirror replica in triode at 0 degC.** The I2 replica gave 11.6 nA against
 15.0 nA in branch 2 at tt and 0 degC. Cause: the W=2 L=8 PMOS diode above it
@@ -100,8 +101,10 @@ W=10 L=2 PMOS in the mirrors (VSG about 0.6 V); the copy is now within 4% at
 0, 35 and 70 degC.
 
 **Start-up leakage.** The start-up kick (W=0.42 L=2 nfet, gate on a node held
-low by a loop copy) leaks 0.25% of I1 at ff_1v98 and 70 degC (startup bench),
-against the plan's 0.1%. The start-up error rows are met, so this stays a note.
+low by a loop copy) leaked 0.25% of I1 at ff_1v98 and 70 degC on the first
+cut (startup bench), against the plan's 0.1%. With eight loop copies
+holding the kick's gate it leaks 0.069% (startup bench, schematic) and
+0.072% at most extracted (ff_1v98, 70 degC).
 
 ## Trim reach (three attempts)
 
@@ -402,6 +405,17 @@ never span a 0.3 ns clock edge would take hours. Gear with reltol = 1e-4
 and trtol = 1 is the only setting seen to count correctly so far; a whole
 conversion at it is the reference run for the sweep. The power rows stay
 untrusted until that run and one halving of it agree within 5%.
+
+**The reference setting does not finish.** A whole conversion at gear,
+reltol = 1e-4, trtol = 1 and a largest step of 100 ns (`signoff sim
+signoff/hodtherm.toml power --corner tt --at gear=1 --at reltol=1e-4 --at
+trtol=1 --at max_step=100e-9`, extracted core) had not finished after the
+bench's 40 minutes, and its halving was stopped with it, so no converged
+conversion power exists yet. The committed bench (trap, 10 ns) still ends
+its conversion after 2 slow edges on the extracted core. Its post script now
+prints the idle and ready-high power, which hold no conversion (0.26 and
+0.25 uW at tt, extracted), and no conversion power for a broken conversion;
+the rows power and power_code stay open.
 
 **Static logic current.** With the rings stopped and start low (the 40 us
 before start), the logic supply alone draws 3.9 nW (power bench, every
