@@ -245,6 +245,15 @@ Fix: two tail units in every stage of both rings. With the mirrors of the
 core (VB1 = 4 I1, VB2 = 2 I2) the convert bench at tt gives f_fast 1.24 MHz and
 f_slow 86.6 kHz.
 
+**The N=8 span was 37 counts at ss_1v62.** Cause: the mirrors gave the slow
+ring 4 I1 and the fast ring 2 I2, and the missing headroom at ss pulled the
+cold code down. Fix: VB1 = 3 I1 and VB2 = 4 I2 (the code scale raised on the
+slow side, so that f_fast stays under 1.3 MHz and the logic's power with it).
+Extracted core: N=8 span 113 (tt), 70 (ss_1v62) and 191 (ff_1v98) counts
+(span bench); f_fast 1.123 MHz and f_slow 43.5 kHz at tt, code 207 against
+206.76 (convert bench); 32 times the N=8 code at 0 degC at ff_1v98 is 12,448
+(389 from the span bench), an estimate of the N=256 code under 14,000.
+
 ## Trim layout
 
 Runs of the trim bench with hod_trim's layout key active, `--at temp=70`,
