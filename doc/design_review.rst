@@ -1,110 +1,204 @@
 Design review
 =============
 
-The plan was reviewed twice before circuit work, by reviewers who had only the
-requirements and the plan. Each case below was worked through the plan and then
-checked with the shortest simulation that shows it. The table keeps the cases
-that held, their fix and the run that covers them. Severity is high where a
-limit of the specification or the macro's function is lost, medium where a
-budget is lost.
+The plan was reviewed twice: before circuit work (R1 to R9, and P1 to P4 from
+a second reading of the plan), and after the first cut (C1 to C9, "Hodtherm
+design review of the architecture", Second round). Each case below was worked
+through the plan and then checked with the shortest simulation that shows it.
+The table keeps every case, its fix or the reason for none, and the test or
+run that covers it with its result today. Severity is high where a limit of
+the specification or the macro's function is lost, medium where a budget is
+lost.
+
+Runs are ``signoff sim signoff/hodtherm.toml BENCH --corner C`` unless
+another command is named. "Extracted" means that hod_gen, hod_trim, hod_ring2
+and hod_ring8 are simulated from their drawn layouts (the layout keys of
+signoff/hodtherm.toml), with hod_mirror and hod_restore from their
+schematics; "schematic" means every block from its schematic. Rows that are
+not met are listed with their figures in signoff/pending, which CI prints.
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 34 8 30 22
+   :widths: 6 30 7 30 27
 
    * - Case
      - Failing case
      - Severity
      - Fix, or the reason for none
-     - Covered by
+     - Covered by, and the result today
    * - R1
      - dVth between pfet_01v8 and pfet_01v8_lvt is 0.42 to 0.57 V, so one
        nfet_01v8 a branch gives x near 4.8 and a two-point curvature of
        about 2.8 degC.
      - high
-     - Each branch stands on three diode-connected nfet_01v8. x is 2.46 to
-       2.94 over the corners.
-     - gen bench (figures x and headroom), rows gen_x and gen_headroom
+     - Each branch stands on three diode-connected nfet_01v8.
+     - gen bench, rows gen_x and gen_headroom. Extracted: x = 2.53 (tt),
+       2.11 (ss_1v62), 2.99 (ff_1v98), met; headroom see C1.
    * - R2
      - The lvt PMOS moves about 90 mV at ss and ff, the svt PMOS about
        10 mV, so the ratio spreads by about x/÷ 1.5 and no 5-bit array with
        steps of 4% spans it plus 3 sigma.
      - high
-     - Spread reduced by k = 3. The reach and centring rows at ss and ff
-       stay on the pending list with their figures.
-     - trim and trimsearch benches at every corner
+     - k = 3 shrinks the spread; the reach rows stay open with three
+       recorded attempts (C3).
+     - trim and trimsearch benches at every corner; see C3.
    * - R3
      - A starved stage with only cross-coupled loads latches, so neither
        ring would oscillate.
      - high
      - Symmetric load (diode PMOS with a cross-coupled pair); every stage
        holds one node low with its loads cut from VDD while idle.
-     - ring bench from idle at every corner, both temperature ends and both
-       crossings; convert and span benches
+     - configurations signoff/hod_ring2.toml and signoff/hod_ring8.toml
+       (drawn rings, extracted, from idle at three corners); convert and
+       span benches start the rings from idle. Convert at tt, extracted:
+       met (see C2).
    * - R4
      - 19 flops clocked at 7.5 MHz cost about 6.7 uW of logic.
      - medium
      - f_fast near 1 MHz, only the window synchroniser sees clk_fast
        outside the window, ripple counter behind a clock gate.
-     - power bench (power row)
+     - power bench; see C4.
    * - R5
      - Devices of 10 um2 give a ratio sigma near 6%, and trim units of
        0.6 um2 break monotonicity at the 15/16 carry.
      - high
-     - Branch devices of 20 um2 (nfet, svt PMOS), lvt units of 5.8 um2.
-     - ratio_sigma row (30 seeds); trim bench figure step_min_pct
+     - Branch devices of 100 um2 (each nfet diode) and 55 um2 (M1), lvt
+       units of 5.8 um2.
+     - row ratio_sigma (30 seeds): 0.86% at each corner, extracted. Row
+       trim_carries (30 seeds, 10 degC): smallest carry step 0.62% at tt,
+       extracted; the 32-word sweep under mismatch in doc/trim-mismatch.md.
    * - R6
      - rho follows R to the power beta, so the first trim step is the
        largest.
      - medium
-     - Nine units in M2 give a first step of 3.3% for the measured beta of
-       0.31.
-     - trim bench (step_max_pct)
+     - The complementary arrays make both end steps the largest and hold
+       them under 4% (C6).
+     - row trim_step at 0 and 70 degC: largest step 3.54% (ff_1v98,
+       0 degC), extracted.
    * - R7
      - A hot insertion taken first reads at whatever word the pins hold.
      - medium
      - Readings carry their word, and the 10 degC search refuses a reading
        whose word differs. The two-insertion procedure that pairs readings is
-       not built yet.
-     - trim procedure tests (search part)
+       not built yet (signoff/pending, calibration).
+     - trim procedure tests (tests/tcl/trim.test), search part: pass.
    * - R8
      - A dead ring leaves ready low for ever and the converter call blocks.
      - medium
      - A watchdog in each clock domain ends the conversion with ready and
        ovf; the converter callback times out.
-     - logic smoke test with a stopped clock; trim procedure time-out test
+     - Icarus smoke test with a stopped clk_fast and a stopped clk_slow
+       (make ctrl-test) and the trim procedure's time-out test: pass. The
+       logic bench proper is not built yet (signoff/pending).
    * - R9
      - N for nsel 6 and 7 read as 512 and 1024.
      - low
      - N = 8 << min(nsel, 5).
-     - logic smoke test over nsel 0 to 7
+     - Icarus smoke test over nsel 0 to 7: pass.
    * - P1
      - A stopped ring holds a node at VSS under a diode-connected PMOS, whose
        VSG is then 1.8 V, and draws microamps for as long as the macro idles.
-       No row measured idle power.
      - high
      - The held node's loads are cut from VDD by a series switch. The power
-       bench also measures idle and ready-high power, each held to 10 uW.
-     - ring bench (idle currents); rows power_idle and power_ready
+       bench measures idle and ready-high power, each held to 10 uW.
+     - rows power_idle and power_ready; see C4 for the run.
    * - P2
      - A two-stage ring whose cross-coupled pair is weaker than its diodes
        only rings down.
      - high
-     - The cross-coupled pair is stronger than the diodes in both rings
-       (8 times the diode's W/L was needed for full swing at every corner).
-     - ring bench from idle at every corner and crossing, with restorer load
+     - The cross-coupled pair is 8 times the diode's W/L in both rings.
+     - signoff/hod_ring2.toml and signoff/hod_ring8.toml (extracted rings
+       at three corners); convert bench.
    * - P3
      - The fallback to k = 2 gives x near 4 at ff, and the curvature alone
        then takes the error budget.
      - high
      - k = 2 is not used, and x is held to 3.3 at every corner. The cost is
-       headroom at ss, 0 degC and 1.62 V, which k = 3 cannot meet with
-       nfet_01v8 diodes.
-     - rows gen_x (met) and gen_headroom (open at ss)
+       headroom at ss, 0 degC and 1.62 V (C1).
+     - row gen_x: 2.99 at ff_1v98, extracted, met.
    * - P4
      - A generator that never starts passes a start-up test that compares
        I1 with the end of its own transient.
      - high
      - The final value comes from a separate operating point, which must
        carry at least 0.3 nA of I1.
-     - startup bench, row startup_live
+     - row startup_live: at least 1.25 nA at every corner and both
+       temperature ends, extracted, met.
+   * - C1
+     - VR stood 0.013 V under VDD at ss, 0 degC, 1.62 V, so I_T left its
+       current-source region; a design note said that widening moved VR by
+       under 0.1 V.
+     - high
+     - Stacks of W/L 400 (five fingers of 40/0.5). The note was wrong: a
+       run with separate instances gives the kit's 0.83 V at ten times the
+       W/L, and the old deck had changed W with alterparam, which keeps the
+       model bin (doc/design-notes.md, "Widening does move VR"). Wider
+       stacks reach further but break the start-up rows; six attempts are
+       recorded ("Headroom against start-up").
+     - row gen_headroom: 0.071 V at ss_1v62 (extracted), missed, listed in
+       signoff/pending; 0.36 V at tt and 0.65 V at ff_1v98.
+   * - C2
+     - N=8 span 37 counts at ss_1v62, under the specification's 40.
+     - high
+     - The mirrors give VB1 = 3 I1 and VB2 = 4 I2 (was 4 I1 and 2 I2).
+     - row code_span (span bench): at least 70 counts at every corner (113 at tt, 70 at ss_1v62, 191 at ff_1v98), extracted, met. 32 times the N=8 code at 0 degC at ff_1v98 is 12,448, an estimate of the N=256 code (the model's code_fits row is not built yet). Convert at tt, extracted: code 207 against 206.76 (0.24 counts), met.
+   * - C3
+     - The lvt-only trim spanned x1.54 in rho against the x2.82 that one
+       10 degC target needs at ss and ff with 3 sigma.
+     - high
+     - Complementary arrays (10 lvt and 11 svt base units). They span x1.97
+       at tt; two further attempts (smaller bases; stacks trimmed too) are
+       recorded in doc/design-notes.md, "Trim reach (three attempts)", and
+       not taken.
+     - rows trim_reach_low and trim_reach_high at 10 degC, extracted:
+       -16.5% (ff_1v98) and -17.9% (ss_1v62), missed and listed. Row
+       trim_centre (trimsearch): 41 counts at ff_1v98, where the search saturates at word 0 (code 256 against 215), missed and listed; 1 count at ss_1v62 (word 29, with the generator's schematic).
+   * - C4
+     - The logic's power read 0.58, 2.28 and 5.62 uW with the bench and
+       time step, so the power row rested on an unconverged figure.
+     - medium
+     - The power bench checks the code its gates counted (row power_code),
+       prints the logic's static power, and takes its step settings as
+       parameters; make power-convergence halves the step.
+     - not settled. The committed bench's conversion breaks after 2 slow edges on the extracted core, and the one setting seen to count correctly did not finish in 40 minutes (doc/design-notes.md, "The reference setting does not finish"): rows power and power_code listed. Idle 0.26 uW and ready-high 0.25 uW (power bench, tt, extracted), met; the logic's static power 3.9 nW.
+   * - C5
+     - Wider stacks hold about 3 pC, which I_T alone needs about 180 us to
+       deliver; a word change then settles slowly.
+     - high
+     - A stack charger in hod_gen, switched by the branch currents sensed
+       on two fingers of each bottom diode, and a switch that keeps the
+       kick's flood of I_T out of VR. The procedure waits settle_us = 250
+       after a word change (trim/hod_trim.tcl).
+     - rows startup_i1 and startup_i2: met at every corner on the schematic
+       (worst 0.99% at ff_1v98, 70 degC), but missed with the drawn
+       generator (up to 73% at ss_1v62, 0 degC; doc/design-notes.md, "Start-up
+       misses with the drawn generator"), listed. Row trim_settle (word 31 to 0, 250 us, 10 degC): 0 counts at every corner, extracted, met.
+   * - C6
+     - With 10 base units on each side, the svt end step reaches 4.0 to 4.1%.
+     - medium
+     - 10 lvt and 11 svt base units.
+     - row trim_step at 0 and 70 degC: at most 3.54%, extracted, met.
+   * - C7
+     - An off unit with its gate on VR leaks; at ff and 70 degC the off
+       units carried up to 21.8% of I2.
+     - high
+     - Off gates go to VDD through hvt pull-ups in a well at VDD, with
+       transmission gates of L = 4 um. The bench counts the junctions' own
+       leakage, not gmin for each extracted device.
+     - row trim_off_share (trim bench, ff_1v98, 70 degC): 0.083%,
+       extracted, met.
+   * - C8
+     - Raising the code scale on the fast side would take the logic past
+       the power limit.
+     - medium
+     - The ratio was raised on the slow side (3 I1 into VB1), f_fast stays
+       under 1.3 MHz at tt.
+     - convert bench at tt: f_fast 1.123 MHz and f_slow 43.5 kHz at tt, extracted; the logic's power at that rate is not settled (C4).
+   * - C9
+     - The restorer no longer used VBR, but the port remained and the
+       mirror still drove a leg into it.
+     - low
+     - The port and the leg are gone (spice/hod_restore.spice,
+       spice/hod_mirror.spice).
+     - the two netlists and every bench that uses them; the convert bench
+       at tt runs with them (code 207 against 206.76, extracted).

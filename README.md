@@ -60,9 +60,10 @@ run.
 | clock frequencies at 27 degC | f_fast 1.123 MHz, f_slow 43.5 kHz | f_fast under 1.3 MHz (plan) | extracted, convert, tt |
 | N=8 span, 0 to 70 degC | 113 (tt), 70 (ss_1v62), 191 (ff_1v98) counts | 40 (plan: 60) | extracted, span |
 | N=8 code at 0 degC at ff_1v98, times 32 | 389, so about 12,448 (an estimate of the N=256 code, not the model's code_fits row) | 14,000 | extracted, span, ff_1v98 |
-| trim search at 10 degC | TRIMSEARCH | 8 counts | extracted, trimsearch |
-| N=8 code after a word change from 31 to 0 and 150 us, against a fresh start | TRIMSETTLE | 1 count | extracted, trimsettle |
-| conversion power, 27 degC, 1.8 V | POWER | 10 uW | schematic and kit cell transistors, power, tt |
+| trim search at 10 degC, N=8 code against the target 215 | 41 counts at ff_1v98 (saturated at word 0, code 256), missed; 1 count at ss_1v62 (word 29, generator schematic) | 8 counts | extracted, trimsearch |
+| N=8 code after a word change from 31 to 0 and the procedure's 250 us, against a fresh start, 10 degC | 0 counts at every corner | 1 count | extracted, trimsettle |
+| conversion power, 27 degC, 1.8 V | not settled: the committed bench's conversion breaks after 2 slow edges, and the one setting seen to count correctly did not finish in 40 minutes (doc/design-notes.md) | 10 uW | extracted, logic on the kit's cell transistors, power, tt |
+| idle and ready-high power | 0.26 uW and 0.25 uW; the logic's static power 3.9 nW | 10 uW | extracted, power, tt |
 | sigma of I2/I1, 30 seeds, 27 degC | 0.86% at each corner | 3% | extracted, gen |
 | x at 35 degC | 2.53 (tt), 2.11 (ss_1v62), 2.99 (ff_1v98) | 3.3 | extracted, gen |
 | headroom VDD - VR, least over 0 to 70 degC | 0.36 V (tt), 0.071 V (ss_1v62, missed), 0.65 V (ff_1v98) | 0.15 V | extracted, gen |
