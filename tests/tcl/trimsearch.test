@@ -337,7 +337,13 @@ test convert-known "a run at word 7 writes its deck and reads code 194" -body {
         [regexp -line {^\.param word=7 from=7 tchange=20e-6 nsel=0 } $deck]
 } -result {194 7 ok 1}
 
-test convert-change "a run after a word change holds the old word until the change and starts the settle time later" -body {
+test convert-change "a run after a word change holds the old word until the change and starts the settle time later" -setup {
+    # the fake converter's table holds enough slow edges for a start near 200 us
+    set kept $::hodtrim::settle_us
+    set ::hodtrim::settle_us 150
+} -cleanup {
+    set ::hodtrim::settle_us $kept
+} -body {
     use_fake good
     set reading [::trimsearch::convert 0 8 {} 31 40e-6]
     set channel [open [file join $scratch word_0_from_31 conversion.sp] r]
