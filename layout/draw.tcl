@@ -186,3 +186,40 @@ proc port_label {name x0 y0 x1 y1 layer index} {
     label $name c $layer
     port make $index
 }
+
+# ---- work folder and output -------------------------------------------------
+
+# Empty the block's work folder under build/layout, move into it and set the
+# internal snap; return the output folder build/layout
+proc start_block {name} {
+    set root [file dirname [file dirname [file normalize [info script]]]]
+    set out [file join $root build layout]
+    set work [file join $out $name.work]
+    file mkdir $work
+    foreach f [glob -nocomplain -directory $work *.mag] {file delete $f}
+    cd $work
+    snap internal
+    return $out
+}
+
+# Run Magic's DRC on the top cell and write out/name.gds only when it finds
+# nothing; every line printed begins with the tag, the first three places of
+# each rule broken are printed in um
+proc finish_block {tag name out} {
+    select top cell
+    drc check
+    drc catchup
+    set errors [drc listall count total]
+    puts "$tag: Magic DRC of $name: $errors errors"
+    if {$errors != 0} {
+        foreach {why boxes} [drc listall why] {
+            puts "$tag: error: [llength $boxes] x $why"
+            foreach b [lrange $boxes 0 2] {
+                puts "$tag:   at [lmap v $b {format %.3f [expr {$v * 0.005}]}]"
+            }
+        }
+        return
+    }
+    gds write [file join $out $name.gds]
+    puts "$tag: wrote [file join $out $name.gds]"
+}

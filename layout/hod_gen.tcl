@@ -381,34 +381,13 @@ proc make_resistor {} {
 # Errors are printed, and the GDS is written only when Magic's DRC finds
 # nothing.
 proc draw_all {} {
-    set root [file dirname [file dirname [file normalize [info script]]]]
-    set out [file join $root build layout]
-    set work [file join $out hod_gen.work]
-    file mkdir $work
-    foreach f [glob -nocomplain -directory $work *.mag] {file delete $f}
-    cd $work
-    snap internal
+    set out [start_block hod_gen]
     puts "hod_gen: drawing the devices"
     make_devices
     make_resistor
     puts "hod_gen: drawing hod_gen"
     draw_gen hod_gen
-    select top cell
-    drc check
-    drc catchup
-    set errors [drc listall count total]
-    puts "hod_gen: Magic DRC of hod_gen: $errors errors"
-    if {$errors != 0} {
-        foreach {why boxes} [drc listall why] {
-            puts "hod_gen: error: [llength $boxes] x $why"
-            foreach b [lrange $boxes 0 2] {
-                puts "hod_gen:   at [lmap v $b {expr {$v * 0.005}}]"
-            }
-        }
-        return
-    }
-    gds write [file join $out hod_gen.gds]
-    puts "hod_gen: wrote [file join $out hod_gen.gds]"
+    finish_block hod_gen hod_gen $out
 }
 
 if {[catch {draw_all} message]} {

@@ -314,30 +314,12 @@ proc build_ring {name vbname cuts} {
 }
 
 proc draw_all {name vbname cuts} {
-    set root [file dirname [file dirname [file normalize [info script]]]]
-    set out [file join $root build layout]
-    set work [file join $out $name.work]
-    file mkdir $work
-    foreach f [glob -nocomplain -directory $work *.mag] {file delete $f}
-    cd $work
-    snap internal
+    set out [start_block $name]
     puts "hod_ring: drawing the devices"
     make_devices
     puts "hod_ring: drawing the stage"
     draw_stage hod_ring_stage
     puts "hod_ring: drawing $name, [llength $cuts] stages"
     draw_ring $name $vbname $cuts
-    select top cell
-    drc check
-    drc catchup
-    set errors [drc listall count total]
-    puts "hod_ring: Magic DRC of $name: $errors errors"
-    if {$errors != 0} {
-        foreach {why boxes} [drc listall why] {
-            puts "hod_ring: error: [llength $boxes] x $why"
-        }
-        return
-    }
-    gds write [file join $out $name.gds]
-    puts "hod_ring: wrote [file join $out $name.gds]"
+    finish_block hod_ring $name $out
 }

@@ -416,33 +416,12 @@ proc build_trim {} {
 
 proc draw_all {name} {
     global lvt_unit svt_unit lvt_rows svt_rows
-    set root [file dirname [file dirname [file normalize [info script]]]]
-    set out [file join $root build layout]
-    set work [file join $out $name.work]
-    file mkdir $work
-    foreach f [glob -nocomplain -directory $work *.mag] {file delete $f}
-    cd $work
-    snap internal
+    set out [start_block $name]
     puts "hod_trim: drawing the devices: lvt unit $lvt_unit in $lvt_rows rows, svt unit $svt_unit in $svt_rows rows"
     make_devices
     lassign [draw_trim $name] w h
     puts "hod_trim: $name is [format %.2f $w] um wide inside its columns and [format %.2f $h] um high"
-    select top cell
-    drc check
-    drc catchup
-    set errors [drc listall count total]
-    puts "hod_trim: Magic DRC of $name: $errors errors"
-    if {$errors != 0} {
-        foreach {why boxes} [drc listall why] {
-            puts "hod_trim: error: [llength $boxes] x $why"
-            foreach b [lrange $boxes 0 2] {
-                puts "hod_trim:   at [lmap v $b {format %.3f [expr {$v * 0.005}]}]"
-            }
-        }
-        return
-    }
-    gds write [file join $out $name.gds]
-    puts "hod_trim: wrote [file join $out $name.gds]"
+    finish_block hod_trim $name $out
 }
 
 build_trim
