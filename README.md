@@ -72,7 +72,7 @@ run.
 | largest trim step, 0 and 70 degC | 3.54% (ff_1v98, 0 degC) | 4% | extracted, trim |
 | off trim units' leakage, word 0 or 31, ff_1v98, 70 degC | 0.083% of the branch | 0.5% | extracted, trim |
 | smallest step across the carries 7/8, 15/16 and 23/24, 30 seeds, 10 degC | 0.62% (tt) | above 0% | extracted, trim_carries, tt |
-| period ratio move, 1.62 to 1.98 V, 27 degC | 0.92% | 1.2% | extracted, supply, tt |
+| period ratio move, 1.62 to 1.98 V, 27 degC | 0.92% (tt), 1.49% (ss_1v62, missed), 0.65% (ff_1v98) | 1.2% | extracted, supply |
 | start-up error at 100 us, 0 and 70 degC | up to 73% (I1, ss_1v62, 0 degC), missed; 0.99% or less on the schematic | 1% | extracted, startup |
 | I1 of the live operating point | 1.25 nA or more | 0.3 nA | extracted, startup |
 | drawn blocks alone | hod_gen I2/I1 6.846 at word 14 (schematic 6.830); ring and array rows in their configurations | | extracted, signoff run signoff/hod_*.toml |

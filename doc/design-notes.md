@@ -254,6 +254,15 @@ Extracted core: N=8 span 113 (tt), 70 (ss_1v62) and 191 (ff_1v98) counts
 206.76 (convert bench); 32 times the N=8 code at 0 degC at ff_1v98 is 12,448
 (389 from the span bench), an estimate of the N=256 code under 14,000.
 
+**The period ratio moves 1.49% with the supply at ss.** supply bench,
+27 degC: 0.92% at tt, 1.49% at ss_1v62 and 0.65% at ff_1v98 with the drawn
+blocks (limit 1.2%); 6.25% at ss_1v62 with every block's schematic (`--schematic`),
+against 0.36% on the first cut's schematic. The ratio falls as the supply
+rises (18.13 at 1.62 V, 17.86 at 1.98 V, extracted). Cause not found yet: since
+the first cut the stacks, the mirrors and the rings' tails changed, and the
+drawn rings run about three times slower than their schematics. Row
+supply_move stays open at ss.
+
 ## Trim layout
 
 Runs of the trim bench with hod_trim's layout key active, `--at temp=70`,
