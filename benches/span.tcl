@@ -29,6 +29,9 @@ proc span_main {} {
     }
     puts "code_error_counts = [format %.3f [::hodmeas::worst_max $errors]]"
     puts "span_counts = [expr {$code(0) - $code(70)}]"
+    # An estimate, not a measurement: the N=256 code at 0 degC as 32 times the
+    # N=8 code (the model's code_fits row measures it)
+    puts "code_n256_estimate_0c = [expr {32 * $code(0)}]"
 }
 
 span_main

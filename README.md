@@ -105,7 +105,9 @@ Run one conversion at typical (N=8, 27 °C, nominal trim word):
     make convert
 
 Run the tests (the project's own tests, then `signoff run` on every
-configuration in signoff/, the macro's and one for each drawn block):
+configuration in signoff/, the macro's and one for each drawn block; about
+34 minutes on 8 cores from a clean clone, most of it the macro's trim search
+at ff):
 
     make test
 

@@ -28,7 +28,7 @@ the width with `alterparam`, and "Sign-off notes", Simulation, says that
 sweep across bins prints the old bin's figure: the likely cause of its flat
 result. Geometry is now swept only with separate instances or separate runs.
 
-**Headroom against start-up (three attempts).** Stacks of W/L 400
+**Headroom against start-up (six attempts).** Stacks of W/L 400
 (W = 200, L = 0.5, five fingers) give 0.068 V of headroom at ss_1v62 and
 0 degC (gen bench, schematic; 0.35 V at tt, 0.64 V at ff_1v98), short of the
 0.15 V of row gen_headroom. Each wider or lower-current stack that reached
@@ -44,13 +44,14 @@ decks were not kept):
 | L = 0.25 or 0.35 um at equal area | below 0.068 V | |
 | L = 0.75 or 1.0 um at equal area | below 0.068 V | |
 | I_T halved again, W/L 400 | 0.142 V | 15% |
-| I_T servo with a booster branch, W/L 560 | 0.149 to 0.153 V | 7% or more |
+| I_T servo with a booster branch, W/L 480 | 0.149 to 0.153 V | 7% or more |
 
 The short devices lose to their higher threshold ("Sign-off notes",
 Simulation), and the long ones to their lower W/L per area. A booster that
 injects into X1 or the stack's inner nodes also moves x whenever it is not
-fully off at rest. The row stays open at 0.068 V with W/L 400, which keeps
-every start-up row met.
+fully off at rest. The row stays open at 0.068 V with W/L 400 (0.071 V extracted), which kept
+every start-up row met on the schematic, though not once the generator was
+drawn (Start-up misses with the drawn generator, below).
 
 **The stacks take 200 us to charge.** With W/L 400 the stacks hold about
 3 pC, and I_T alone, after the kick, needed about 200 us (startup bench,
@@ -78,7 +79,8 @@ of I1 at 0 and 70 degC: tt 0.95% and 0.73%, ss_1v62 0.71% and 0.66%, ff_1v98
 not help: a weaker kick (L = 4 to 16 um: 1.03 to 1.04%) and a sink that
 discharges VR while the branches carry more than 1.25 I_T (1.4% to 10.6%,
 because I1 lags I2 and the sink undershoots). The margin at ff and 70 degC
-is small; the extracted core is judged by the same rows.
+is small, and the drawn generator misses by far more (Start-up misses with
+the drawn generator, below).
 
 **x with k = 3.** gen bench, schematic, fitted over 0, 35 and 70 degC:
 x = 2.60 (tt), 2.46 (ss_1v62), 2.94 (ff_1v98), all under 3.3.
@@ -98,7 +100,9 @@ complementary arrays later replaced this array (Trim reach, below).
 15.0 nA in branch 2 at tt and 0 degC. Cause: the W=2 L=8 PMOS diode above it
 needed about 0.8 V, leaving the replica's top device under 0.1 V of VDS. Fix:
 W=10 L=2 PMOS in the mirrors (VSG about 0.6 V); the copy is now within 4% at
-0, 35 and 70 degC.
+0, 35 and 70 degC. The mirrors now use W=2 L=2 fingers in both the diode and
+its copies, which gave the expected ratios where narrow copies of a wide
+diode did not.
 
 **Start-up leakage.** The start-up kick (W=0.42 L=2 nfet, gate on a node held
 low by a loop copy) leaked 0.25% of I1 at ff_1v98 and 70 degC on the first
@@ -116,7 +120,8 @@ ratio R = (W/L)2/(W/L)1 as R^beta with beta near 0.25 at tt (0.31 at the
 worst corner and temperature), so the largest possible span of a linear
 array is limited by its end steps. Trim bench at 10 degC, `signoff sim
 signoff/hodtherm.toml trim --corner C --at temp=10`, schematic unless said;
-the 3 sigma of each corner is the trim bench's own.
+3 sigma is the trim bench's 9%, three times the specification's 3% sigma of
+I2/I1.
 
 **Attempt 1, the complementary arrays (the design).** Bit k adds 2^k lvt
 units of 1.2/4.8 beside M2 (10 base units) and takes 2^k svt units of 10/0.5
@@ -148,16 +153,20 @@ copy: the ratio of the ring tail currents to rho falls from 1.39 at word 0 to
 about x1.3. Not taken: a trimmed stack needs a mirror that copies each
 branch through the same switched units.
 
-The reach rows stay open with attempt 1's figures, and trim_centre with
-them: at 10 degC the highest word at ss_1v62 (7.354) and the lowest at
-ff_1v98 (8.569) miss the target by 8.0% and 7.2%, about 17 and 15 counts of the
-N=8 code target 215, against the row's 8.
+The reach rows stay open with attempt 1's figures; extracted, they read
+-17.9% at ss_1v62 and -16.5% at ff_1v98. trim_centre judges the search's N=8
+code, not rho, and the rings turn a unit of rho into more code at ss and ff
+than at tt (about 31 and 29 counts against 27 at 10 degC). So the search
+meets it at ss_1v62 (1 count, word 29) but misses at ff_1v98 by 41 counts:
+it saturates at word 0 with code 256 against the target 215 (trimsearch
+bench, extracted trim and rings; the ss run had the generator's schematic).
 
 **Off units at ff and 70 degC.** With the gates of off units on VDD through
 hvt pull-ups, the off share at ff_1v98, 70 degC was 0.52%: the leak came
 through the transmission gates' nfets (L = 1 um) from the VDD-held gate
-node into X1. L = 4 um gives 0.48% (schematic, default gmin), and 0.080% once
-the bench stops counting gmin (see Trim layout).
+node into X1. L = 4 um gives 0.48% (schematic, default gmin); the bench now takes what
+the array gives through its port, 0.083% at ff_1v98 and 70 degC extracted
+(see Trim layout).
 
 ## Benches
 
@@ -296,6 +305,15 @@ so the layout can't hold fewer instances than units. Fix: the trim bench sets
 which the models hold, and not a conductance for each instance. Trim bench,
 ff_1v98, 70 degC, hod_trim extracted: off_share_pct 0.080% (row met); the
 largest step 3.23% against 3.24% on the schematic at the default gmin.
+
+**The branch-current balance went negative with the drawn generator.** Once
+hod_gen was drawn too, off_share_pct read -0.57% to -0.87% at every corner:
+the sum of M1's eleven extracted fingers exceeded the bottom diode's current,
+so the old figure (branch current less M1's channel) was no longer a leak.
+Fix: the trim bench reads what the array itself gives into X1 (word 31) or X2
+(word 0) through a 0 V source at its port, which is the off units' and their
+selectors' leakage whatever the generator's netlist: 0.083% (ff_1v98),
+0.059% (tt) and 0.040% (ss_1v62) at 70 degC, extracted.
 
 ## Measurement code
 
