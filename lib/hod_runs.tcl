@@ -24,11 +24,27 @@ proc ::hodruns::spec_rows {root path} {
 
 proc ::hodruns::read_spec_file {root path rows_name seen_name} {
     upvar 1 $rows_name rows $seen_name seen
-    set full [file join $root $path]
-    if {$full in $seen} {
+    set file [read_tables $root $path]
+    if {[dict get $file full] in $seen} {
         error "hodruns: $path is included twice"
     }
-    lappend seen $full
+    lappend seen [dict get $file full]
+    foreach {name table} [dict get $file tables] {
+        if {$name eq "spec"} {
+            close_row rows $table $path
+        }
+    }
+    foreach include [dict get $file includes] {
+        read_spec_file $root $include rows seen
+    }
+}
+
+# Read one configuration file, without its includes: its full path, the
+# files it includes, and each [[NAME]] table as NAME and a dict of its keys,
+# in the file's order. Only strings and numbers are read; other values are
+# kept as written.
+proc ::hodruns::read_tables {root path} {
+    set full [file join $root $path]
     if {![file readable $full]} {
         error "hodruns: cannot read configuration $path"
     }
@@ -37,7 +53,7 @@ proc ::hodruns::read_spec_file {root path rows_name seen_name} {
     close $channel
 
     set section top
-    set row {}
+    set tables {}
     set includes {}
     set number 0
     foreach line [split $text \n] {
@@ -47,15 +63,12 @@ proc ::hodruns::read_spec_file {root path rows_name seen_name} {
             continue
         }
         if {[regexp {^\[\[\s*([A-Za-z_.]+)\s*\]\]} $line -> name]} {
-            close_row rows $row $path
             set section $name
-            set row [expr {$name eq "spec" ? [dict create] : {}}]
+            lappend tables $name [dict create]
             continue
         }
         if {[regexp {^\[\s*([A-Za-z_.]+)\s*\]} $line -> name]} {
-            close_row rows $row $path
             set section $name
-            set row {}
             continue
         }
         if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(.*)$} $line -> key value]} {
@@ -64,17 +77,15 @@ proc ::hodruns::read_spec_file {root path rows_name seen_name} {
         set value [toml_value $value]
         if {$section eq "top" && $key eq "include"} {
             lappend includes $value
-        } elseif {$section eq "spec"} {
-            if {[dict exists $row $key]} {
-                error "hodruns: $path line $number sets $key twice in one row"
+        } elseif {[llength $tables] > 0 && $section eq [lindex $tables end-1]} {
+            set table [lindex $tables end]
+            if {[dict exists $table $key]} {
+                error "hodruns: $path line $number sets $key twice in one table"
             }
-            dict set row $key $value
+            lset tables end [dict set table $key $value]
         }
     }
-    close_row rows $row $path
-    foreach include $includes {
-        read_spec_file $root $include rows seen
-    }
+    return [dict create full $full includes $includes tables $tables]
 }
 
 proc ::hodruns::close_row {rows_name row path} {
@@ -94,25 +105,19 @@ proc ::hodruns::close_row {rows_name row path} {
     dict set rows $name $row
 }
 
-# Read one TOML value: a basic string, a number, or the text as written
 # Blocks that a configuration simulates from their layouts: the names of its
 # [[cell]] entries that carry a layout key, in their order
 proc ::hodruns::drawn_blocks {root path} {
-    set file [file join $root $path]
-    if {![file readable $file]} {
-        error "hodruns: cannot read $file"
-    }
-    set channel [open $file r]
-    set text [read $channel]
-    close $channel
     set names {}
-    foreach entry [lrange [split [string map {"\[\[cell\]\]" "\x01"} $text] "\x01"] 1 end] {
-        set body [lindex [split $entry "\["] 0]
-        if {![regexp -line {^\s*name\s*=\s*"([^"]+)"\s*$} $body -> name]} {
-            error "hodruns: a \[\[cell\]\] entry of $file has no name"
+    foreach {name table} [dict get [read_tables $root $path] tables] {
+        if {$name ne "cell"} {
+            continue
         }
-        if {[regexp -line {^\s*layout\s*=} $body]} {
-            lappend names $name
+        if {![dict exists $table name]} {
+            error "hodruns: a \[\[cell\]\] entry of $path has no name"
+        }
+        if {[dict exists $table layout]} {
+            lappend names [dict get $table name]
         }
     }
     return $names
@@ -127,6 +132,7 @@ proc ::hodruns::netlist_words {root path} {
     return "[join $names {, }] extracted from their layouts, the other blocks from their schematics"
 }
 
+# Read one TOML value: a basic string, a number, or the text as written
 proc ::hodruns::toml_value {text} {
     if {[regexp {^"((?:[^"\\]|\\.)*)"\s*(#.*)?$} $text -> string]} {
         return [subst -nocommands -novariables $string]
