@@ -150,6 +150,23 @@ proc row_width {kind groups} {
     return [expr {[lindex [row_plan $kind $groups] 0] + 2 * 0.145}]
 }
 
+# Draw an array's rows from y upwards, each centred in width w, with their
+# tracks from -0.4 to xb; return the rows' tracks, bottom first, and the y
+# above the last row
+proc draw_rows {kind rows_groups w y xb} {
+    set tracks {}
+    set r 0
+    foreach groups $rows_groups {
+        puts "hod_trim: drawing $kind row $r"
+        set x0 [expr {($w - [row_width $kind $groups]) / 2.0}]
+        set t [draw_row $kind $x0 $y $groups -0.4 $xb]
+        lappend tracks $t
+        set y [expr {[dict get $t vrg] + 0.5}]
+        incr r
+    }
+    return [list $tracks $y]
+}
+
 # Draw one array row of units from x0 (its diffusion's left edge), its
 # tracks based at y and running from xa to xb. groups lists the row's slots;
 # a dummy stands at each end. Returns the tracks' heights: vr, drain, g0 up
@@ -328,27 +345,11 @@ proc draw_trim {name} {
     set y [expr {$vr_bot + 0.6}]
     lappend taps $y
     set y [expr {$y + 0.4}]
-    set svt_tracks {}
-    for {set r 0} {$r < $svt_rows} {incr r} {
-        puts "hod_trim: drawing svt row $r"
-        set groups [lindex $svt_groups $r]
-        set x0 [expr {($w - [row_width svt $groups]) / 2.0}]
-        set t [draw_row svt $x0 $y $groups -0.4 $xcvr]
-        lappend svt_tracks $t
-        set y [expr {[dict get $t vrg] + 0.5}]
-    }
+    lassign [draw_rows svt $svt_groups $w $y $xcvr] svt_tracks y
     set y [expr {$y + 0.2}]
     lappend taps $y
     set y [expr {$y + 0.4}]
-    set lvt_tracks {}
-    for {set r 0} {$r < $lvt_rows} {incr r} {
-        puts "hod_trim: drawing lvt row $r"
-        set groups [lindex $lvt_groups $r]
-        set x0 [expr {($w - [row_width lvt $groups]) / 2.0}]
-        set t [draw_row lvt $x0 $y $groups -0.4 $xcvr]
-        lappend lvt_tracks $t
-        set y [expr {[dict get $t vrg] + 0.5}]
-    }
+    lassign [draw_rows lvt $lvt_groups $w $y $xcvr] lvt_tracks y
     set y [expr {$y + 0.2}]
     lappend taps $y
     set top [expr {$y + 0.6}]
