@@ -15,6 +15,13 @@
 .model hod_ctrl_rtl d_cosim simulation="ivlng"
 + sim_args=["@ROOT@/build/ctrl/hod_ctrl.vvp"] delay=300p
 
+* solver settings
+* ngspice lowers trtol to 1 wherever XSPICE devices stand, here the logic's
+* bridges, although the analog rings set the step. KLU and trtol 7 took a tt
+* conversion at word 8 from 3.5 to 2.4 min on one thread, and moved
+* N T_slow/T_fast by 0.03 counts (design notes, "Conversion run time").
+.option klu xtrtol=7
+
 .param word=@WORD@ from=@FROM@ tchange=@CHANGE@ nsel=@NSEL@ tstart=@START@
 
 * supply

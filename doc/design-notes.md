@@ -217,6 +217,29 @@ run ended its conversion at 164 us with code 16383, so it is no power
 figure; the 2.37 uW run was not repeated, and the difference is not
 explained by a run (see Power bench time step).
 
+**Conversion run time.** CI took about 34 minutes, over the 30 it aims
+at, and the trim search at ff_1v98 alone ran 39 minutes (six conversions).
+Cause: in a tt conversion at word 8, 10 degC, extracted core (about 50,000
+time points, 177,000 iterations), 100 of the 140 s went to loading the
+device models, and ngspice lowers trtol to 1 wherever XSPICE devices stand
+(the logic's bridges), although the analog rings set the step. Fix: the
+convert and trim-search decks set `.option klu xtrtol=7`. One copy of that
+conversion deck, run alone on one thread with the sign-off .spiceinit:
+
+| solver settings | run time | code | N T_slow/T_fast |
+|---|---|---|---|
+| as before (sparse solver, trtol 1) | 3 min 30 s | 215 | 214.66 |
+| KLU | 3 min 6 s | 215 | 214.65 |
+| trtol 7 | 3 min 1 s | 214 | 214.68 |
+| KLU and trtol 7 (committed) | 2 min 24 s | 214 | 214.68 |
+| KLU, trtol 7 and device bypass | 1 min 57 s | 213 | 214.59 |
+
+Bypass was not taken: its code missed the clocks' own figure by 1.6 counts.
+The code of the others differs by one count because the count is a whole
+number of fast edges and the window's phase moved; the clocks' figure moved
+by 0.03 counts. `signoff sim signoff/hodtherm.toml convert --corner tt` with
+the committed settings: code 207 against 206.81 (206.76 before).
+
 ## Rings and restorers
 
 Runs of the ring bench (benches/ring.sp) in a scratch configuration, with
