@@ -6,6 +6,11 @@
 
 .include spice/hod_core.spice
 
+* solver
+* KLU: 6 min 41 s for the three runs at tt against 7 min 45 s, move 0.912%
+* against 0.917% (design notes, "Conversion run time").
+.option klu
+
 .param vsup={vdd} word=14
 
 * supply and enable
