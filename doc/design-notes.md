@@ -239,6 +239,10 @@ The code of the others differs by one count because the count is a whole
 number of fast edges and the window's phase moved; the clocks' figure moved
 by 0.03 counts. `signoff sim signoff/hodtherm.toml convert --corner tt` with
 the committed settings: code 207 against 206.81 (206.76 before).
+The supply bench, which has no XSPICE devices, took KLU alone: its three
+runs at tt took 6 min 41 s against 7 min 45 s, and supply_move read 0.912%
+against 0.917% (`signoff sim signoff/hodtherm.toml supply --corner tt`, both
+on one thread).
 
 ## Rings and restorers
 
