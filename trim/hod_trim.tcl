@@ -1,7 +1,7 @@
 # Hodtherm trim procedure
 
 namespace eval ::hodtrim {
-    namespace export search
+    namespace export search cold_insertion hot_insertion calibrate temperature timeout_us
 
     # N=8 code target at 10 degC: the code at the nominal word 14 at tt
     # (trimsearch conversion at word 14, tt, 10 degC, schematic: 215)
@@ -21,6 +21,31 @@ namespace eval ::hodtrim {
     # Converter calls per search. Five go to the successive approximation,
     # one to word 0 if it ends there, and up to two to each neighbour step.
     variable call_limit 12
+
+    # Calibration readings
+    variable reading_n 256
+    variable calibration_apart_c 20
+
+    # Fixed-point format of the calibration
+    # gain_q and offset_q are signed integers in 1/256 degC, and the firmware
+    # result is in 1/256 degC as well. Bounds keep gain_q x N plus half a
+    # code inside a signed 32-bit word for N up to 256, and the result with it.
+    variable gain_fraction_bits 8
+    variable offset_fraction_bits 8
+    variable result_fraction_bits 8
+    variable gain_q_limit [expr {1 << 22}]
+    variable offset_q_limit [expr {1 << 23}]
+
+    # Slowest slow-ring period and the host's margin on it
+    # The convert bench at tt and 27 degC gives f_slow 43.5 kHz (23.0 us,
+    # extracted core); 40 us allows for ss, low supply and 0 degC.
+    variable slow_period_max_us 40.0
+    variable timeout_margin 2.0
+
+    # Slow periods of a conversion beyond its window: two to release the
+    # reset, the warm-up, up to the close time-out and half a period to the
+    # first edge, as rtl/hod_ctrl.sv counts them.
+    variable overhead_cycles 15
 }
 
 # Take one reading
@@ -189,4 +214,289 @@ proc ::hodtrim::search {convert args} {
 
     return [dict create word $best code $code target $goal error_counts $distance \
         status $status readings $readings]
+}
+
+# Give the host's time-out
+
+# Microseconds that a host waits for ready before it gives up on a conversion
+# of length N. Both rings dead never raise ready, so the host needs this.
+proc ::hodtrim::timeout_us {n} {
+    variable slow_period_max_us
+    variable timeout_margin
+    variable overhead_cycles
+    if {![string is integer -strict $n] || $n ni {8 16 32 64 128 256}} {
+        error "hodtrim: time-out asked for conversion length '$n', not one of 8 to 256"
+    }
+    return [expr {int(ceil($timeout_margin * ($n + $overhead_cycles) * $slow_period_max_us))}]
+}
+
+# Check a temperature
+
+proc ::hodtrim::check_temperature {insertion temp_c} {
+    if {![regexp {^\s*[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?\s*$} $temp_c]
+            || [catch {expr {double($temp_c)}} value] || abs($value) > 1000.0} {
+        error "hodtrim: $insertion insertion: temperature '$temp_c' is not a number of degC"
+    }
+    return $value
+}
+
+# Check a calibration reading
+
+# A reading kept from an insertion is checked again here, since the insertion
+# dicts may have been stored and read back on the tester. A code of 0 would
+# divide by zero in the firmware.
+proc ::hodtrim::check_reading {insertion reading} {
+    variable reading_n
+    variable code_max
+    if {[string trim $reading] eq ""} {
+        error "hodtrim: $insertion insertion: missing reading"
+    }
+    if {[catch {dict size $reading}]} {
+        error "hodtrim: $insertion insertion: garbled reading '$reading'"
+    }
+    foreach key {word n code ovf} {
+        if {![dict exists $reading $key]} {
+            error "hodtrim: $insertion insertion: reading has no $key: '$reading'"
+        }
+        if {![regexp {^[0-9]+$} [dict get $reading $key]]} {
+            error "hodtrim: $insertion insertion: reading has a garbled $key: '[dict get $reading $key]'"
+        }
+        set value($key) [scan [dict get $reading $key] %d]
+    }
+    if {$value(word) > 31} {
+        error "hodtrim: $insertion insertion: reading has word $value(word), not 0 to 31"
+    }
+    if {$value(n) != $reading_n} {
+        error "hodtrim: $insertion insertion: reading at word $value(word) has N=$value(n), not $reading_n"
+    }
+    if {$value(ovf) != 0} {
+        error "hodtrim: $insertion insertion: overflowed reading at word $value(word)"
+    }
+    if {$value(code) < 1 || $value(code) > $code_max} {
+        error "hodtrim: $insertion insertion: reading at word $value(word) has code $value(code), not 1 to $code_max"
+    }
+    return [dict create word $value(word) n $value(n) code $value(code) ovf 0]
+}
+
+# Take a calibration reading
+
+proc ::hodtrim::insertion_reading {insertion convert word} {
+    variable reading_n
+    if {[catch {take_reading $convert $word $reading_n} reading]} {
+        error "hodtrim: $insertion insertion: [regsub {^hodtrim: } $reading {}]"
+    }
+    return [check_reading $insertion $reading]
+}
+
+# Run the cold insertion
+
+proc ::hodtrim::cold_insertion {convert temp_c} {
+    set temp_c [check_temperature cold $temp_c]
+    if {[catch {search $convert} search]} {
+        error "hodtrim: cold insertion: [regsub {^hodtrim: } $search {}]"
+    }
+    set word [dict get $search word]
+    set reading [insertion_reading cold $convert $word]
+    return [dict create kind cold temp_c $temp_c word $word \
+        status [dict get $search status] search $search reading $reading]
+}
+
+# Run the hot insertion
+
+# Without a word the cold search has not run yet, so every word is read and
+# calibrate keeps the one that the search picks later.
+proc ::hodtrim::hot_insertion {convert temp_c args} {
+    variable word_min
+    variable word_max
+    if {[llength $args] > 1} {
+        error "hodtrim: hot insertion: takes one word at most, not '$args'"
+    }
+    set temp_c [check_temperature hot $temp_c]
+    if {[llength $args] == 1} {
+        set word [lindex $args 0]
+        if {![regexp {^[0-9]+$} $word] || [scan $word %d] > $word_max} {
+            error "hodtrim: hot insertion: trim word '$word' is not $word_min to $word_max"
+        }
+        set words [list [scan $word %d]]
+    } else {
+        set words {}
+        for {set word $word_min} {$word <= $word_max} {incr word} {
+            lappend words $word
+        }
+    }
+    set readings {}
+    foreach word $words {
+        lappend readings [insertion_reading hot $convert $word]
+    }
+    return [dict create kind hot temp_c $temp_c readings $readings]
+}
+
+# Divide as the firmware does
+
+# Rounds to the nearest integer, halves away from zero: C's truncating
+# division of (numerator +- denominator/2) by a positive denominator.
+proc ::hodtrim::divide_rounded {numerator denominator} {
+    set half [expr {$denominator / 2}]
+    if {$numerator >= 0} {
+        return [expr {($numerator + $half) / $denominator}]
+    }
+    return [expr {-((-$numerator + $half) / $denominator)}]
+}
+
+# Round a real as the calibration does
+
+proc ::hodtrim::round_half_away {value} {
+    if {$value >= 0} {
+        return [expr {entier(floor($value + 0.5))}]
+    }
+    return [expr {-entier(floor(-$value + 0.5))}]
+}
+
+# Check an insertion's dict
+
+proc ::hodtrim::insertion_field {insertion kind key} {
+    if {![dict exists $insertion $key]} {
+        error "hodtrim: $kind insertion: no $key in '$insertion'"
+    }
+    return [dict get $insertion $key]
+}
+
+# Calibrate from the two insertions
+
+# The line T = gain (N/code) + offset through the two readings at the cold
+# search's word. gain_q is the gain rounded to 1/256 degC, and offset_q puts
+# the line midway between the two points with that rounded gain, rounded to
+# 1/256 degC. Against the exact line the firmware's result is off by at most
+# 1/512 from each of offset_q and the division, and 1/512 times the distance
+# of N/code from the two points' mean: under 0.0042 degC for N/code up to
+# 0.128 (code 2000 at N=256).
+proc ::hodtrim::calibrate {first second} {
+    variable calibration_apart_c
+    variable gain_fraction_bits
+    variable offset_fraction_bits
+    variable result_fraction_bits
+    variable gain_q_limit
+    variable offset_q_limit
+
+    # Sort the insertions
+    set kinds {}
+    foreach insertion [list $first $second] name {first second} {
+        if {[catch {dict size $insertion}] || ![dict exists $insertion kind]} {
+            error "hodtrim: $name insertion is garbled: '$insertion'"
+        }
+        set kind [dict get $insertion kind]
+        if {$kind ni {cold hot}} {
+            error "hodtrim: $name insertion has kind '$kind', not cold or hot"
+        }
+        if {$kind in $kinds} {
+            error "hodtrim: two $kind insertions, and no [expr {$kind eq "cold" ? "hot" : "cold"}] one"
+        }
+        lappend kinds $kind
+        set insertions($kind) $insertion
+    }
+
+    # Check the cold insertion
+    set cold_temp_c [check_temperature cold [insertion_field $insertions(cold) cold temp_c]]
+    set word [insertion_field $insertions(cold) cold word]
+    set status [insertion_field $insertions(cold) cold status]
+    if {$status ni {in_range saturated_low saturated_high}} {
+        error "hodtrim: cold insertion: trim status '$status' is not in_range, saturated_low or saturated_high"
+    }
+    set cold [check_reading cold [insertion_field $insertions(cold) cold reading]]
+    if {![regexp {^[0-9]+$} $word] || [dict get $cold word] != $word} {
+        error "hodtrim: cold insertion: reading at word [dict get $cold word] is not at the searched word '$word'"
+    }
+    set word [dict get $cold word]
+
+    # Find the hot reading at the cold word
+    set hot_temp_c [check_temperature hot [insertion_field $insertions(hot) hot temp_c]]
+    set readings [insertion_field $insertions(hot) hot readings]
+    if {[catch {llength $readings}] || [llength $readings] == 0} {
+        error "hodtrim: hot insertion: missing readings: '$readings'"
+    }
+    set found {}
+    set others {}
+    foreach reading $readings {
+        set reading [check_reading hot $reading]
+        if {[dict get $reading word] == $word} {
+            if {$found ne ""} {
+                error "hodtrim: hot insertion: two readings at word $word"
+            }
+            set found $reading
+        } else {
+            lappend others [dict get $reading word]
+        }
+    }
+    if {$found eq ""} {
+        if {[llength $readings] == 1} {
+            error "hodtrim: hot insertion: reading at word [lindex $others 0], not at the cold search's word $word"
+        }
+        error "hodtrim: hot insertion: no reading at the cold search's word $word among [llength $readings]"
+    }
+    set hot $found
+
+    # Check the two points
+    if {$hot_temp_c - $cold_temp_c < $calibration_apart_c} {
+        error [format "hodtrim: hot insertion at %g degC is not %g degC above the cold insertion at %g degC" \
+            $hot_temp_c $calibration_apart_c $cold_temp_c]
+    }
+    set cold_n [dict get $cold n]
+    set cold_code [dict get $cold code]
+    set hot_n [dict get $hot n]
+    set hot_code [dict get $hot code]
+    if {$cold_n * $hot_code == $hot_n * $cold_code} {
+        error "hodtrim: hot insertion: N/code equals the cold insertion's ($hot_n/$hot_code against $cold_n/$cold_code)"
+    }
+
+    # Fit the line
+    set cold_ratio [expr {double($cold_n) / $cold_code}]
+    set hot_ratio [expr {double($hot_n) / $hot_code}]
+    set gain_exact [expr {($hot_temp_c - $cold_temp_c) / ($hot_ratio - $cold_ratio)}]
+    set gain_q [round_half_away [expr {$gain_exact * (1 << $gain_fraction_bits)}]]
+    set gain [expr {double($gain_q) / (1 << $gain_fraction_bits)}]
+    set offset_q [round_half_away [expr {(1 << $offset_fraction_bits)
+        * (($cold_temp_c + $hot_temp_c) - $gain * ($cold_ratio + $hot_ratio)) / 2.0}]]
+    set offset [expr {double($offset_q) / (1 << $offset_fraction_bits)}]
+
+    # Check the format's range
+    if {$gain_q == 0 || abs($gain_q) >= $gain_q_limit} {
+        error [format "hodtrim: gain %.3f degC is outside the format's range (0 to %d/256, either sign)" \
+            $gain_exact [expr {$gain_q_limit - 1}]]
+    }
+    if {abs($offset_q) >= $offset_q_limit} {
+        error [format "hodtrim: offset %.3f degC is outside the format's range (under %d/256 either way)" \
+            $offset $offset_q_limit]
+    }
+
+    return [dict create word $word status $status \
+        cold_temp_c $cold_temp_c hot_temp_c $hot_temp_c \
+        gain_q $gain_q offset_q $offset_q gain $gain offset $offset \
+        gain_fraction_bits $gain_fraction_bits offset_fraction_bits $offset_fraction_bits \
+        result_fraction_bits $result_fraction_bits \
+        gain_q_limit $gain_q_limit offset_q_limit $offset_q_limit \
+        rounding nearest_half_away_from_zero]
+}
+
+# Convert a code as the firmware does
+
+# result_q = round(gain_q x N / code) + offset_q, in 1/256 degC, with the
+# rounding of divide_rounded; offset_q and the result share the gain's 8
+# fraction bits, so no shift is needed.
+proc ::hodtrim::temperature {calibration n code} {
+    variable code_max
+    variable result_fraction_bits
+    foreach key {gain_q offset_q} {
+        if {[catch {dict get $calibration $key} value] || ![string is wide -strict $value]} {
+            error "hodtrim: calibration has no whole $key: '$calibration'"
+        }
+    }
+    if {![string is integer -strict $n] || $n ni {8 16 32 64 128 256}} {
+        error "hodtrim: conversion length '$n' is not one of 8 to 256"
+    }
+    if {![string is integer -strict $code] || $code < 1 || $code > $code_max} {
+        error "hodtrim: code '$code' is not 1 to $code_max"
+    }
+    set result_q [expr {[divide_rounded [expr {[dict get $calibration gain_q] * $n}] $code]
+        + [dict get $calibration offset_q]}]
+    return [expr {double($result_q) / (1 << $result_fraction_bits)}]
 }
