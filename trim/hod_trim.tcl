@@ -460,12 +460,12 @@ proc ::hodtrim::calibrate {first second} {
 
     # Check the format's range
     if {$gain_q == 0 || abs($gain_q) >= $gain_q_limit} {
-        error [format "hodtrim: gain %.3f degC is outside the format's range (0 to %d/256, either sign)" \
-            $gain_exact [expr {$gain_q_limit - 1}]]
+        error [format "hodtrim: gain %.3f degC is outside the format's range (not 0, under %g degC either way)" \
+            $gain_exact [expr {double($gain_q_limit) / (1 << $gain_fraction_bits)}]]
     }
     if {abs($offset_q) >= $offset_q_limit} {
-        error [format "hodtrim: offset %.3f degC is outside the format's range (under %d/256 either way)" \
-            $offset $offset_q_limit]
+        error [format "hodtrim: offset %.3f degC is outside the format's range (under %g degC either way)" \
+            $offset [expr {double($offset_q_limit) / (1 << $offset_fraction_bits)}]]
     }
 
     return [dict create word $word status $status \
