@@ -15,9 +15,9 @@ namespace eval ::trimsearch {
     variable kit_relative [file join sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
 
     # Conversion as benches/convert.sp runs it
+    # Each run stops at the host's time-out after start (::hodtrim::timeout_us).
     variable length 8
     variable start 80e-6
-    variable stop 3e-3
     variable table conversion.txt
 
     # The time limit only guards against a hung ngspice. The longest run
@@ -192,11 +192,33 @@ proc ::trimsearch::reading {path word n vdd {start {}}} {
     return [dict create word $word n $n code [dict get $result code] ovf $ovf status ok]
 }
 
+# Tell a run that never raised ready
+
+# True when the table runs to the time-out and ready stays low after start.
+# A table that cannot be read, or that ends early, is no time-out.
+proc ::trimsearch::ready_missing {path start stop vdd} {
+    if {[catch {::hodmeas::read_table $path} table]
+            || ![dict exists $table time] || ![dict exists $table ready]} {
+        return 0
+    }
+    set times [dict get $table time]
+    if {[lindex $times end] < $stop - 1e-6} {
+        return 0
+    }
+    foreach time [::hodmeas::crossings $times [dict get $table ready] [expr {$vdd / 2.0}] rise] {
+        if {$time > $start} {
+            return 0
+        }
+    }
+    return 1
+}
+
 # Convert at one trim word
 
-# The callback of ::hodtrim::search. A run that timed out returns a reading
-# with status timeout, which the search refuses. Any other failure is an
-# error, with the run's folder in the message. With a word in from, the pins
+# The callback of ::hodtrim::search. A run that hung, or a conversion that
+# raised no ready within the host's time-out, returns a reading with status
+# timeout, which the search refuses. Any other failure is an error, with the
+# run's folder in the message. With a word in from, the pins
 # hold that word until change (s), and the conversion starts the procedure's
 # settle time later.
 proc ::trimsearch::convert {word n {temp {}} {from {}} {change {}}} {
@@ -208,7 +230,6 @@ proc ::trimsearch::convert {word n {temp {}} {from {}} {change {}}} {
     variable kit_file
     variable vdd
     variable start
-    variable stop
     variable table
     variable time_limit
     variable simulator
@@ -242,6 +263,7 @@ proc ::trimsearch::convert {word n {temp {}} {from {}} {change {}}} {
         set begin [expr {$change + $::hodtrim::settle_us * 1e-6}]
         append folder _from_$from
     }
+    set stop [expr {$begin + [::hodtrim::timeout_us $n] * 1e-6}]
     file delete -force $folder
     file mkdir $folder
     set channel [open $template r]
@@ -289,6 +311,10 @@ proc ::trimsearch::convert {word n {temp {}} {from {}} {change {}}} {
     # folder. A table that fails to read stays for inspection.
     set path [file join $folder $table]
     if {[catch {reading $path $word $n $vdd $begin} result]} {
+        if {[ready_missing $path $begin $stop $vdd]} {
+            progress "word $word raised no ready within [::hodtrim::timeout_us $n] us, in $folder"
+            return [dict create word $word n $n status timeout]
+        }
         error "trimsearch: no reading at word $word: $result"
     }
     file delete $path

@@ -151,6 +151,25 @@ set fake [makeFile [string map [list @TABLE_SOURCE@ $table_source] {
         overflow {
             write_table conversion.txt code 16383 ovf 1
         }
+        dead - early {
+            # Both rings dead: every column low until the deck's stop, or
+            # until half of it for a run that ended early
+            regexp -line {^tran 10n (\S+)$} $text -> stop
+            if {$mode eq "early"} {
+                set stop [expr {$stop / 2}]
+            }
+            set channel [open conversion.txt w]
+            set names {clk_fast clk_slow ready}
+            for {set bit 0} {$bit < 14} {incr bit} {
+                lappend names code$bit
+            }
+            lappend names ovf
+            puts $channel " time [join $names { }]"
+            foreach time [list 0.0 $stop] {
+                puts $channel [format " %.12e%s" $time [string repeat "  0.0" [llength $names]]]
+            }
+            close $channel
+        }
     }
 }] fake_ngspice.tcl $scratch]
 
@@ -377,6 +396,28 @@ test convert-timeout "a hung run returns a timed-out reading, which the search r
     list [dict get $reading status] \
         [catch {::hodtrim::search ::trimsearch::convert} message] $message
 } -result {timeout 1 {hodtrim: converter timed out at word 16}}
+
+test convert-stop "a run stops at the host's time-out after start" -body {
+    use_fake good
+    ::trimsearch::convert 6 8
+    set channel [open [file join $scratch word_6 conversion.sp] r]
+    set deck [read $channel]
+    close $channel
+    regexp -line {^tran 10n (\S+)$} $deck -> stop
+    list [expr {abs($stop - (80e-6 + [::hodtrim::timeout_us 8] * 1e-6)) < 1e-12}] \
+        [expr {$stop > 80e-6 + 23 * $::hodtrim::slow_period_max_us * 1e-6}]
+} -result {1 1}
+
+test convert-dead "a conversion with no ready by the time-out returns a timed-out reading" -body {
+    use_fake dead
+    set reading [::trimsearch::convert 4 8]
+    list $reading [catch {::hodtrim::search ::trimsearch::convert} message] $message
+} -result {{word 4 n 8 status timeout} 1 {hodtrim: converter timed out at word 16}}
+
+test convert-early "a run that ends before the time-out without ready fails" -body {
+    use_fake early
+    ::trimsearch::convert 4 8
+} -returnCodes error -match glob -result {*no reading at word 4: hodconv: ready never rose*}
 
 test convert-crash "a run that exits non-zero fails" -body {
     use_fake crash
