@@ -37,9 +37,13 @@ namespace eval ::hodtrim {
     variable offset_q_limit [expr {1 << 23}]
 
     # Slowest slow-ring period and the host's margin on it
-    # The convert bench at tt and 27 degC gives f_slow 43.5 kHz (23.0 us,
-    # extracted core); 40 us allows for ss, low supply and 0 degC.
-    variable slow_period_max_us 40.0
+    # N=8 conversions at 0 degC on the extracted core (span bench, word 14):
+    # 21.8 us at ss_1v62, 29.1 us at tt, 40.7 us at ff_1v98; and 54.4 us at
+    # ff_1v98 at word 31, where I1 is the smallest share of I_T (one
+    # conversion through the trim search's converter). The ring is slowest
+    # at ff, not at ss. The margin covers high resistors, which slowed it
+    # about 1.3 times at ff and 70 degC (crossings record), and mismatch.
+    variable slow_period_max_us 55.0
     variable timeout_margin 2.0
 
     # Slow periods of a conversion beyond its window: two to release the

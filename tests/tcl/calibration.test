@@ -37,7 +37,7 @@ proc spoil {bad_word kind word n} {
         garbled {return [dict create word $word n $n code 69x2 ovf 0]}
         overflow {return [dict create word $word n $n code 16383 ovf 1]}
         timeout {return [dict create word $word n $n status timeout]}
-        raise {error "no ready within 21680 us"}
+        raise {error "no ready within 29810 us"}
     }
 }
 
@@ -252,7 +252,7 @@ test reading-6 {garbled reading among the 32 of a hot insertion fails} -body {
 test reading-7 {converter error in the cold insertion fails} -body {
     set die_c 10
     ::hodtrim::cold_insertion {spoil 10 raise} 10
-} -returnCodes error -output {} -result {hodtrim: cold insertion: converter failed at word 10: no ready within 21680 us}
+} -returnCodes error -output {} -result {hodtrim: cold insertion: converter failed at word 10: no ready within 29810 us}
 
 test reading-8 {bad reading in the cold search fails, naming the insertion} -body {
     set die_c 10

@@ -66,11 +66,22 @@ result is then off by at most 0.0042 °C for N/code up to 0.128 (codes from
 Both rings dead never raise ready, so the host stops waiting after
 `::hodtrim::timeout_us N` microseconds:
 
-    time-out = 2 · (N + 15) · 40 µs
+    time-out = 2 · (N + 15) · 55 µs
 
-that is 1,840 µs at N=8 and 21,680 µs at N=256. N + 15 slow periods cover
+that is 2,530 µs at N=8 and 29,810 µs at N=256. N + 15 slow periods cover
 the window, the reset release, the warm-up, the close time-out of the
-logic and the first edge. 40 µs is taken as the slowest slow-ring period,
-and the factor 2 is the margin on it. The trim search's ngspice converter
-stops each simulation at this time-out after start and returns a
-conversion without ready as timed out.
+logic and the first edge. 55 µs is the slowest slow-ring period measured,
+54.4 µs at ff_1v98, 0 °C and trim word 31 (extracted core), and the
+factor 2 is the margin for high resistors and mismatch. The slow ring is
+slowest at ff, where I1 is the smallest share of the generator's current,
+and at 0 °C:
+
+| corner, trim word | slow period at 0 °C | at 70 °C |
+|---|---|---|
+| ss_1v62, word 14 | 21.8 µs | 14.6 µs |
+| tt, word 14 | 29.1 µs | 17.1 µs |
+| ff_1v98, word 14 | 40.7 µs | 19.6 µs |
+| ff_1v98, word 31 | 54.4 µs | |
+
+The trim search's ngspice converter stops each simulation at this
+time-out after start and returns a conversion without ready as timed out.
