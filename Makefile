@@ -3,7 +3,7 @@
 SIGNOFF_CONFIG := signoff/hodtherm.toml
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test check signoff convert crossings trim-mismatch power-convergence clean
+.PHONY: all test check signoff convert crossings trim-mismatch power-convergence datasheet-plots clean
 
 all: ctrl ctrl-synth
 
@@ -39,6 +39,13 @@ POWER_START_STEP ?= 100e-9
 POWER_SMALLEST_STEP ?= 1.5625e-9
 power-convergence: all
 	tclsh scripts/power_convergence.tcl $(POWER_START_STEP) $(POWER_SMALLEST_STEP) 5 doc/power-convergence.md
+
+# Draw the datasheet's plots from the model and trim benches of one run
+# PLOT_RUNS is a folder that `signoff run` or `signoff sim` wrote with all
+# three corners of both benches; gnuplot (Debian's gnuplot-nox) draws them.
+PLOT_RUNS ?= build/signoff/hodtherm
+datasheet-plots:
+	tclsh scripts/datasheet_plots.tcl $(PLOT_RUNS) doc
 
 # Judge every configuration, each whole
 signoff: all layout
