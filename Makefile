@@ -9,6 +9,7 @@ all: ctrl ctrl-synth
 
 include mk/ctrl.mk
 include mk/layout.mk
+include mk/flow.mk
 
 # Run the project's own tests
 check: all

@@ -1,0 +1,4 @@
+# Excerpt of a flow's final constraints
+create_clock -name clk_fast -period 20.0000 [get_ports {clk_fast}]
+set_timing_derate -early 0.9500
+set_timing_derate -late 1.0500
