@@ -5,10 +5,11 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all test check signoff convert crossings trim-mismatch power-convergence clean
 
-all: ctrl ctrl-synth
+all: ctrl ctrl-synth model
 
 include mk/ctrl.mk
 include mk/layout.mk
+include mk/model.mk
 
 # Run the project's own tests
 check: all
