@@ -10,6 +10,7 @@ all: ctrl ctrl-synth model
 include mk/ctrl.mk
 include mk/layout.mk
 include mk/model.mk
+include mk/logic.mk
 include mk/flow.mk
 
 # Run the project's own tests

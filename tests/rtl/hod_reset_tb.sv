@@ -13,19 +13,23 @@ module hod_reset_tb;
 
     int checks = 0;
     int unknowns = 0;
+    int missed = 0;
 
 `ifdef HOD_MODEL
+    `define HOD_CONTROL dut.control
     real temp_c = 27.0;
 
     hod_model dut (.*);
 
-    // Watch the model's own slow ring
+    // Watch the model's own ring enable and slow ring
+    assign ring_en = dut.ring_en;
     assign slow_clock = dut.clk_slow;
 
     function automatic real slow_period();
         return dut.period_slow_ns;
     endfunction
 `else
+    `define HOD_CONTROL dut
     logic clk_fast, clk_slow;
     real  fast_half = 450.0;
     real  slow_half = 11600.0;
@@ -66,6 +70,19 @@ module hod_reset_tb;
             clk_slow = (clk_slow === 1'b1) ? 1'b0 : 1'b1;
     end
 `endif
+
+    // Force one output unknown, for the test's own known-answer cases
+    initial begin : forced_output
+        string name;
+        if ($value$plusargs("unknown_output=%s", name)) begin
+            if (name == "ovf")
+                force dut.ovf = 1'bx;
+            else if (name == "code")
+                force dut.code = 14'bx;
+            else
+                $fatal(1, "hod_reset_tb: cannot force output %s", name);
+        end
+    end
 
     // Count unknown outputs
     // Icarus 13 misreads $isunknown of a concatenation: reduce each output.
@@ -112,16 +129,23 @@ module hod_reset_tb;
     task automatic reach_phase(input string phase, input int window_cycles);
         start = 1'b1;
         // Compare strings with if: Icarus 13 breaks a case on a string
-        if (phase == "warmup")
+        if (phase == "WARMUP")
             slow_edges(4);
-        else if (phase == "window")
+        else if (phase == "WINDOW")
             slow_edges(6 + window_cycles / 2);
-        else if (phase == "closing")
+        else if (phase == "CLOSING")
             slow_edges(7 + window_cycles);
-        else if (phase == "done")
+        else if (phase == "DONE")
             wait_ready(window_cycles + 40);
         else
             $fatal(1, "unknown phase %s", phase);
+
+        // Check that the phase was reached, or the case tests nothing
+        if (`HOD_CONTROL.phase.name() != phase) begin
+            missed++;
+            $display("MISSED %0t ns: %s not reached (in %s)", $time, phase,
+                     `HOD_CONTROL.phase.name());
+        end
     endtask
 
     // Assert reset in one phase, with the rings as chosen
@@ -154,7 +178,7 @@ module hod_reset_tb;
     endtask
 
     initial begin
-        static string phases[4] = '{"warmup", "window", "closing", "done"};
+        static string phases[4] = '{"WARMUP", "WINDOW", "CLOSING", "DONE"};
 
         // Power up with every input unknown and reset low
         rst_n = 1'b0;
@@ -172,19 +196,23 @@ module hod_reset_tb;
         rst_n = 1'b1;
         settle_and_check("power-up, reset released");
 
-`ifndef HOD_MODEL
-        // Run from unknown state with the rings free, then reset
+        // Run from unknown state, then reset
+        // The bench's own rings run free here; the model's stay still while
+        // ring_en is unknown.
         rst_n = 1'bx;
         start = 1'b1;
+`ifndef HOD_MODEL
         free_running = 1'b1;
-        slow_edges(3);
+`endif
+        #(3.0 * slow_period());
         rst_n = 1'b0;
-        settle_and_check("unknown state, rings free, reset asserted");
+        settle_and_check("unknown state, reset asserted");
+`ifndef HOD_MODEL
         free_running = 1'b0;
+`endif
         rst_n = 1'b1;
         start = 1'b0;
         settle_and_check("unknown state, reset released");
-`endif
 
         // Reset in every phase, rings running and stopped
         foreach (phases[phase_index])
@@ -192,7 +220,7 @@ module hod_reset_tb;
                 reset_in_phase(phases[phase_index], rings[0], rings[1]);
 
         // Reset on a slow edge and release on a fast edge
-        reach_phase("window", 8);
+        reach_phase("WINDOW", 8);
         @(posedge slow_clock);
         rst_n = 1'b0;
         settle_and_check("reset on a slow edge");
@@ -216,8 +244,9 @@ module hod_reset_tb;
         rst_n = 1'b1;
         settle_and_check("idle after both");
 
-        $display("RESET CHECKS %0d UNKNOWN %0d", checks, unknowns);
-        $finish;
+        // Report, and with +strict fail the run on any unknown or missed case
+        $display("RESET CHECKS %0d UNKNOWN %0d MISSED %0d", checks, unknowns, missed);
+        $finish_and_return(($test$plusargs("strict") && unknowns + missed > 0) ? 1 : 0);
     end
 
 endmodule
