@@ -27,6 +27,6 @@ export CORE_UTILIZATION = 30
 export PLACE_DENSITY = 0.6
 
 # Build trees on the ring clocks only
-# Each ripple stage drives the next stage's clock pin alone; a tree there
-# adds buffers and latency for nothing.
+# A ripple stage's output clocks one register, the next stage, so a tree
+# there would only add buffers and latency to the chain.
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -clk_nets {clk_fast clk_slow}

@@ -2,8 +2,8 @@
 current_design hod_ctrl
 
 # Ring clocks
-# Both budgets cover the rings at ff and 70 degC with margin, so they are
-# tighter than any clock the rings make.
+# Both periods are budgets far shorter than the rings' own at every corner
+# (f_fast is about 1.1 MHz at typical), so the logic is timed with margin.
 create_clock -name clk_fast -period 20 [get_ports clk_fast]
 create_clock -name clk_slow -period 200 [get_ports clk_slow]
 
@@ -72,10 +72,11 @@ set_clock_groups -asynchronous \
 # clear holds at zero, so its clock cannot move while the clear releases.
 set_false_path -to $ripple_clear_pins
 
-# Code read after ready
-# The count stops at least one slow period before ready rises, because the
-# window's close must pass the acknowledge synchroniser first, and the host
-# reads code only once it has seen ready. Ten fast periods are that period.
+# Outputs of the counters
+# The host reads code, ready and ovf through its own synchroniser on ready,
+# so a path from a counter to these pins must settle within the slow budget
+# (ten fast periods), not one fast period. In a normal conversion the count
+# has stopped a slow period before ready rises.
 set count_clocks [get_clocks [concat clk_count $ripple_clock_names]]
 set_multicycle_path -setup 10 -from $count_clocks -to [all_outputs]
 set_multicycle_path -hold 9 -from $count_clocks -to [all_outputs]
