@@ -125,10 +125,10 @@ module hod_reset_tb;
     // Bring a conversion to one phase
     // After start the reset synchroniser releases at slow edge 2, warm-up
     // ends at edge 6 and the window at edge 6 + N; closing waits for the
-    // acknowledge, about 3 edges.
+    // acknowledge, about 3 edges. The phase is matched by if, because
+    // Icarus 13 breaks a case statement on a string.
     task automatic reach_phase(input string phase, input int window_cycles);
         start = 1'b1;
-        // Compare strings with if: Icarus 13 breaks a case on a string
         if (phase == "WARMUP")
             slow_edges(4);
         else if (phase == "WINDOW")
