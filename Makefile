@@ -5,10 +5,13 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all test check signoff convert crossings trim-mismatch power-convergence datasheet-plots clean
 
-all: ctrl ctrl-synth
+all: ctrl ctrl-synth model
 
 include mk/ctrl.mk
 include mk/layout.mk
+include mk/model.mk
+include mk/logic.mk
+include mk/flow.mk
 
 # Run the project's own tests
 check: all
