@@ -393,6 +393,33 @@ resolved at the default tolerances. These runs also suffered from the
 stepping fault below, so they are no reference.
 
 
+**The SDC would not load.** OpenSTA stopped with "STA-0100 unsupported
+object type Port": `get_nets -of_objects` had been given the clk_fast port.
+flow/hod_ctrl.sdc now walks the idle timer's chain from the net clk_fast.
+
+**The first routed run missed setup.** Setup slack was -5.59 ns at the slow
+corner on 18 endpoints (code, ready, ovf and ring_en against the 4 ns output
+delay). Clock-tree synthesis had put two clkbuf_16 on every ripple output, so
+stage 14's latency reached 19 ns, and the pins were timed in one fast
+period. Fix: clock trees on clk_fast and clk_slow only (CTS_ARGS -clk_nets),
+which brings stage 14 to 11.2 ns, and a multicycle of 10 fast periods from
+the counter clocks to the pins, because the host reads them behind its own
+synchroniser on ready (reason in the SDC). Setup slack is now +7.71 ns.
+
+**A reset test that tested nothing.** Icarus printed "%cmp/u operand width
+mismatch" and the reset test ended at once with 0 unknowns: Icarus 13 breaks
+a `case` on a string, so no phase was reached. Fix: an `if` chain, and a
+count of the phases each case reached, so that a missed phase fails the test.
+
+**Verilator and forked waits.** Verilator 5.046 stopped with "Null pointer
+dereferenced" where a forked `wait (ready === level)` read an argument of an
+automatic task. The forked waits now read module-level variables.
+
+**Icarus and task-local arrays.** Icarus refused `static` arrays inside an
+automatic task ("Overriding the default variable lifetime is not yet
+supported") and has no `string.toupper()`. The arrays moved to module scope
+and the phase names are written in capitals.
+
 ### Kit flops on transistors
 
 **Kit flops step over clock edges.** With coarse time steps ngspice stepped
@@ -489,6 +516,21 @@ bench's, whose conversion ended at 164 us with code 16383. The 2.37 uW run
 (logic on the macro's supply) was not repeated, so its difference from
 3.34 uW is not explained; the same fault, which ends the conversion at a
 time that depends on the netlist's order, is the likely cause.
+
+## Calibration
+
+**The host's time-out assumed the slowest slow ring at ss and 0 degC.** The
+span bench gives a slow period of 21.8 us at ss_1v62 and 0 degC, shorter than
+tt's 29.1 us; ff_1v98 is the slowest, 40.7 us at word 14 and 54.4 us at word
+31 (one conversion through the trim search's converter at ff_1v98, 0 degC,
+extracted core). The slow ring runs on I1, about I_T/(1 + rho), and rho is
+largest at ff and at high words (12.36 at ff against 5.16 at ss, 10 degC,
+word 14); that cause was not run apart. Fix: the time-out takes 55 us from
+ff_1v98, 0 degC, word 31, with a factor 2 of margin.
+
+**Temperatures that are not decimal.** The procedure read "0x10" as 16 degC
+and let "Inf" and "NaN" pass, because Tcl's `string is double` takes them.
+Temperatures are now matched as decimals and bounded to 1000 degC.
 
 ## Generator layout
 
