@@ -244,6 +244,17 @@ runs at tt took 6 min 41 s against 7 min 45 s, and supply_move read 0.912%
 against 0.917% (`signoff sim signoff/hodtherm.toml supply --corner tt`, both
 on one thread).
 
+**The supply bench averaged the start-up in.** At ss_1v62 the period ratio
+of each slow cycle rose from 17.45 at 80 us to 18.21 at 250 us in the
+1.62 V run, and from 16.9 to 17.93 in the 1.98 V run, then held within
+0.01 (supply bench, extracted, ss_1v62, 27 degC). The post script averaged
+from the third slow edge after the enable at 60 us, so the start-up entered
+both ratios. Fix: benches/supply_post.tcl measures from 250 us, the trim
+procedure's settle time (tests/tcl/supply.test). On the same runs the move
+reads 1.484% at ss_1v62 (1.485% before) and 0.931% at tt (0.912%): the miss
+at ss is a steady move of the ratio with the supply, 18.21 at 1.62 V
+against 17.94 at 1.98 V, not the start-up.
+
 ## Rings and restorers
 
 Runs of the ring bench (benches/ring.sp) in a scratch configuration, with
