@@ -14,12 +14,12 @@ namespace eval ::hodmodel {
     variable temp_ref_c 35.0
     variable word_nominal 14
 
-    # Generator points: a temperature sweep at the nominal word, and every
-    # word at both ends of the range, with a check sweep in the middle
-    variable gen_temps {0 10 20 30 40 50 60 70}
-    variable word_temp_low_c 0
-    variable word_temp_high_c 70
-    variable word_temp_check_c 35
+    # Generator points: a temperature sweep at the nominal word, every word
+    # at three temperatures, and check points between them
+    variable gen_temps {0 5 10 15 20 25 30 35 40 45 50 55 60 65 70}
+    variable word_temps {0 35 70}
+    variable check_temps {10 60}
+    variable check_words {0 7 21 31}
 
     # Settling: the generator runs 400 us from the supply ramp, and each
     # current is averaged over its last 20 us and over 20 us ending 50 us
@@ -34,15 +34,18 @@ namespace eval ::hodmodel {
     variable ring_current_count 4
     variable ring_margin 1.15
 
-    # Ring timing: start-up periods skipped and periods timed (the ring
-    # benches' own), and the lowest frequency for each nA of tail reference
-    # that a run is made long enough for. The floors are half the ring
-    # benches' lower limits (ring8 0.02 MHz at 4 nA, ring2 0.5 MHz at 32 nA),
-    # so a run holds about twice the periods it needs.
+    # Ring timing: the periods timed, the time after enable before the first,
+    # and the lowest frequency for each nA of tail reference that a run is
+    # made long enough for: 0.8 and 0.5 times the ring benches' lower limits
+    # (ring8 0.02 MHz at 4 nA, ring2 0.5 MHz at 32 nA). The two halves of the
+    # timed periods must agree within ring_settle_pct. The largest step is
+    # about a two-hundredth of the shortest period: at 100 ns the eight-stage
+    # ring's periods at 15 nA scattered by 1%.
     variable ring_setup {
-        hod_ring8 {skip 2 cycles 8 floor_mhz_per_na 0.0025 on_us 5 step_ns 100}
-        hod_ring2 {skip 5 cycles 10 floor_mhz_per_na 0.0078 on_us 2 step_ns 10}
+        hod_ring8 {cycles 8 settle_us 60 floor_mhz_per_na 0.004 on_us 5 step_ns 40}
+        hod_ring2 {cycles 10 settle_us 10 floor_mhz_per_na 0.0078 on_us 2 step_ns 5}
     }
+    variable ring_settle_pct 0.1
 
     # ngspice runs at a time, and the hang guard of each (a simulation that
     # works takes under two minutes)
@@ -289,18 +292,20 @@ proc ::hodmodel::read_gen_points {path pairs {settle_pct {}}} {
 
 # Control lines for the ring points
 
-# Each point runs long enough for skip + cycles + 2 periods at the floor
-# frequency, and writes its table as ring_<index>.txt in the deck's folder.
+# Each point runs long enough for the settling time and cycles + 3 periods
+# at the floor frequency, and writes its table as ring_<index>.txt in the
+# deck's folder.
 proc ::hodmodel::ring_points {folder ring points} {
     variable ring_setup
     set setup [dict get $ring_setup $ring]
-    set periods [expr {[dict get $setup skip] + [dict get $setup cycles] + 2}]
+    set periods [expr {[dict get $setup cycles] + 3}]
     set on_us [dict get $setup on_us]
+    set settle_us [dict get $setup settle_us]
     set text {}
     foreach point $points {
         dict with point {}
         set floor_mhz [expr {[dict get $setup floor_mhz_per_na] * $current_na}]
-        set stop_us [expr {$on_us + $periods / $floor_mhz}]
+        set stop_us [expr {$on_us + $settle_us + $periods / $floor_mhz}]
         set step_ns [dict get $setup step_ns]
         append text [string map [list @INDEX@ $index @T@ $temp \
             @I@ [format %.6g [expr {$current_na * 1e-9}]] \
@@ -321,19 +326,61 @@ wrdata @TABLE@ en op on clk
     return $text
 }
 
+# Time one ring table
+
+# The periods that begin settle_us or more after the enable edge are timed
+# by ::hodring::measure, which also checks the restored clock. The first and
+# second halves of them must give the same frequency within tolerance_pct.
+proc ::hodmodel::time_ring {path vdd settle_us cycles tolerance_pct} {
+    if {![string is integer -strict $cycles] || $cycles < 2 || $cycles % 2 != 0} {
+        error "hodmodel: the ring cycles timed must be even and at least 2, not '$cycles'"
+    }
+    set table [::hodmeas::read_table $path]
+    foreach name {time en op on} {
+        if {![dict exists $table $name]} {
+            error "hodmodel: $path has no column $name"
+        }
+    }
+    set times [dict get $table time]
+    set enable [lindex [::hodmeas::crossings $times [dict get $table en] [expr {$vdd / 2.0}] rise] 0]
+    if {$enable eq ""} {
+        error "hodmodel: en never rises in $path"
+    }
+    set difference [lmap p [dict get $table op] n [dict get $table on] {expr {$p - $n}}]
+    set skip 0
+    foreach edge [::hodmeas::crossings $times $difference 0.0 rise] {
+        if {$edge > $enable && $edge < $enable + $settle_us * 1e-6} {
+            incr skip
+        }
+    }
+    set whole [::hodring::measure $path $vdd $skip $cycles]
+    set half [expr {$cycles / 2}]
+    set first [dict get [::hodring::measure $path $vdd $skip $half] f_mhz]
+    set second [dict get [::hodring::measure $path $vdd [expr {$skip + $half}] $half] f_mhz]
+    set drift [expr {100.0 * abs($second / $first - 1.0)}]
+    if {$drift > $tolerance_pct} {
+        error [format "hodmodel: the ring in %s has not settled: its frequency moves %.3f%% between the halves" \
+            $path $drift]
+    }
+    return [dict create f_mhz [dict get $whole f_mhz] drift_pct $drift skipped $skip]
+}
+
 # Time the ring points
 
-# Returns the points with f_mhz added, each from its table.
+# Returns the points with f_mhz and drift_pct added, each from its table.
 proc ::hodmodel::read_ring_points {folder ring points vdd} {
     variable ring_setup
+    variable ring_settle_pct
     set setup [dict get $ring_setup $ring]
     set result {}
     foreach point $points {
         set path [file join $folder ring_[dict get $point index].txt]
-        if {[catch {::hodring::measure $path $vdd [dict get $setup skip] [dict get $setup cycles]} timed]} {
+        if {[catch {time_ring $path $vdd [dict get $setup settle_us] [dict get $setup cycles] \
+                $ring_settle_pct} timed]} {
             error "hodmodel: $ring at [dict get $point temp] degC and [format %.4g [dict get $point current_na]] nA: $timed"
         }
         dict set point f_mhz [dict get $timed f_mhz]
+        dict set point drift_pct [dict get $timed drift_pct]
         lappend result $point
     }
     return $result
@@ -371,54 +418,99 @@ proc ::hodmodel::thermal_voltage {temp_c} {
     return [expr {$boltzmann_over_q * ($temp_c + $kelvin_offset)}]
 }
 
-# Fit the generator at the nominal word
+# Fit a cubic in temperature
 
-# ln rho V_T = vx0 + vx1 dT + vx2 dT^2, and ln I_T = ln it + it1 dT + it2 dT^2,
-# with dT from the reference temperature. points are dicts with temp, i1_na
-# and i2_na. Returns the coefficients and the largest misfit of rho and of
-# I_T in %.
-proc ::hodmodel::fit_generator {points temp_ref} {
+# value = c0 + c1 dT + c2 dT^2 + c3 dT^3, with dT from the reference
+# temperature. Returns the coefficients and the residuals in point order.
+proc ::hodmodel::fit_cubic {temps values temp_ref} {
     set rows {}
+    foreach temp [::hodmeas::numbers $temps temperatures] {
+        set delta [expr {$temp - $temp_ref}]
+        lappend rows [list 1.0 $delta [expr {$delta ** 2}] [expr {$delta ** 3}]]
+    }
+    set fit [::hodfit::linear $rows $values]
+    return [list $fit [::hodfit::residuals $rows $values $fit]]
+}
+
+# Fit the generator and mirrors at the nominal word
+
+# From dicts with temp, i1_na, i2_na, mirror1_na and mirror2_na:
+# ln rho V_T, ln I_T and the log of each mirror's ratio to its branch, each
+# a cubic in dT. Returns the model's parameters and the largest misfit of
+# rho, I_T and each ratio in %.
+proc ::hodmodel::fit_nominal {points temp_ref} {
+    set temps {}
     set ratio_values {}
     set current_values {}
+    set slow_values {}
+    set fast_values {}
     foreach point $points {
-        set delta [expr {[dict get $point temp] - $temp_ref}]
+        set temp [dict get $point temp]
+        foreach key {i1_na i2_na mirror1_na mirror2_na} {
+            if {[dict get $point $key] <= 0} {
+                error "hodmodel: nominal point at $temp degC has $key that is not positive"
+            }
+        }
         set i1 [dict get $point i1_na]
         set i2 [dict get $point i2_na]
-        if {$i1 <= 0 || $i2 <= 0} {
-            error "hodmodel: generator point at [dict get $point temp] degC has a current that is not positive"
-        }
-        lappend rows [list 1.0 $delta [expr {$delta * $delta}]]
-        lappend ratio_values [expr {log($i2 / $i1) * [thermal_voltage [dict get $point temp]]}]
+        lappend temps $temp
+        lappend ratio_values [expr {log($i2 / $i1) * [thermal_voltage $temp]}]
         lappend current_values [expr {log($i1 + $i2)}]
+        lappend slow_values [expr {log([dict get $point mirror1_na] / $i1)}]
+        lappend fast_values [expr {log([dict get $point mirror2_na] / $i2)}]
     }
-    set vx [::hodfit::linear $rows $ratio_values]
-    set it [::hodfit::linear $rows $current_values]
+    if {[llength [lsort -unique -real $temps]] < 5} {
+        error "hodmodel: the nominal sweep needs 5 temperatures or more, not [llength [lsort -unique -real $temps]]"
+    }
+    lassign [fit_cubic $temps $ratio_values $temp_ref] vx ratio_residuals
+    lassign [fit_cubic $temps $current_values $temp_ref] it current_residuals
+    lassign [fit_cubic $temps $slow_values $temp_ref] slow slow_residuals
+    lassign [fit_cubic $temps $fast_values $temp_ref] fast fast_residuals
 
     # Misfit, as ratios
     set ratio_misfit 0.0
-    foreach residual [::hodfit::residuals $rows $ratio_values $vx] point $points {
-        set misfit [expr {100.0 * abs(exp($residual / [thermal_voltage [dict get $point temp]]) - 1.0)}]
-        set ratio_misfit [expr {max($ratio_misfit, $misfit)}]
+    foreach residual $ratio_residuals temp $temps {
+        set ratio_misfit [expr {max($ratio_misfit, 100.0 * abs(exp($residual / [thermal_voltage $temp]) - 1.0))}]
     }
-    set current_misfit 0.0
-    foreach residual [::hodfit::residuals $rows $current_values $it] {
-        set current_misfit [expr {max($current_misfit, 100.0 * abs(exp($residual) - 1.0))}]
+    set misfits [dict create ratio $ratio_misfit]
+    foreach name {current slow fast} {
+        set worst 0.0
+        foreach residual [set ${name}_residuals] {
+            set worst [expr {max($worst, 100.0 * abs(exp($residual) - 1.0))}]
+        }
+        dict set misfits $name $worst
     }
-    lassign $vx vx0 vx1 vx2
-    lassign $it it0 it1 it2
-    return [dict create gen_vx_v $vx0 gen_vx_tc_v_per_c $vx1 gen_vx_tc2_v_per_c2 $vx2 \
-        gen_it_na [expr {exp($it0)}] gen_it_tc_per_c $it1 gen_it_tc2_per_c2 $it2 \
-        ratio_misfit_pct $ratio_misfit current_misfit_pct $current_misfit]
+
+    set params [dict create]
+    foreach name {gen_vx_v gen_vx_tc_v_per_c gen_vx_tc2_v_per_c2 gen_vx_tc3_v_per_c3} value $vx {
+        dict set params $name $value
+    }
+    dict set params gen_it_na [expr {exp([lindex $it 0])}]
+    foreach name {gen_it_tc_per_c gen_it_tc2_per_c2 gen_it_tc3_per_c3} value [lrange $it 1 end] {
+        dict set params $name $value
+    }
+    foreach side {slow fast} {
+        set fit [set $side]
+        dict set params mirror_${side}_ratio [expr {exp([lindex $fit 0])}]
+        foreach name {tc_per_c tc2_per_c2 tc3_per_c3} value [lrange $fit 1 end] {
+            dict set params mirror_${side}_$name $value
+        }
+    }
+    return [dict create params $params misfits $misfits]
 }
 
 # Per-word terms at one temperature
 
-# ln(rho_w / rho_nominal) and ln(I_T,w / I_T,nominal) for every word, from
-# points at one temperature that hold all 32 words.
+# ln(rho_w / rho_nominal) and ln(I_T,w / I_T,nominal) for every word, and
+# each mirror's slope of reference current against branch current over the
+# words, from points at one temperature that hold all 32 words.
 proc ::hodmodel::word_terms {points nominal} {
     set ratios [dict create]
     set currents [dict create]
+    set slow_rows {}
+    set slow_values {}
+    set fast_rows {}
+    set fast_values {}
     foreach point $points {
         set word [dict get $point word]
         if {[dict exists $ratios $word]} {
@@ -426,6 +518,10 @@ proc ::hodmodel::word_terms {points nominal} {
         }
         dict set ratios $word [expr {[dict get $point i2_na] / [dict get $point i1_na]}]
         dict set currents $word [expr {[dict get $point i2_na] + [dict get $point i1_na]}]
+        lappend slow_rows [list 1.0 [dict get $point i1_na]]
+        lappend slow_values [dict get $point mirror1_na]
+        lappend fast_rows [list 1.0 [dict get $point i2_na]]
+        lappend fast_values [dict get $point mirror2_na]
     }
     for {set word 0} {$word < 32} {incr word} {
         if {![dict exists $ratios $word]} {
@@ -437,33 +533,9 @@ proc ::hodmodel::word_terms {points nominal} {
         dict set result lnrho_$word [expr {log([dict get $ratios $word] / [dict get $ratios $nominal])}]
         dict set result lnit_$word [expr {log([dict get $currents $word] / [dict get $currents $nominal])}]
     }
+    dict set result slow_slope [lindex [::hodfit::linear $slow_rows $slow_values] 1]
+    dict set result fast_slope [lindex [::hodfit::linear $fast_rows $fast_values] 1]
     return $result
-}
-
-# Fit one mirror
-
-# ln(I_ref / I_branch) = ln ratio + tc dT + g ln(I_branch / reference), from
-# dicts with temp, a branch current and a reference-diode current. Returns
-# ratio, tc, g and the largest misfit in %.
-proc ::hodmodel::fit_mirror {points branch_key mirror_key reference temp_ref} {
-    set rows {}
-    set values {}
-    foreach point $points {
-        set branch [dict get $point $branch_key]
-        set mirror [dict get $point $mirror_key]
-        if {$branch <= 0 || $mirror <= 0} {
-            error "hodmodel: mirror point at [dict get $point temp] degC has a current that is not positive"
-        }
-        lappend rows [list 1.0 [expr {[dict get $point temp] - $temp_ref}] [expr {log($branch / $reference)}]]
-        lappend values [expr {log($mirror / $branch)}]
-    }
-    set fit [::hodfit::linear $rows $values]
-    set misfit 0.0
-    foreach residual [::hodfit::residuals $rows $values $fit] {
-        set misfit [expr {max($misfit, 100.0 * abs(exp($residual) - 1.0))}]
-    }
-    lassign $fit c0 c1 c2
-    return [dict create ratio [expr {exp($c0)}] tc_per_c $c1 g $c2 misfit_pct $misfit]
 }
 
 # Fit one ring
@@ -497,33 +569,100 @@ proc ::hodmodel::fit_ring {points reference temp_ref} {
 
 # ---- the model's equations, for checks ----------------------------------------
 
-# ln rho and I_T at a temperature and word, as model/hod_model.sv has them
-proc ::hodmodel::model_ratio {parameters temp word} {
-    set delta [expr {$temp - [dict get $parameters temp_ref_c]}]
-    set low [dict get $parameters word_temp_low_c]
-    set high [dict get $parameters word_temp_high_c]
-    set share [expr {double($temp - $low) / ($high - $low)}]
-    set vx [expr {[dict get $parameters gen_vx_v] + [dict get $parameters gen_vx_tc_v_per_c] * $delta
-        + [dict get $parameters gen_vx_tc2_v_per_c2] * $delta * $delta}]
-    set term_low [dict get $parameters word_lnrho_low_$word]
-    set term_high [dict get $parameters word_lnrho_high_$word]
-    return [expr {exp($vx / [thermal_voltage $temp] + $term_low + ($term_high - $term_low) * $share)}]
+# These repeat model/hod_model.sv's generator and mirror equations, so that
+# the fitted parameters can be checked against block points they were not
+# fitted to.
+
+proc ::hodmodel::cubic {params names c0 temp} {
+    set delta [expr {double($temp) - [dict get $params temp_ref_c]}]
+    lassign [lmap name $names {dict get $params $name}] c1 c2 c3
+    return [expr {$c0 + $delta * ($c1 + $delta * ($c2 + $delta * $c3))}]
+}
+
+proc ::hodmodel::word_term {params low mid high temp} {
+    set a [dict get $params word_temp_low_c]
+    set b [dict get $params word_temp_mid_c]
+    set c [dict get $params word_temp_high_c]
+    set t [expr {double($temp)}]
+    return [expr {$low * ($t - $b) * ($t - $c) / (($a - $b) * ($a - $c))
+        + $mid * ($t - $a) * ($t - $c) / (($b - $a) * ($b - $c))
+        + $high * ($t - $a) * ($t - $b) / (($c - $a) * ($c - $b))}]
+}
+
+# Branch and reference currents of the model, in nA
+proc ::hodmodel::model_currents {params temp word} {
+    set terms {}
+    foreach kind {lnrho lnit} {
+        lappend terms [word_term $params [dict get $params word_${kind}_low_$word] \
+            [dict get $params word_${kind}_mid_$word] [dict get $params word_${kind}_high_$word] $temp]
+    }
+    lassign $terms rho_term it_term
+    set vx [cubic $params {gen_vx_tc_v_per_c gen_vx_tc2_v_per_c2 gen_vx_tc3_v_per_c3} \
+        [dict get $params gen_vx_v] $temp]
+    set rho [expr {exp($vx / [thermal_voltage $temp] + $rho_term)}]
+    set it [expr {[dict get $params gen_it_na]
+        * exp([cubic $params {gen_it_tc_per_c gen_it_tc2_per_c2 gen_it_tc3_per_c3} 0.0 $temp] + $it_term)}]
+    set i1 [expr {$it / (1.0 + $rho)}]
+    set i2 [expr {$rho * $i1}]
+    set result [dict create rho $rho i1_na $i1 i2_na $i2]
+    set nominal [dict get $params word_nominal]
+    if {$word != $nominal} {
+        set reference [model_currents $params $temp $nominal]
+    } else {
+        set reference $result
+    }
+    foreach side {slow fast} branch {i1_na i2_na} key {mirror1_na mirror2_na} {
+        set names [lmap name {tc_per_c tc2_per_c2 tc3_per_c3} {string cat mirror_${side}_ $name}]
+        set ratio [expr {exp([cubic $params $names [expr {log([dict get $params mirror_${side}_ratio])}] $temp])}]
+        set slope [word_term $params [dict get $params mirror_${side}_slope_low] \
+            [dict get $params mirror_${side}_slope_mid] [dict get $params mirror_${side}_slope_high] $temp]
+        set at_nominal [dict get $reference $branch]
+        dict set result $key [expr {$ratio * $at_nominal + $slope * ([dict get $result $branch] - $at_nominal)}]
+    }
+    return $result
+}
+
+# Largest misfit of the model against block points, in %
+proc ::hodmodel::point_misfits {params points} {
+    set misfits [dict create rho 0.0 mirror1_na 0.0 mirror2_na 0.0]
+    foreach point $points {
+        set model [model_currents $params [dict get $point temp] [dict get $point word]]
+        set measured [dict create rho [expr {[dict get $point i2_na] / [dict get $point i1_na]}] \
+            mirror1_na [dict get $point mirror1_na] mirror2_na [dict get $point mirror2_na]]
+        foreach key {rho mirror1_na mirror2_na} {
+            set misfit [expr {100.0 * abs([dict get $model $key] / [dict get $measured $key] - 1.0)}]
+            dict set misfits $key [expr {max([dict get $misfits $key], $misfit)}]
+        }
+    }
+    return $misfits
 }
 
 # ---- the whole parameter run ------------------------------------------------
 
+# Share points among decks in turn
+proc ::hodmodel::deal {items count} {
+    set hands [lrepeat $count {}]
+    set index 0
+    foreach item $items {
+        lset hands [expr {$index % $count}] [concat [lindex $hands [expr {$index % $count}]] [list $item]]
+        incr index
+    }
+    return $hands
+}
+
 # Run the block simulations at this corner and fit the model. Returns a dict
-# with the parameters (params, in the model's names and order) and the
-# fitted figures (figures).
+# with the parameters (params, in the model's names) and the fitted figures
+# (figures).
 proc ::hodmodel::parameter_runs {} {
     variable dir
     variable vdd
+    variable jobs
     variable temp_ref_c
     variable word_nominal
     variable gen_temps
-    variable word_temp_low_c
-    variable word_temp_high_c
-    variable word_temp_check_c
+    variable word_temps
+    variable check_temps
+    variable check_words
     variable ring_temps
     variable ring_current_count
     variable ring_margin
@@ -533,104 +672,98 @@ proc ::hodmodel::parameter_runs {} {
     set header [file normalize $::trimsearch::header]
     set netlist [file normalize $::trimsearch::netlist]
 
-    # Write the generator decks
-    set all_words {}
-    for {set word 0} {$word < 32} {incr word} {
-        lappend all_words $word
-    }
-    set sweeps [dict create]
+    # List the generator points
     set pairs {}
     foreach temp $gen_temps {
-        lappend pairs $temp $word_nominal
+        lappend pairs [list $temp $word_nominal]
     }
-    foreach word $all_words {
-        lappend pairs $word_temp_check_c $word
-    }
-    dict set sweeps gen_middle $pairs
-    foreach {name temp} [list gen_low $word_temp_low_c gen_high $word_temp_high_c] {
-        set pairs {}
-        foreach word $all_words {
-            lappend pairs $temp $word
+    foreach temp $word_temps {
+        for {set word 0} {$word < 32} {incr word} {
+            if {$word != $word_nominal || $temp ni $gen_temps} {
+                lappend pairs [list $temp $word]
+            }
         }
-        dict set sweeps $name $pairs
     }
+    foreach temp $check_temps {
+        foreach word $check_words {
+            lappend pairs [list $temp $word]
+        }
+    }
+
+    # Run them, shared among the decks
     set decks {}
-    dict for {name pairs} $sweeps {
+    set hands {}
+    set index 0
+    foreach hand [deal $pairs $jobs] {
+        set name gen_$index
         set folder [file join $dir $name]
         file delete -force $folder
         file mkdir $folder
         lappend decks [write_deck model_gen.sp [file join $folder $name.sp] \
-            [dict create HEADER $header NETLIST $netlist POINTS [gen_points $pairs]]]
+            [dict create HEADER $header NETLIST $netlist POINTS [gen_points [concat {*}$hand]]]]
+        lappend hands $name $hand
+        incr index
     }
-    progress "generator: [llength $gen_temps] temperatures at word $word_nominal, 32 words at $word_temp_low_c, $word_temp_check_c and $word_temp_high_c degC"
+    progress "generator: [llength $pairs] points in [llength $decks] decks"
     run_decks $decks
-
-    # Read the generator points
-    set points [dict create]
-    dict for {name pairs} $sweeps {
-        dict set points $name [read_gen_points [file join $dir $name $name.log] $pairs]
-    }
-    set middle [dict get $points gen_middle]
-    set sweep_points [lrange $middle 0 [expr {[llength $gen_temps] - 1}]]
-    set check_points [lrange $middle [llength $gen_temps] end]
-
-    # Fit the generator and the word terms
-    set generator [fit_generator $sweep_points $temp_ref_c]
-    set low_terms [word_terms [dict get $points gen_low] $word_nominal]
-    set high_terms [word_terms [dict get $points gen_high] $word_nominal]
-
-    # Fit the mirrors about the branch currents at the reference point
-    set rho_ref [expr {exp([dict get $generator gen_vx_v] / [thermal_voltage $temp_ref_c])}]
-    set i1_ref [expr {[dict get $generator gen_it_na] / (1.0 + $rho_ref)}]
-    set i2_ref [expr {$rho_ref * $i1_ref}]
-    set every_point [concat $middle [dict get $points gen_low] [dict get $points gen_high]]
-    set slow_mirror [fit_mirror $every_point i1_na mirror1_na $i1_ref $temp_ref_c]
-    set fast_mirror [fit_mirror $every_point i2_na mirror2_na $i2_ref $temp_ref_c]
-
-    # Assemble the parameters
-    set params [dict create temp_ref_c $temp_ref_c]
-    foreach name {gen_vx_v gen_vx_tc_v_per_c gen_vx_tc2_v_per_c2 gen_it_na gen_it_tc_per_c gen_it_tc2_per_c2} {
-        dict set params $name [dict get $generator $name]
-    }
-    dict set params word_temp_low_c $word_temp_low_c
-    dict set params word_temp_high_c $word_temp_high_c
-    foreach {side fit reference} [list slow $slow_mirror $i1_ref fast $fast_mirror $i2_ref] {
-        dict set params mirror_${side}_ratio [dict get $fit ratio]
-        dict set params mirror_${side}_tc_per_c [dict get $fit tc_per_c]
-        dict set params mirror_${side}_g [dict get $fit g]
-        dict set params mirror_${side}_ref_na $reference
-    }
-    foreach word $all_words {
-        dict set params word_lnrho_low_$word [dict get $low_terms lnrho_$word]
-        dict set params word_lnrho_high_$word [dict get $high_terms lnrho_$word]
-        dict set params word_lnit_low_$word [dict get $low_terms lnit_$word]
-        dict set params word_lnit_high_$word [dict get $high_terms lnit_$word]
+    set points {}
+    foreach {name hand} $hands {
+        lappend points {*}[read_gen_points [file join $dir $name $name.log] [concat {*}$hand]]
     }
 
-    # Check the word terms in the middle of the range
-    set word_misfit 0.0
-    foreach point $check_points {
-        set measured [expr {[dict get $point i2_na] / [dict get $point i1_na]}]
-        set modelled [model_ratio $params $word_temp_check_c [dict get $point word]]
-        set word_misfit [expr {max($word_misfit, 100.0 * abs($modelled / $measured - 1.0))}]
+    # Sort the points
+    set nominal_points {}
+    set word_points [dict create]
+    set check_points {}
+    foreach point $points {
+        set temp [dict get $point temp]
+        set word [dict get $point word]
+        if {$word == $word_nominal && $temp in $gen_temps} {
+            lappend nominal_points $point
+        }
+        if {$temp in $word_temps} {
+            dict lappend word_points $temp $point
+        }
+        if {$temp in $check_temps && $word in $check_words} {
+            lappend check_points $point
+        }
     }
+
+    # Fit the nominal word and the word terms
+    set nominal [fit_nominal $nominal_points $temp_ref_c]
+    set params [dict merge [dict create temp_ref_c $temp_ref_c word_nominal $word_nominal] \
+        [dict get $nominal params]]
+    foreach place {low mid high} temp $word_temps {
+        dict set params word_temp_${place}_c $temp
+        set terms [word_terms [dict get $word_points $temp] $word_nominal]
+        for {set word 0} {$word < 32} {incr word} {
+            dict set params word_lnrho_${place}_$word [dict get $terms lnrho_$word]
+            dict set params word_lnit_${place}_$word [dict get $terms lnit_$word]
+        }
+        dict set params mirror_slow_slope_$place [dict get $terms slow_slope]
+        dict set params mirror_fast_slope_$place [dict get $terms fast_slope]
+    }
+
+    # Check the model on points it was not fitted to
+    set checks [point_misfits $params $check_points]
+    set fitted [point_misfits $params $points]
 
     # Spread the ring points over the tail references that occur
     set ring_points [dict create]
     foreach {ring key side} {hod_ring8 mirror1_na slow hod_ring2 mirror2_na fast} {
-        set currents [lmap point $every_point {dict get $point $key}]
-        set spread [ring_currents [tcl::mathfunc::min {*}$currents] [tcl::mathfunc::max {*}$currents] \
-            $ring_current_count $ring_margin]
+        set currents [lmap point $points {dict get $point $key}]
+        set low [tcl::mathfunc::min {*}$currents]
+        set high [tcl::mathfunc::max {*}$currents]
+        dict set ring_range $side [list $low $high]
         set list {}
         set index 0
         foreach temp $ring_temps {
-            foreach current $spread {
+            foreach current [ring_currents $low $high $ring_current_count $ring_margin] {
                 lappend list [dict create index $index temp $temp current_na $current]
                 incr index
             }
         }
         dict set ring_points $ring $list
-        dict set ring_range $side [list [tcl::mathfunc::min {*}$currents] [tcl::mathfunc::max {*}$currents]]
     }
 
     # Write the ring decks
@@ -655,39 +788,53 @@ proc ::hodmodel::parameter_runs {} {
     run_decks $ring_decks
 
     # Fit the rings about the tail references at the reference point
+    set reference [model_currents $params $temp_ref_c $word_nominal]
     set measured [dict create hod_ring8 {} hod_ring2 {}]
     foreach {name ring list} $groups {
         dict lappend measured $ring {*}[read_ring_points [file join $dir $name] $ring $list $vdd]
     }
     set ring_fits [dict create]
-    foreach {ring side mirror reference} [list hod_ring8 slow $slow_mirror $i1_ref hod_ring2 fast $fast_mirror $i2_ref] {
-        set tail_ref [expr {[dict get $mirror ratio] * $reference}]
+    set drift 0.0
+    foreach {ring side key} {hod_ring8 slow mirror1_na hod_ring2 fast mirror2_na} {
+        set tail_ref [dict get $reference $key]
         set fit [fit_ring [dict get $measured $ring] $tail_ref $temp_ref_c]
         dict set ring_fits $side $fit
         dict set params ${side}_ref_na $tail_ref
         foreach name {f_mhz f_tc_per_c f_tc2_per_c2 g g_tc_per_c g2} {
             dict set params ${side}_$name [dict get $fit $name]
         }
+        foreach point [dict get $measured $ring] {
+            set drift [expr {max($drift, [dict get $point drift_pct])}]
+        }
     }
 
     # Collect the fitted figures
+    set misfits [dict get $nominal misfits]
     set figures [dict create \
-        gen_rho_ref [format %.5f $rho_ref] \
-        gen_i1_ref_na [format %.4f $i1_ref] \
-        gen_i2_ref_na [format %.4f $i2_ref] \
-        gen_ratio_misfit_pct [format %.4f [dict get $generator ratio_misfit_pct]] \
-        gen_current_misfit_pct [format %.4f [dict get $generator current_misfit_pct]] \
-        word_misfit_pct [format %.4f $word_misfit] \
-        mirror_slow_ratio [format %.5f [dict get $slow_mirror ratio]] \
-        mirror_fast_ratio [format %.5f [dict get $fast_mirror ratio]] \
-        mirror_slow_misfit_pct [format %.4f [dict get $slow_mirror misfit_pct]] \
-        mirror_fast_misfit_pct [format %.4f [dict get $fast_mirror misfit_pct]] \
+        gen_rho_ref [format %.5f [dict get $reference rho]] \
+        gen_i1_ref_na [format %.4f [dict get $reference i1_na]] \
+        gen_i2_ref_na [format %.4f [dict get $reference i2_na]] \
+        mirror_slow_ratio [format %.5f [dict get $params mirror_slow_ratio]] \
+        mirror_fast_ratio [format %.5f [dict get $params mirror_fast_ratio]] \
+        slow_tail_ref_na [format %.4f [dict get $reference mirror1_na]] \
+        fast_tail_ref_na [format %.4f [dict get $reference mirror2_na]] \
         slow_f_ref_mhz [format %.6f [dict get $ring_fits slow f_mhz]] \
         fast_f_ref_mhz [format %.6f [dict get $ring_fits fast f_mhz]] \
         slow_g [format %.4f [dict get $ring_fits slow g]] \
         fast_g [format %.4f [dict get $ring_fits fast g]] \
+        nominal_ratio_misfit_pct [format %.4f [dict get $misfits ratio]] \
+        nominal_current_misfit_pct [format %.4f [dict get $misfits current]] \
+        nominal_mirror_slow_misfit_pct [format %.4f [dict get $misfits slow]] \
+        nominal_mirror_fast_misfit_pct [format %.4f [dict get $misfits fast]] \
+        ratio_misfit_pct [format %.4f [dict get $fitted rho]] \
+        mirror_slow_misfit_pct [format %.4f [dict get $fitted mirror1_na]] \
+        mirror_fast_misfit_pct [format %.4f [dict get $fitted mirror2_na]] \
+        check_ratio_misfit_pct [format %.4f [dict get $checks rho]] \
+        check_mirror_slow_misfit_pct [format %.4f [dict get $checks mirror1_na]] \
+        check_mirror_fast_misfit_pct [format %.4f [dict get $checks mirror2_na]] \
         slow_misfit_pct [format %.4f [dict get $ring_fits slow misfit_pct]] \
         fast_misfit_pct [format %.4f [dict get $ring_fits fast misfit_pct]] \
+        ring_drift_pct [format %.4f $drift] \
         slow_tail_min_na [format %.4f [lindex [dict get $ring_range slow] 0]] \
         slow_tail_max_na [format %.4f [lindex [dict get $ring_range slow] 1]] \
         fast_tail_min_na [format %.4f [lindex [dict get $ring_range fast] 0]] \

@@ -15,22 +15,26 @@ module hod_model (
 );
 
     localparam int WORDS = 32;
-    localparam int SCALARS = 27;
-    localparam int PARAMETERS = SCALARS + 4 * WORDS;
+    localparam int SCALARS = 41;
+    localparam int PARAMETERS = SCALARS + 6 * WORDS;
     localparam real BOLTZMANN_OVER_Q = 8.617333262e-5;
     localparam real KELVIN_OFFSET = 273.15;
 
     // Fitted parameters, from block runs at one corner
-    real temp_ref_c;
-    real gen_vx_v, gen_vx_tc_v_per_c, gen_vx_tc2_v_per_c2;
-    real gen_it_na, gen_it_tc_per_c, gen_it_tc2_per_c2;
-    real word_temp_low_c, word_temp_high_c;
-    real word_lnrho_low[WORDS], word_lnrho_high[WORDS];
-    real word_lnit_low[WORDS], word_lnit_high[WORDS];
-    real mirror_slow_ratio, mirror_slow_tc_per_c, mirror_slow_g;
-    real mirror_fast_ratio, mirror_fast_tc_per_c, mirror_fast_g;
-    real slow_ref_na, slow_f_mhz, slow_f_tc_per_c, slow_f_tc2_per_c2, slow_g, slow_g_tc_per_c;
-    real fast_ref_na, fast_f_mhz, fast_f_tc_per_c, fast_f_tc2_per_c2, fast_g, fast_g_tc_per_c;
+    real temp_ref_c, word_nominal;
+    real gen_vx_v, gen_vx_tc_v_per_c, gen_vx_tc2_v_per_c2, gen_vx_tc3_v_per_c3;
+    real gen_it_na, gen_it_tc_per_c, gen_it_tc2_per_c2, gen_it_tc3_per_c3;
+    real word_temp_low_c, word_temp_mid_c, word_temp_high_c;
+    real word_lnrho_low[WORDS], word_lnrho_mid[WORDS], word_lnrho_high[WORDS];
+    real word_lnit_low[WORDS], word_lnit_mid[WORDS], word_lnit_high[WORDS];
+    real mirror_slow_ratio, mirror_slow_tc_per_c, mirror_slow_tc2_per_c2, mirror_slow_tc3_per_c3;
+    real mirror_slow_slope_low, mirror_slow_slope_mid, mirror_slow_slope_high;
+    real mirror_fast_ratio, mirror_fast_tc_per_c, mirror_fast_tc2_per_c2, mirror_fast_tc3_per_c3;
+    real mirror_fast_slope_low, mirror_fast_slope_mid, mirror_fast_slope_high;
+    real slow_ref_na, slow_f_mhz, slow_f_tc_per_c, slow_f_tc2_per_c2;
+    real slow_g, slow_g_tc_per_c, slow_g2;
+    real fast_ref_na, fast_f_mhz, fast_f_tc_per_c, fast_f_tc2_per_c2;
+    real fast_g, fast_g_tc_per_c, fast_g2;
     bit  loaded = 1'b0;
 
     // Present periods, for N T_slow / T_fast
@@ -57,11 +61,26 @@ module hod_model (
         return BOLTZMANN_OVER_Q * (celsius + KELVIN_OFFSET);
     endfunction
 
-    // Interpolate a per-word term between its two measured temperatures
-    // Leakage of the off trim units grows with temperature, so each word
-    // carries its own measured departure from the nominal word at both ends.
-    function automatic real word_term(input real low, input real high, input real celsius);
-        return low + (high - low) * (celsius - word_temp_low_c) / (word_temp_high_c - word_temp_low_c);
+    function automatic real cubic(input real c0, input real c1, input real c2, input real c3,
+                                  input real celsius);
+        real delta;
+        delta = celsius - temp_ref_c;
+        return c0 + delta * (c1 + delta * (c2 + delta * c3));
+    endfunction
+
+    // Interpolate a per-word term through its three measured temperatures
+    // Leakage of the off trim units and the branches' n(T) move each word's
+    // step with temperature, so every word carries its measured departure
+    // from the nominal word at the low, middle and high temperatures.
+    function automatic real word_term(input real low, input real mid, input real high,
+                                      input real celsius);
+        real a, b, c;
+        a = word_temp_low_c;
+        b = word_temp_mid_c;
+        c = word_temp_high_c;
+        return low * (celsius - b) * (celsius - c) / ((a - b) * (a - c))
+            + mid * (celsius - a) * (celsius - c) / ((b - a) * (b - c))
+            + high * (celsius - a) * (celsius - b) / ((c - a) * (c - b));
     endfunction
 
     // ln rho = beta ln R(w) + dVth(T) / ((n_p + 3 n_n) V_T)
@@ -69,19 +88,16 @@ module hod_model (
     // of that word folded in, because the two can't be told apart over
     // temperature; the word term adds the change of beta ln R to word w.
     function automatic real ln_ratio(input real celsius, input logic [4:0] word);
-        real delta, vx;
-        delta = celsius - temp_ref_c;
-        vx = gen_vx_v + gen_vx_tc_v_per_c * delta + gen_vx_tc2_v_per_c2 * delta * delta;
+        real vx;
+        vx = cubic(gen_vx_v, gen_vx_tc_v_per_c, gen_vx_tc2_v_per_c2, gen_vx_tc3_v_per_c3, celsius);
         return vx / thermal_voltage(celsius)
-            + word_term(word_lnrho_low[word], word_lnrho_high[word], celsius);
+            + word_term(word_lnrho_low[word], word_lnrho_mid[word], word_lnrho_high[word], celsius);
     endfunction
 
     // I_T = I1 + I2, supply-independent, moving with temperature and word
     function automatic real top_current_na(input real celsius, input logic [4:0] word);
-        real delta;
-        delta = celsius - temp_ref_c;
-        return gen_it_na * $exp(gen_it_tc_per_c * delta + gen_it_tc2_per_c2 * delta * delta
-            + word_term(word_lnit_low[word], word_lnit_high[word], celsius));
+        return gen_it_na * $exp(cubic(0.0, gen_it_tc_per_c, gen_it_tc2_per_c2, gen_it_tc3_per_c3, celsius)
+            + word_term(word_lnit_low[word], word_lnit_mid[word], word_lnit_high[word], celsius));
     endfunction
 
     // I1 = I_T / (1 + rho)
@@ -96,37 +112,49 @@ module hod_model (
 
     // ---- mirrors and rings ----------------------------------------------
 
-    // Tail reference current: ratio (I/I_ref)^g of the branch current
-    function automatic real mirror_na(input real branch, input real ratio, input real tc,
-                                      input real g, input real reference, input real celsius);
-        return ratio * (1.0 + tc * (celsius - temp_ref_c)) * branch * $pow(branch / reference, g);
+    // Tail reference current: I_r = k(T) I_0(T) + s(T) (I - I_0(T))
+    // I_0 is the branch current at the nominal word. k(T) is the reference
+    // diode's current over I_0 at that word, and carries the leakage into the
+    // reference node, which grows fast when hot; s(T) is the slope against
+    // the branch current as the word moves it.
+    function automatic real mirror_na(input real branch, input real nominal,
+                                      input real ratio, input real tc, input real tc2, input real tc3,
+                                      input real slope_low, input real slope_mid, input real slope_high,
+                                      input real celsius);
+        return $exp(cubic($ln(ratio), tc, tc2, tc3, celsius)) * nominal
+            + word_term(slope_low, slope_mid, slope_high, celsius) * (branch - nominal);
     endfunction
 
-    // f = k_f(T) I^g, about the reference current and temperature
+    // f = k_f(T) I^g(T), about the tail reference I_r at the reference point
+    // With u = ln(I / I_r): ln f = ln k_f(T) + g(T) u + g2 u^2. The rings are
+    // not linear in current, and g2 takes the bend of the law over the
+    // currents that occur.
     function automatic real ring_period_ns(input real tail, input real reference, input real f_mhz,
                                            input real tc, input real tc2, input real g,
-                                           input real g_tc, input real celsius);
-        real delta, ln_f;
+                                           input real g_tc, input real g2, input real celsius);
+        real delta, u, ln_f;
         delta = celsius - temp_ref_c;
-        ln_f = $ln(f_mhz) + tc * delta + tc2 * delta * delta
-            + (g + g_tc * delta) * $ln(tail / reference);
+        u = $ln(tail / reference);
+        ln_f = $ln(f_mhz) + tc * delta + tc2 * delta * delta + (g + g_tc * delta) * u + g2 * u * u;
         return 1.0e3 / $exp(ln_f);
     endfunction
 
     function automatic real slow_period_ns(input real celsius, input logic [4:0] word);
         real tail;
-        tail = mirror_na(branch1_na(celsius, word), mirror_slow_ratio, mirror_slow_tc_per_c,
-            mirror_slow_g, slow_ref_na, celsius);
+        tail = mirror_na(branch1_na(celsius, word), branch1_na(celsius, 5'(int'(word_nominal))),
+            mirror_slow_ratio, mirror_slow_tc_per_c, mirror_slow_tc2_per_c2, mirror_slow_tc3_per_c3,
+            mirror_slow_slope_low, mirror_slow_slope_mid, mirror_slow_slope_high, celsius);
         return ring_period_ns(tail, slow_ref_na, slow_f_mhz, slow_f_tc_per_c, slow_f_tc2_per_c2,
-            slow_g, slow_g_tc_per_c, celsius);
+            slow_g, slow_g_tc_per_c, slow_g2, celsius);
     endfunction
 
     function automatic real fast_period_ns(input real celsius, input logic [4:0] word);
         real tail;
-        tail = mirror_na(branch2_na(celsius, word), mirror_fast_ratio, mirror_fast_tc_per_c,
-            mirror_fast_g, fast_ref_na, celsius);
+        tail = mirror_na(branch2_na(celsius, word), branch2_na(celsius, 5'(int'(word_nominal))),
+            mirror_fast_ratio, mirror_fast_tc_per_c, mirror_fast_tc2_per_c2, mirror_fast_tc3_per_c3,
+            mirror_fast_slope_low, mirror_fast_slope_mid, mirror_fast_slope_high, celsius);
         return ring_period_ns(tail, fast_ref_na, fast_f_mhz, fast_f_tc_per_c, fast_f_tc2_per_c2,
-            fast_g, fast_g_tc_per_c, celsius);
+            fast_g, fast_g_tc_per_c, fast_g2, celsius);
     endfunction
 
     // Refuse an input the equations can't use
@@ -278,128 +306,191 @@ module hod_model (
             temp_ref_c = value;
             return 0;
         end
+        if (name == "word_nominal") begin
+            word_nominal = value;
+            return 1;
+        end
         if (name == "gen_vx_v") begin
             gen_vx_v = value;
-            return 1;
+            return 2;
         end
         if (name == "gen_vx_tc_v_per_c") begin
             gen_vx_tc_v_per_c = value;
-            return 2;
+            return 3;
         end
         if (name == "gen_vx_tc2_v_per_c2") begin
             gen_vx_tc2_v_per_c2 = value;
-            return 3;
+            return 4;
+        end
+        if (name == "gen_vx_tc3_v_per_c3") begin
+            gen_vx_tc3_v_per_c3 = value;
+            return 5;
         end
         if (name == "gen_it_na") begin
             gen_it_na = value;
-            return 4;
+            return 6;
         end
         if (name == "gen_it_tc_per_c") begin
             gen_it_tc_per_c = value;
-            return 5;
+            return 7;
         end
         if (name == "gen_it_tc2_per_c2") begin
             gen_it_tc2_per_c2 = value;
-            return 6;
+            return 8;
+        end
+        if (name == "gen_it_tc3_per_c3") begin
+            gen_it_tc3_per_c3 = value;
+            return 9;
         end
         if (name == "word_temp_low_c") begin
             word_temp_low_c = value;
-            return 7;
+            return 10;
+        end
+        if (name == "word_temp_mid_c") begin
+            word_temp_mid_c = value;
+            return 11;
         end
         if (name == "word_temp_high_c") begin
             word_temp_high_c = value;
-            return 8;
+            return 12;
         end
         if (name == "mirror_slow_ratio") begin
             mirror_slow_ratio = value;
-            return 9;
+            return 13;
         end
         if (name == "mirror_slow_tc_per_c") begin
             mirror_slow_tc_per_c = value;
-            return 10;
+            return 14;
         end
-        if (name == "mirror_slow_g") begin
-            mirror_slow_g = value;
-            return 11;
+        if (name == "mirror_slow_tc2_per_c2") begin
+            mirror_slow_tc2_per_c2 = value;
+            return 15;
+        end
+        if (name == "mirror_slow_tc3_per_c3") begin
+            mirror_slow_tc3_per_c3 = value;
+            return 16;
+        end
+        if (name == "mirror_slow_slope_low") begin
+            mirror_slow_slope_low = value;
+            return 17;
+        end
+        if (name == "mirror_slow_slope_mid") begin
+            mirror_slow_slope_mid = value;
+            return 18;
+        end
+        if (name == "mirror_slow_slope_high") begin
+            mirror_slow_slope_high = value;
+            return 19;
         end
         if (name == "mirror_fast_ratio") begin
             mirror_fast_ratio = value;
-            return 12;
+            return 20;
         end
         if (name == "mirror_fast_tc_per_c") begin
             mirror_fast_tc_per_c = value;
-            return 13;
+            return 21;
         end
-        if (name == "mirror_fast_g") begin
-            mirror_fast_g = value;
-            return 14;
+        if (name == "mirror_fast_tc2_per_c2") begin
+            mirror_fast_tc2_per_c2 = value;
+            return 22;
+        end
+        if (name == "mirror_fast_tc3_per_c3") begin
+            mirror_fast_tc3_per_c3 = value;
+            return 23;
+        end
+        if (name == "mirror_fast_slope_low") begin
+            mirror_fast_slope_low = value;
+            return 24;
+        end
+        if (name == "mirror_fast_slope_mid") begin
+            mirror_fast_slope_mid = value;
+            return 25;
+        end
+        if (name == "mirror_fast_slope_high") begin
+            mirror_fast_slope_high = value;
+            return 26;
         end
         if (name == "slow_ref_na") begin
             slow_ref_na = value;
-            return 15;
+            return 27;
         end
         if (name == "slow_f_mhz") begin
             slow_f_mhz = value;
-            return 16;
+            return 28;
         end
         if (name == "slow_f_tc_per_c") begin
             slow_f_tc_per_c = value;
-            return 17;
+            return 29;
         end
         if (name == "slow_f_tc2_per_c2") begin
             slow_f_tc2_per_c2 = value;
-            return 18;
+            return 30;
         end
         if (name == "slow_g") begin
             slow_g = value;
-            return 19;
+            return 31;
         end
         if (name == "slow_g_tc_per_c") begin
             slow_g_tc_per_c = value;
-            return 20;
+            return 32;
+        end
+        if (name == "slow_g2") begin
+            slow_g2 = value;
+            return 33;
         end
         if (name == "fast_ref_na") begin
             fast_ref_na = value;
-            return 21;
+            return 34;
         end
         if (name == "fast_f_mhz") begin
             fast_f_mhz = value;
-            return 22;
+            return 35;
         end
         if (name == "fast_f_tc_per_c") begin
             fast_f_tc_per_c = value;
-            return 23;
+            return 36;
         end
         if (name == "fast_f_tc2_per_c2") begin
             fast_f_tc2_per_c2 = value;
-            return 24;
+            return 37;
         end
         if (name == "fast_g") begin
             fast_g = value;
-            return 25;
+            return 38;
         end
         if (name == "fast_g_tc_per_c") begin
             fast_g_tc_per_c = value;
-            return 26;
+            return 39;
         end
-
-        // word_lnrho_low_W, word_lnrho_high_W, word_lnit_low_W, word_lnit_high_W
+        if (name == "fast_g2") begin
+            fast_g2 = value;
+            return 40;
+        end
+        // word_lnrho_TEMP_W and word_lnit_TEMP_W, TEMP low, mid or high
         for (int word = 0; word < WORDS; word++) begin
             if (name == $sformatf("word_lnrho_low_%0d", word)) begin
                 word_lnrho_low[word] = value;
-                return SCALARS + 4 * word;
+                return SCALARS + 6 * word + 0;
+            end
+            if (name == $sformatf("word_lnrho_mid_%0d", word)) begin
+                word_lnrho_mid[word] = value;
+                return SCALARS + 6 * word + 1;
             end
             if (name == $sformatf("word_lnrho_high_%0d", word)) begin
                 word_lnrho_high[word] = value;
-                return SCALARS + 4 * word + 1;
+                return SCALARS + 6 * word + 2;
             end
             if (name == $sformatf("word_lnit_low_%0d", word)) begin
                 word_lnit_low[word] = value;
-                return SCALARS + 4 * word + 2;
+                return SCALARS + 6 * word + 3;
+            end
+            if (name == $sformatf("word_lnit_mid_%0d", word)) begin
+                word_lnit_mid[word] = value;
+                return SCALARS + 6 * word + 4;
             end
             if (name == $sformatf("word_lnit_high_%0d", word)) begin
                 word_lnit_high[word] = value;
-                return SCALARS + 4 * word + 3;
+                return SCALARS + 6 * word + 5;
             end
         end
         return -1;
@@ -448,8 +539,10 @@ module hod_model (
             $fatal(1, "hod_model: %s has %0d of the %0d parameters", path, count, PARAMETERS);
 
         // Check the values the equations divide by or take logs of
-        if (word_temp_high_c <= word_temp_low_c)
-            $fatal(1, "hod_model: word_temp_high_c must lie above word_temp_low_c");
+        if (!(word_temp_low_c < word_temp_mid_c && word_temp_mid_c < word_temp_high_c))
+            $fatal(1, "hod_model: the word temperatures must rise from low to mid to high");
+        if (word_nominal < 0.0 || word_nominal > 31.0 || word_nominal != $floor(word_nominal))
+            $fatal(1, "hod_model: word_nominal %f is not a word", word_nominal);
         if (gen_it_na <= 0.0 || slow_ref_na <= 0.0 || fast_ref_na <= 0.0
                 || slow_f_mhz <= 0.0 || fast_f_mhz <= 0.0
                 || mirror_slow_ratio <= 0.0 || mirror_fast_ratio <= 0.0)
