@@ -59,7 +59,8 @@ module hod_model_host;
         nsel = select;
         trim = 5'(word);
         #100 rst_n = 1'b1;
-        #(settle_ns);
+        if (settle_ns > 0.0)
+            #(settle_ns);
         start = 1'b1;
         began_ns = $realtime;
         fork
