@@ -4,7 +4,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root lib hod_logic.tcl]
 
 # Model parameters at typical
-set params_file [file join $root tests cases logic_model_params.txt]
+set params_file [file join $root tests cases model_params_tt.txt]
 
 # Scale of f_fast that takes the N=256 count past 16383
 # Four times the typical fast ring gives about 26,000 at 27 degC; the bench

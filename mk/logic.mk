@@ -1,7 +1,7 @@
 # Hodtherm logic bench targets
 
 LOGIC_BUILD := build/logic
-LOGIC_PARAMS := tests/cases/logic_model_params.txt
+LOGIC_PARAMS := tests/cases/model_params_tt.txt
 NUM_CORES ?= 2
 
 .PHONY: logic reset-test

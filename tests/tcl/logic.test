@@ -7,7 +7,7 @@ configure -verbose {pass body error} {*}$argv
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 source [file join $root lib hod_logic.tcl]
 set cases [file join $root tests cases]
-set params [file join $cases logic_model_params.txt]
+set params [file join $cases model_params_tt.txt]
 
 proc case_text {name} {
     set channel [open [file join $::cases $name] r]
