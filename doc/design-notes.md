@@ -518,6 +518,15 @@ prints the idle and ready-high power, which hold no conversion (0.26 and
 0.25 uW at tt, extracted), and no conversion power for a broken conversion;
 the rows power and power_code stay open.
 
+**The reference setting with KLU counts nothing.** The same deck with KLU,
+gear, reltol = 1e-4, trtol = 1 and a largest step of 10 ns (a copy of the
+CI run's power deck at tt, extracted core, on one thread) finished in
+85.6 minutes with 155,072 time points, but the gates read code 0 against
+the clocks' 207.2 (f_fast 1.126 MHz, f_slow 43.46 kHz). Its 1.58 uW in all
+(0.29 uW of logic) is therefore no conversion power either. The setting
+that counted on the schematic does not count on the extracted core, and a
+run of this length does not fit CI.
+
 **Static logic current.** With the rings stopped and start low (the 40 us
 before start), the logic supply alone draws 3.9 nW (power bench, every
 setting above, logic_static_uw = 0.0039).
