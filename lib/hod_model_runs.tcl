@@ -21,10 +21,12 @@ namespace eval ::hodmodel {
     variable check_temps {10 60}
     variable check_words {0 7 21 31}
 
-    # Settling: the generator runs 400 us from the supply ramp, and each
+    # Settling: the generator runs 600 us from the supply ramp, and each
     # current is averaged over its last 20 us and over 20 us ending 50 us
-    # earlier. The two must agree within settle_pct.
-    variable gen_stop_us 400
+    # earlier. The two must agree within settle_pct. At 400 us the mirror
+    # current at ff_1v98, 0 degC, word 28 still moved 0.31% (model bench,
+    # extracted), because the drawn generator starts slowly.
+    variable gen_stop_us 600
     variable settle_pct 0.2
 
     # Ring points: five temperatures and four tail currents spanning the
@@ -40,9 +42,11 @@ namespace eval ::hodmodel {
     # (ring8 0.02 MHz at 4 nA, ring2 0.5 MHz at 32 nA). The two halves of the
     # timed periods must agree within ring_settle_pct. The largest step is
     # about a two-hundredth of the shortest period: at 100 ns the eight-stage
-    # ring's periods at 15 nA scattered by 1%.
+    # ring's periods at 15 nA scattered by 1%. The eight-stage ring waits
+    # 150 us: after 60 us its frequency at ss_1v62, 35 degC and 4.1 nA still
+    # moved 0.115% between the halves.
     variable ring_setup {
-        hod_ring8 {cycles 8 settle_us 60 floor_mhz_per_na 0.004 on_us 5 step_ns 40}
+        hod_ring8 {cycles 8 settle_us 150 floor_mhz_per_na 0.004 on_us 5 step_ns 40}
         hod_ring2 {cycles 10 settle_us 10 floor_mhz_per_na 0.0078 on_us 2 step_ns 5}
     }
     variable ring_settle_pct 0.1

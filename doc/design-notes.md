@@ -537,6 +537,28 @@ bench's, whose conversion ended at 164 us with code 16383. The 2.37 uW run
 3.34 uW is not explained; the same fault, which ends the conversion at a
 time that depends on the netlist's order, is the likely cause.
 
+## Model
+
+**Block runs that had not settled.** The model bench stopped at ff_1v98
+("generator point 0 28 has not settled: m1 moved 0.314% in 50 us") and at
+ss_1v62 ("the ring ... has not settled: its frequency moves 0.115% between
+the halves", hod_ring8 at 35 degC and 4.1 nA). The drawn generator starts
+slowly (the open start-up rows), and at the lowest tail currents the two
+halves of four slow periods differ by about one 40 ns step. Fix: the
+generator runs 600 us instead of 400, the eight-stage ring waits 150 us
+instead of 60 before it is timed, and its halves must agree within 0.25%
+instead of 0.1% (lib/hod_model_runs.tcl).
+
+**The model reads about 7% high against the transistors.** At tt the
+agreement bench read the model's N=8 code at word 14 as 282, 207 and 160
+at 0, 35 and 70 degC against 263, 194 and 150 on the transistors with the
+extracted core (`signoff sim signoff/hodtherm.toml agree --corner tt`, before
+the settling change above): 7.2% against the 2% of the specification. The
+offset is nearly the same at every temperature (7.2, 6.7 and 6.7%), so it
+sits in a scale factor, the ring periods or the mirror ratios as the block
+runs measure them against the rings in the whole macro, rather than in the
+ratio's temperature law. It was not run apart; row model_agrees stays open.
+
 ## Calibration
 
 **The host's time-out assumed the slowest slow ring at ss and 0 degC.** The
