@@ -49,7 +49,11 @@ namespace eval ::hodmodel {
         hod_ring8 {cycles 8 settle_us 150 floor_mhz_per_na 0.004 on_us 5 step_ns 40}
         hod_ring2 {cycles 10 settle_us 10 floor_mhz_per_na 0.0078 on_us 2 step_ns 5}
     }
-    variable ring_settle_pct 0.1
+
+    # At the lowest currents the two halves of four periods each differ by
+    # about one 40 ns step (0.11% of a 60 us period at ff_1v98, 0 degC,
+    # 4.3 nA, after 150 us), so they must agree within 0.25%.
+    variable ring_settle_pct 0.25
 
     # ngspice runs at a time, and the hang guard of each (a simulation that
     # works takes under two minutes)
