@@ -78,23 +78,27 @@ not met are listed with their figures in signoff/pending, which CI prints.
    * - R7
      - A hot insertion taken first reads at whatever word the pins hold.
      - medium
-     - Readings carry their word, and the 10 degC search refuses a reading
-       whose word differs. The two-insertion procedure that pairs readings is
-       not built yet (signoff/pending, calibration).
-     - trim procedure tests (tests/tcl/trim.test), search part: pass.
+     - Readings carry their word and a pair at different words is refused;
+       a hot insertion taken first reads all 32 words and keeps the one the
+       cold search picks (trim/hod_trim.tcl).
+     - tests/tcl/trim.test and tests/tcl/calibration.test (both insertion
+       orders, mismatched words, a saturated search, missing and garbled
+       readings on a known curve): pass.
    * - R8
      - A dead ring leaves ready low for ever and the converter call blocks.
      - medium
      - A watchdog in each clock domain ends the conversion with ready and
        ovf; the converter callback times out.
-     - Icarus smoke test with a stopped clk_fast and a stopped clk_slow
-       (make ctrl-test) and the trim procedure's time-out test: pass. The
-       logic bench proper is not built yet (signoff/pending).
+     - row logic_bench (tests/rtl/hod_logic_tb.sv around the model, Icarus
+       and Verilator): six watchdog cases with either ring stopped, 0
+       failures; the procedure's time-out tests and the host time-out of
+       2 (N + 15) 55 us in the datasheet: pass.
    * - R9
      - N for nsel 6 and 7 read as 512 and 1024.
      - low
      - N = 8 << min(nsel, 5).
-     - Icarus smoke test over nsel 0 to 7: pass.
+     - row logic_bench: every nsel from 0 to 7 against N T_slow/T_fast in
+       both simulators, 0 failures (model, tt parameters).
    * - P1
      - A stopped ring holds a node at VSS under a diode-connected PMOS, whose
        VSG is then 1.8 V, and draws microamps for as long as the macro idles.
@@ -141,7 +145,7 @@ not met are listed with their figures in signoff/pending, which CI prints.
      - N=8 span 37 counts at ss_1v62, under the specification's 40.
      - high
      - The mirrors give VB1 = 3 I1 and VB2 = 4 I2 (was 4 I1 and 2 I2).
-     - row code_span (span bench): at least 70 counts at every corner (113 at tt, 70 at ss_1v62, 191 at ff_1v98), extracted, met. 32 times the N=8 code at 0 degC at ff_1v98 is 12,448, an estimate of the N=256 code (the model's code_fits row is not built yet). Convert at tt, extracted: code 207 against 206.76 (0.24 counts), met.
+     - row code_span (span bench): at least 70 counts at every corner (113 at tt, 70 at ss_1v62, 191 at ff_1v98), extracted, met. 32 times the N=8 code at 0 degC at ff_1v98 is 12,448, an estimate; row code_fits (model bench, the N=256 code at 0 degC after trim): 7,559 (tt), 7,442 (ss_1v62), 9,754 (ff_1v98), model, met. Convert at tt, extracted: code 207 against 206.76 (0.24 counts), met.
    * - C3
      - The lvt-only trim spanned x1.54 in rho against the x2.82 that one
        10 degC target needs at ss and ff with 3 sigma.
@@ -160,7 +164,7 @@ not met are listed with their figures in signoff/pending, which CI prints.
      - The power bench checks the code its gates counted (row power_code),
        prints the logic's static power, and takes its step settings as
        parameters; make power-convergence halves the step.
-     - not settled. The committed bench's conversion breaks after 2 slow edges on the extracted core, and the one setting seen to count correctly did not finish in 40 minutes (doc/design-notes.md, "The reference setting does not finish"): rows power and power_code listed. Idle 0.26 uW and ready-high 0.25 uW (power bench, tt, extracted), met; the logic's static power 3.9 nW.
+     - not settled. The committed bench's conversion breaks after 2 slow edges on the extracted core; the setting that counted on the schematic (gear, reltol 1e-4, trtol 1) did not finish in 40 minutes, and with KLU took 86 minutes and read code 0 against 207 (doc/design-notes.md, "Power bench time step"): rows power and power_code listed. Idle 0.26 uW and ready-high 0.25 uW (power bench, tt, extracted), met; the logic's static power 3.9 nW.
    * - C5
      - Wider stacks hold about 3 pC, which I_T alone needs about 180 us to
        deliver; a word change then settles slowly.

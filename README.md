@@ -60,7 +60,7 @@ run.
 | clock frequencies at 27 degC | f_fast 1.123 MHz, f_slow 43.5 kHz | f_fast under 1.3 MHz (plan) | extracted, convert, tt |
 | N=8 span, 0 to 70 degC | 113 (tt), 70 (ss_1v62), 191 (ff_1v98) counts | 40 (plan: 60) | extracted, span |
 | N=8 code at 0 degC at ff_1v98, times 32 | 389, so about 12,448 (an estimate of the N=256 code, not the model's code_fits row) | 14,000 | extracted, span, ff_1v98 |
-| trim search at 10 degC, N=8 code against the target 215 | 41 counts at ff_1v98 (saturated at word 0, code 256), missed; 1 count at ss_1v62 (word 29, generator schematic) | 8 counts | extracted, trimsearch |
+| trim search at 10 degC, N=8 code against the target 215 | 42 counts at ff_1v98 (saturated at word 0, code 257), missed; 1 count at ss_1v62 (word 29, generator schematic) | 8 counts | extracted, trimsearch |
 | N=8 code after a word change from 31 to 0 and the procedure's 250 us, against a fresh start, 10 degC | 0 counts at every corner | 1 count | extracted, trimsettle |
 | conversion power, 27 degC, 1.8 V | not settled: the committed bench's conversion breaks after 2 slow edges, and the one setting seen to count correctly did not finish in 40 minutes (doc/design-notes.md) | 10 uW | extracted, logic on the kit's cell transistors, power, tt |
 | idle and ready-high power | 0.26 uW and 0.25 uW; the logic's static power 3.9 nW | 10 uW | extracted, power, tt |
@@ -72,15 +72,22 @@ run.
 | largest trim step, 0 and 70 degC | 3.54% (ff_1v98, 0 degC) | 4% | extracted, trim |
 | off trim units' leakage, word 0 or 31, ff_1v98, 70 degC | 0.083% of the branch | 0.5% | extracted, trim |
 | smallest step across the carries 7/8, 15/16 and 23/24, 30 seeds, 10 degC | 0.62% (tt) | above 0% | extracted, trim_carries, tt |
-| period ratio move, 1.62 to 1.98 V, 27 degC | 0.92% (tt), 1.49% (ss_1v62, missed), 0.65% (ff_1v98) | 1.2% | extracted, supply |
+| period ratio move, 1.62 to 1.98 V, 27 degC, measured from 250 us | 0.93% (tt), 1.48% (ss_1v62, missed); ff_1v98 read 0.65% with the window from 108 us | 1.2% | extracted, supply |
 | start-up error at 100 us, 0 and 70 degC | up to 73% (I1, ss_1v62, 0 degC), missed; 0.99% or less on the schematic | 1% | extracted, startup |
 | I1 of the live operating point | 1.25 nA or more | 0.3 nA | extracted, startup |
+| error after the two-point trim, N=256, 0 to 70 degC | 1.34 degC (tt, word 5), 0.77 degC (ss_1v62, word 25), 1.69 degC (ff_1v98, word 0, saturated) | 2.0 degC (stretch 1.0) | model, model |
+| N=256 code at 0 degC after trim | 7,559 (tt), 7,442 (ss_1v62), 9,754 (ff_1v98) | 16,383 | model, model |
+| model's N=8 code against the transistors, 0/35/70 degC | 7.2% at tt (282 against 263 at 0 degC), missed | 2% | model against extracted, agree, tt |
+| logic bench around the model, Icarus and Verilator | 0 failures of 277 checks in each simulator, 18 more in the overflow case; 0 unknown outputs after reset (212 checks) | 0 | model (tt parameters), logic |
+| control logic through the kit's OpenROAD flow | 0 violations; worst setup slack 7.71 ns (slow), worst hold slack 0.14 ns (fast), 5% derate | 0, at least 0 ns | routed layout with the flow's extracted parasitics, flow |
+| calibration's fixed point against the exact line | at most 0.0037 degC (bound 0.0042 degC) | | tests/tcl/calibration.test, a known curve |
 | drawn blocks alone | hod_gen I2/I1 6.846 at word 14 (schematic 6.830); ring and array rows in their configurations | | extracted, signoff run signoff/hod_*.toml |
 
 Rows that are not met yet, and parts not built yet, are listed with their
 reasons in signoff/pending. The stretch row error_two_point_stretch is
-printed unmeasured until the model exists; it gates nothing, so it is not on
-that list.
+printed and gates nothing, so it is not on that list. doc/datasheet.md is
+the user guide: pins, conversion, trim and calibration, and the
+characteristics with their sources.
 
 ![The drawn blocks: hod_ring2, hod_ring8, hod_trim and hod_gen](doc/layout.png)
 
@@ -106,8 +113,7 @@ Run one conversion at typical (N=8, 27 °C, nominal trim word):
 
 Run the tests (the project's own tests, then `signoff run` on every
 configuration in signoff/, the macro's and one for each drawn block; about
-34 minutes on 8 cores from a clean clone, most of it the macro's trim search
-at ff):
+about 40 minutes on 8 cores from a clean clone, over the 30 it aims at; the trim search at ff alone takes about 25):
 
     make test
 
@@ -119,7 +125,9 @@ writes doc/crossings.md (`CROSSINGS=` and `BENCHES=` pick a subset).
 samples and writes doc/trim-mismatch.md (`SAMPLES=100` by default; `JOBS=`
 sets the cores). `make power-convergence` halves the power bench's largest
 step and writes doc/power-convergence.md. Each takes from tens of minutes to
-hours on 2 cores with the extracted blocks.
+hours on 2 cores with the extracted blocks. `make datasheet-plots` draws the
+datasheet's plots with gnuplot (Debian's gnuplot-nox) from the model and trim
+benches of one run (`PLOT_RUNS=`, by default the last `signoff run`).
 
 ## Layout of the repository
 
@@ -127,12 +135,14 @@ hours on 2 cores with the extracted blocks.
 |---|---|
 | spice/ | one subcircuit a block, with the reason for each size beside the device |
 | layout/ | Magic Tcl scripts that draw hod_gen, hod_trim, hod_ring2 and hod_ring8 from the kit's device generators, and their shared drawing helpers |
-| mk/ | make rules for the logic and the layouts |
+| mk/ | make rules for the logic, its bench and flow, the model and the layouts |
 | rtl/ | the control logic and its co-simulation top |
+| model/ | the real-number model (hod_model.sv) and its one-conversion host, for Icarus and Verilator |
+| flow/ | the OpenROAD flow's configuration and SDC for the control logic |
 | benches/ | ngspice decks and their post scripts |
 | lib/ | measurement procedures used by the post scripts and the runs outside CI |
 | scripts/ | logic build scripts, the crossings run and the trim mismatch run |
-| trim/ | the production trim procedure |
+| trim/ | the production trim and calibration procedure |
 | tests/ | the project's own tests (`tclsh tests/run.tcl`) and their inputs |
 | signoff/ | the configurations (the macro, and one for each drawn block), the locked limits and the pending list |
 | doc/ | design notes, the review table, the crossings and trim-mismatch records, the layout picture |
