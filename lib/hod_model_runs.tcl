@@ -343,28 +343,18 @@ proc ::hodmodel::time_ring {path vdd settle_us cycles tolerance_pct} {
     if {![string is integer -strict $cycles] || $cycles < 2 || $cycles % 2 != 0} {
         error "hodmodel: the ring cycles timed must be even and at least 2, not '$cycles'"
     }
-    set table [::hodmeas::read_table $path]
-    foreach name {time en op on} {
-        if {![dict exists $table $name]} {
-            error "hodmodel: $path has no column $name"
-        }
-    }
-    set times [dict get $table time]
-    set enable [lindex [::hodmeas::crossings $times [dict get $table en] [expr {$vdd / 2.0}] rise] 0]
-    if {$enable eq ""} {
-        error "hodmodel: en never rises in $path"
-    }
-    set difference [lmap p [dict get $table op] n [dict get $table on] {expr {$p - $n}}]
+    set table [::hodring::read $path]
+    lassign [::hodring::edges $table $vdd] enable edges
     set skip 0
-    foreach edge [::hodmeas::crossings $times $difference 0.0 rise] {
-        if {$edge > $enable && $edge < $enable + $settle_us * 1e-6} {
+    foreach edge $edges {
+        if {$edge < $enable + $settle_us * 1e-6} {
             incr skip
         }
     }
-    set whole [::hodring::measure $path $vdd $skip $cycles]
+    set whole [::hodring::measure_table $table $vdd $skip $cycles]
     set half [expr {$cycles / 2}]
-    set first [dict get [::hodring::measure $path $vdd $skip $half] f_mhz]
-    set second [dict get [::hodring::measure $path $vdd [expr {$skip + $half}] $half] f_mhz]
+    set first [dict get [::hodring::measure_table $table $vdd $skip $half] f_mhz]
+    set second [dict get [::hodring::measure_table $table $vdd [expr {$skip + $half}] $half] f_mhz]
     set drift [expr {100.0 * abs($second / $first - 1.0)}]
     if {$drift > $tolerance_pct} {
         error [format "hodmodel: the ring in %s has not settled: its frequency moves %.3f%% between the halves" \
