@@ -2,7 +2,8 @@
 * One ring at each temperature and tail current that the model bench lists.
 * The tail reference is a current into a unit like the mirror's reference
 * diode, the ring is enabled through a kit buffer, and its outputs drive a
-* restorer that drives a kit inverter, as in the macro. Each point writes a
+* restorer that drives a kit inverter, as in the macro, with the macro's
+* estimated wire loads on the ring outputs and the clock. Each point writes a
 * table that lib/hod_ring.tcl times. lib/hod_model_runs.tcl fills each
 * placeholder.
 
@@ -26,6 +27,9 @@ xbuffer en_drive 0 0 vdd vdd en sky130_fd_sc_hd__buf_1
 xring vdd 0 vb en op on @RING@
 xrestore vdd 0 op on clk hod_restore
 xlogic clk 0 0 vdd vdd clk_b sky130_fd_sc_hd__inv_1
+
+* the macro's wire loads on these nets, from spice/hod_core.spice
+@LOADS@
 
 .control
 set num_threads=1

@@ -40,7 +40,7 @@ xslow_load clk_slow 0 0 vdd vdd slow_logic sky130_fd_sc_hd__inv_1
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(clk_fast) v(clk_slow)
+save v(clk_fast) v(clk_slow) v(vdd)
 
 * the corner's own supply
 tran 10n 500u
@@ -48,20 +48,35 @@ let clk_fast = v(clk_fast)
 let clk_slow = v(clk_slow)
 wrdata supply_corner.txt clk_fast clk_slow
 
-* low end of the supply range
-alterparam vsup = 1.62
-reset
-tran 10n 500u
-let clk_fast = v(clk_fast)
-let clk_slow = v(clk_slow)
-wrdata supply_low.txt clk_fast clk_slow
+let vcorner = v(vdd)[length(v(vdd)) - 1]
+let same_low = abs(vcorner - 1.62) lt 1m
+let same_high = abs(vcorner - 1.98) lt 1m
 
-* high end
-alterparam vsup = 1.98
-reset
-tran 10n 500u
-let clk_fast = v(clk_fast)
-let clk_slow = v(clk_slow)
-wrdata supply_high.txt clk_fast clk_slow
+* low end of the supply range
+* At a corner whose own supply is 1.62 V the run above is this run, so its
+* table is written again rather than simulated twice.
+if same_low
+  wrdata supply_low.txt clk_fast clk_slow
+else
+  alterparam vsup = 1.62
+  reset
+  tran 10n 500u
+  let clk_fast = v(clk_fast)
+  let clk_slow = v(clk_slow)
+  wrdata supply_low.txt clk_fast clk_slow
+end
+
+* high end, likewise at a corner whose own supply is 1.98 V
+if tran1.same_high
+  setplot tran1
+  wrdata supply_high.txt clk_fast clk_slow
+else
+  alterparam vsup = 1.98
+  reset
+  tran 10n 500u
+  let clk_fast = v(clk_fast)
+  let clk_slow = v(clk_slow)
+  wrdata supply_high.txt clk_fast clk_slow
+end
 .endc
 .end

@@ -55,9 +55,21 @@ namespace eval ::hodmodel {
     # 4.3 nA, after 150 us), so they must agree within 0.25%.
     variable ring_settle_pct 0.25
 
+    # Each ring's nets in spice/hod_core.spice for the deck's op, on and clk,
+    # whose wire loads the ring decks repeat: the macro's 3 fF on each ring
+    # output is about a tenth of a two-stage ring node's own capacitance.
+    variable ring_core_nets {
+        hod_ring2 {op fast_p on fast_n clk CLK_FAST}
+        hod_ring8 {op slow_p on slow_n clk CLK_SLOW}
+    }
+
     # ngspice runs at a time, and the hang guard of each (a simulation that
-    # works takes under two minutes)
-    variable jobs 3
+    # works takes under two minutes). The generator's points are dealt among
+    # jobs decks, the eight-stage ring's among jobs - 1 beside the two-stage
+    # ring's one deck: with a planted fault that slows the slow ring threefold
+    # its two decks took 302 s at ff_1v98, while the runs before and after
+    # them take about 40 s and 2 min.
+    variable jobs 5
     variable time_limit 1800
 
     # Set by setup
@@ -297,6 +309,32 @@ proc ::hodmodel::read_gen_points {path pairs {settle_pct {}}} {
 }
 
 # ---- ring runs --------------------------------------------------------------
+
+# Wire loads of a ring in the macro
+
+# The capacitors that spice/hod_core.spice hangs from a ring's nets to VSS,
+# as deck lines on the ring deck's nets. Each net must carry exactly one.
+proc ::hodmodel::ring_loads {core ring} {
+    variable ring_core_nets
+    if {![dict exists $ring_core_nets $ring]} {
+        error "hodmodel: no core nets listed for $ring"
+    }
+    if {[catch {open $core r} channel]} {
+        error "hodmodel: cannot read the core netlist '$core'"
+    }
+    set text [read $channel]
+    close $channel
+    set lines {}
+    dict for {deck_net core_net} [dict get $ring_core_nets $ring] {
+        set found [regexp -all -inline -line -nocase \
+            "^\\s*(c\\S*)\\s+$core_net\\s+VSS\\s+(\\S+)\\s*\$" $text]
+        if {[llength $found] != 3} {
+            error "hodmodel: the core netlist has [expr {[llength $found] / 3}] wire loads on $core_net, not one"
+        }
+        lappend lines "[lindex $found 1]_$deck_net $deck_net 0 [lindex $found 2]"
+    }
+    return [join $lines \n]
+}
 
 # Control lines for the ring points
 
@@ -652,6 +690,7 @@ proc ::hodmodel::deal {items count} {
 # with the parameters (params, in the model's names) and the fitted figures
 # (figures).
 proc ::hodmodel::parameter_runs {} {
+    variable root
     variable dir
     variable vdd
     variable jobs
@@ -765,14 +804,16 @@ proc ::hodmodel::parameter_runs {} {
     }
 
     # Write the ring decks
-    # The eight-stage ring takes most of the time, so its points are split
-    # in two decks beside the two-stage ring's one.
+    # The eight-stage ring takes most of the time, so its points are dealt
+    # among jobs - 1 decks beside the two-stage ring's one.
     set ring_decks {}
-    set slow_list [dict get $ring_points hod_ring8]
-    set half [expr {[llength $slow_list] / 2}]
-    set groups [list ring8_a hod_ring8 [lrange $slow_list 0 [expr {$half - 1}]] \
-        ring8_b hod_ring8 [lrange $slow_list $half end] \
-        ring2 hod_ring2 [dict get $ring_points hod_ring2]]
+    set groups {}
+    foreach hand [deal [dict get $ring_points hod_ring8] [expr {$jobs - 1}]] letter {a b c d e f g h} {
+        if {[llength $hand] > 0} {
+            lappend groups ring8_$letter hod_ring8 $hand
+        }
+    }
+    lappend groups ring2 hod_ring2 [dict get $ring_points hod_ring2]
     foreach {name ring list} $groups {
         set folder [file join $dir $name]
         file delete -force $folder
@@ -780,7 +821,8 @@ proc ::hodmodel::parameter_runs {} {
         set on_us [dict get $ring_setup $ring on_us]
         lappend ring_decks [write_deck model_ring.sp [file join $folder $name.sp] \
             [dict create HEADER $header NETLIST $netlist KIT_CELLS $::trimsearch::kit_file \
-                TON ${on_us}u RING $ring POINTS [ring_points $folder $ring $list]]]
+                TON ${on_us}u RING $ring POINTS [ring_points $folder $ring $list] \
+                LOADS [ring_loads [file join $root spice hod_core.spice] $ring]]]
     }
     progress "rings: [llength $ring_temps] temperatures and $ring_current_count tail currents each"
     run_decks $ring_decks

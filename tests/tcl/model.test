@@ -8,6 +8,7 @@ set root [file normalize [file join [file dirname [info script]] .. ..]]
 source [file join $root lib hod_model_runs.tcl]
 source [file join $root lib hod_model_host.tcl]
 source [file join $root benches agree.tcl]
+source [file join $root benches model.tcl]
 set cases [file join $root tests cases]
 set scratch [file join /tmp hodtherm_model_[pid]]
 file mkdir $scratch
@@ -353,6 +354,117 @@ test netlist-twice "a cell defined twice fails" -body {
 test netlist-empty "a netlist with no subcircuit fails" -body {
     ::hodmodel::netlist_sources [file join $cases model_gen_points.txt]
 } -returnCodes error -match glob -result {*defines no subcircuit}
+
+# ---- ring wire loads --------------------------------------------------------
+
+proc core_file {name text} {
+    set path [file join $::scratch $name.spice]
+    set channel [open $path w]
+    puts $channel $text
+    close $channel
+    return $path
+}
+
+test loads-known "each ring net's load comes to the deck net in its place" -body {
+    ::hodmodel::ring_loads [core_file loads_known {
+cw_fast_p fast_p VSS 3f
+cw_fast_n fast_n VSS 7f
+cw_slow_p slow_p VSS 1f
+CW_CLK_FAST CLK_FAST VSS 5f}] hod_ring2
+} -result "cw_fast_p_op op 0 3f\ncw_fast_n_on on 0 7f\nCW_CLK_FAST_clk clk 0 5f"
+
+test loads-missing "a ring net with no load fails" -body {
+    ::hodmodel::ring_loads [core_file loads_missing {
+cw_fast_p fast_p VSS 3f
+cw_clk_fast CLK_FAST VSS 5f}] hod_ring2
+} -returnCodes error -match glob -result {*0 wire loads on fast_n*}
+
+test loads-twice "a ring net with two loads fails" -body {
+    ::hodmodel::ring_loads [core_file loads_twice {
+cw_slow_p slow_p VSS 3f
+cw_slow_n slow_n VSS 3f
+cw_slow_n2 slow_n VSS 2f
+cw_clk_slow CLK_SLOW VSS 5f}] hod_ring8
+} -returnCodes error -match glob -result {*2 wire loads on slow_n*}
+
+test loads-no-file "a missing core netlist fails" -body {
+    ::hodmodel::ring_loads [file join $scratch no_core.spice] hod_ring8
+} -returnCodes error -match glob -result {*cannot read*}
+
+# ---- model bench's trim and sweep -------------------------------------------
+
+# A made-up converter whose N/code is linear in temperature, so a two-point
+# calibration is exact but for the codes' rounding: N/code =
+# (0.0341 + 0.00031 T) (1 - 0.01 (word - 14)) / scale. At scale 1 the search
+# lands on word 14 (N=8 code 215 at 10 degC); a larger scale raises every code.
+namespace eval stub {
+    variable scale 1.0
+    variable wide 0
+}
+proc stub::count {temp word n {scale {}}} {
+    if {$scale eq ""} {
+        set scale $stub::scale
+    }
+    expr {int(round($n * $scale / ((0.0341 + 0.00031 * $temp) * (1 - 0.01 * ($word - 14)))))}
+}
+proc stub::convert {temp word n} {
+    variable wide
+    set wide [count $temp $word $n]
+    dict create word $word n $n code [expr {min($wide, 16383)}] ovf [expr {$wide > 16383}] status ok
+}
+proc stub::wide {} {
+    return $stub::wide
+}
+proc stub::timeout {temp word n} {
+    dict create word $word n $n status timeout
+}
+proc stub::sweep {scale} {
+    set stub::scale $scale
+    ::modelbench::trim_and_sweep stub::convert stub::wide
+}
+
+test bench-count-overflowed "an overflowed conversion counts N T_slow / T_fast in whole edges" -body {
+    set ::hodhost::conversions [list [dict create n 256 ovf 1 wide 16384 period_slow_ns 30000.0 period_fast_ns 401.0]]
+    ::modelbench::last_count
+} -result 19152
+
+test bench-count-plain "a conversion within 14 bits keeps its counted edges" -body {
+    set ::hodhost::conversions [list [dict create n 256 ovf 0 wide 7000 period_slow_ns 30000.0 period_fast_ns 1100.0]]
+    ::modelbench::last_count
+} -result 7000
+
+test bench-count-none "no conversion yet fails" -body {
+    set ::hodhost::conversions {}
+    ::modelbench::last_count
+} -returnCodes error -match glob -result {*no conversion made yet*}
+
+test bench-known "a linear N/code calibrates to within rounding at word 14" -body {
+    lassign [stub::sweep 1.0] figures refused
+    list $refused [dict get $figures word] [dict get $figures code_0c_n256] \
+        [expr {[dict get $figures error_max_c] < 0.05}] \
+        [expr {abs([dict get $figures error_c_t35]) < 0.05}]
+} -result [list {} 14 [stub::count 0 14 256 1.0] 1 1]
+
+test bench-sweep-saturates "a code that saturates in the sweep gives its count and no error figure" -body {
+    lassign [stub::sweep 2.5] figures refused
+    list [string match {*N=256 code at 0 degC overflows*} $refused] [stub::count 0 0 256] \
+        [dict get $figures word] [dict get $figures code_0c_n256] [dict exists $figures error_max_c]
+} -result {1 16463 0 16463 0}
+
+test bench-cold-overflows "a cold reading that overflows gives the 0 degC count and no calibration" -body {
+    lassign [stub::sweep 3.0] figures refused
+    list [string match {*reading at 10 degC overflows at word 0*refuses*} $refused] \
+        [dict get $figures wide_n256_cold] [dict get $figures code_0c_n256] \
+        [dict exists $figures gain_q] [dict exists $figures error_max_c]
+} -result [list 1 [stub::count 10 0 256 3.0] [stub::count 0 0 256 3.0] 0 0]
+
+test bench-timeout "a converter that times out is an error, not a result" -body {
+    ::modelbench::trim_and_sweep stub::timeout stub::wide
+} -returnCodes error -match glob -result {*timed out*}
+
+test bench-garbled "a garbled reading is an error, not a result" -body {
+    ::modelbench::trim_and_sweep {apply {{temp word n} {return "code 12 ovf"}}} stub::wide
+} -returnCodes error -match glob -result {*garbled*}
 
 # ---- host and agreement reports -----------------------------------------------------------
 

@@ -557,7 +557,20 @@ the settling change above): 7.2% against the 2% of the specification. The
 offset is nearly the same at every temperature (7.2, 6.7 and 6.7%), so it
 sits in a scale factor, the ring periods or the mirror ratios as the block
 runs measure them against the rings in the whole macro, rather than in the
-ratio's temperature law. It was not run apart; row model_agrees stays open.
+ratio's temperature law.
+Cause: the agreement bench prints both rings' periods, and at tt the model's
+fast period was 808.7 ns against 885.7 ns on the transistors (8.7% short) and
+its slow period 28516 ns against 29127 ns (2.1% short) at 0 degC. The ring
+block runs (benches/model_ring.sp) loaded the ring outputs with the restorer
+alone, while spice/hod_core.spice hangs its estimated 3 fF of wire on each
+ring output and 5 fF on each clock: about a tenth of a two-stage ring node's
+own capacitance, and one node in eight of the eight-stage ring. Fix: the ring
+decks take those capacitors from spice/hod_core.spice for their own nets
+(`::hodmodel::ring_loads`), so the model measures the rings as the macro loads
+them. After it the model reads 265, 194 and 149 against 263, 194 and 150,
+0.76% (`signoff sim signoff/hodtherm.toml agree --corner tt`, extracted
+rings, generator and trim; fast periods 885.4 against 885.7 ns at 0 degC),
+0.55% at ss_1v62 and 0.77% at ff_1v98 (the same bench at those corners).
 
 ## Calibration
 
