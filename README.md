@@ -75,9 +75,9 @@ run.
 | period ratio move, 1.62 to 1.98 V, 27 degC, measured from 250 us | 0.93% (tt), 1.48% (ss_1v62, missed); ff_1v98 read 0.65% with the window from 108 us | 1.2% | extracted, supply |
 | start-up error at 100 us, 0 and 70 degC | up to 73% (I1, ss_1v62, 0 degC), missed; 0.99% or less on the schematic | 1% | extracted, startup |
 | I1 of the live operating point | 1.25 nA or more | 0.3 nA | extracted, startup |
-| error after the two-point trim, N=256, 0 to 70 degC | 1.34 degC (tt, word 5), 0.77 degC (ss_1v62, word 25), 1.69 degC (ff_1v98, word 0, saturated) | 2.0 degC (stretch 1.0) | model, model |
+| error after the two-point trim, N=256, 0 to 70 degC | 1.11 degC (tt, word 8), 0.48 degC (ss_1v62, word 28), 1.59 degC (ff_1v98, word 0, saturated) | 2.0 degC (stretch 1.0) | model, model (one signoff sim a corner) |
 | N=256 code at 0 degC after trim | 7,559 (tt), 7,442 (ss_1v62), 9,754 (ff_1v98) | 16,383 | model, model |
-| model's N=8 code against the transistors, 0/35/70 degC | 7.2% at tt (282 against 263 at 0 degC), missed | 2% | model against extracted, agree, tt |
+| model's N=8 code against the transistors, 0/35/70 degC | 0.76% (tt), 0.55% (ss_1v62), 0.77% (ff_1v98) | 2% | model against extracted, agree (one signoff sim a corner) |
 | logic bench around the model, Icarus and Verilator | 0 failures of 277 checks in each simulator, 18 more in the overflow case; 0 unknown outputs after reset (212 checks) | 0 | model (tt parameters), logic |
 | control logic through the kit's OpenROAD flow | 0 violations; worst setup slack 7.71 ns (slow), worst hold slack 0.14 ns (fast), 5% derate | 0, at least 0 ns | routed layout with the flow's extracted parasitics, flow |
 | calibration's fixed point against the exact line | at most 0.0037 degC (bound 0.0042 degC) | | tests/tcl/calibration.test, a known curve |

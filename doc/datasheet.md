@@ -200,22 +200,21 @@ turned into temperature by the fixed-point formula above.
 
 | corner | trim word | largest error, 0 to 70 °C | margin to ±2.0 °C | N=256 code at 0 °C |
 |---|---|---|---|---|
-| tt | 5 | 1.34 °C | 0.66 °C | 7,559 |
-| ss_1v62 | 25 | 0.77 °C | 1.23 °C | 7,442 |
-| ff_1v98 | 0 (saturated) | 1.69 °C | 0.31 °C | 9,754 |
+| tt | 8 | 1.11 °C | 0.89 °C | 7,567 |
+| ss_1v62 | 28 | 0.48 °C | 1.52 °C | 7,442 |
+| ff_1v98 | 0 (saturated) | 1.59 °C | 0.41 °C | 9,156 |
 
-(model, `signoff sim signoff/hodtherm.toml model`, tt and ss_1v62 in one
-run, ff_1v98 in a second.) The error is zero at the two calibration points
-and bows by up to 1.4 °C between them, the curvature of 1/rho against
-temperature. The stretch goal of ±1.0 °C is met at ss_1v62 only. Every N=256
-code at 0 °C fits the 14-bit counter with room to spare.
+(model, `signoff sim signoff/hodtherm.toml model --corner CORNER --out
+build/sim/model_CORNER`, one run for each corner, with the rings' block runs
+loaded as the macro loads them.) The error is zero at the two calibration
+points and bows by up to 1.6 °C between and beyond them, the curvature of
+1/rho against temperature. The stretch goal of ±1.0 °C is met at ss_1v62
+only. Every N=256 code at 0 °C fits the 14-bit counter with room to spare.
 
-The model's N=8 code reads about 7% above the transistors at tt (282, 207
-and 160 against 263, 194 and 150 at 0, 35 and 70 °C, word 14;
-`signoff sim signoff/hodtherm.toml agree --corner tt`, extracted core), so
-the model's figures above carry that scale error. The two-point calibration
-takes out a scale error of the code, so the error curves are expected to
-change little, but this is not shown by a run.
+The model's N=8 code lies within 0.8% of the transistors at every corner:
+265, 194 and 149 against 263, 194 and 150 at 0, 35 and 70 °C at tt, word 14
+(0.76%), 0.55% at ss_1v62 and 0.77% at ff_1v98 (`signoff sim
+signoff/hodtherm.toml agree --corner CORNER`, extracted core).
 
 ![N=256 code after trim against temperature](datasheet-code.png)
 
@@ -224,8 +223,9 @@ change little, but this is not shown by a run.
 ![I2/I1 at 10 °C against the trim word](datasheet-trim.png)
 
 The plots are drawn by `make datasheet-plots` (scripts/datasheet_plots.tcl)
-from the model bench's runs above and the trim bench's run at 10 °C
-(`signoff sim signoff/hodtherm.toml trim`, extracted).
+from the model bench's three runs above and the trim bench's run at 10 °C
+(`signoff sim signoff/hodtherm.toml trim`, extracted), gathered in one
+folder for PLOT_RUNS.
 
 ## Layout
 
@@ -263,6 +263,5 @@ doc/design-notes.md.
 | start-up, I1 and I2 within 1% at 100 µs | 73% (I1) and 14.8% (I2) at ss_1v62, 0 °C (extracted, startup); 0.99% on the schematic | the drawn stack charger switches late |
 | supply move, at most 1.2% | 1.48% at ss_1v62 (extracted, supply) | a steady move at the corner with the least headroom |
 | conversion power, at most 10 µW at tt | not settled | no time-step setting that fits CI counts the code correctly with the logic on transistors |
-| model agreement, N=8 code within 2% of the transistors | 7.2% at tt, 0 °C (model against extracted, agree) | a scale error of about 7% at every temperature, not yet found in the block runs |
-| stretch: error within ±1.0 °C (a goal, not a limit) | 1.34 °C at tt, 1.69 °C at ff_1v98 (model) | the curvature of the ratio law |
+| stretch: error within ±1.0 °C (a goal, not a limit) | 1.11 °C at tt, 1.59 °C at ff_1v98 (model) | the curvature of the ratio law |
 
