@@ -38,10 +38,9 @@ trim-mismatch: all
 
 # Halve the power bench's largest step until the power settles
 # About an hour on one core, too long for CI: the record is committed.
-POWER_START_STEP ?= 100e-9
 POWER_SMALLEST_STEP ?= 1.5625e-9
 power-convergence: all
-	tclsh scripts/power_convergence.tcl $(POWER_START_STEP) $(POWER_SMALLEST_STEP) 5 doc/power-convergence.md
+	tclsh scripts/power_convergence.tcl $(POWER_SMALLEST_STEP) 5 doc/power-convergence.md
 
 # Draw the datasheet's plots from the model and trim benches of one run
 # PLOT_RUNS is a folder that `signoff run` or `signoff sim` wrote with all

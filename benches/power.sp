@@ -6,15 +6,22 @@
 * host pins and their loads run from a third. The clocks and the code are
 * written too, so that the post script checks the code the gates counted.
 *
-* The clock edges come from the restorers, so they are no breakpoints, and
-* the largest step max_step sets how finely the kit flops' switching charge
-* is resolved; `make power-convergence` halves it (see the design notes).
+* The clocks reach the gates through an ideal level restorer: an adc_bridge
+* and a dac_bridge with 0.1 ns edges, then 1 kOhm and a kit clock buffer, as
+* in benches/ctrl_gates.sp. The bridges' edges are breakpoints, so ngspice
+* cannot step over a clock edge into the kit flops, which the restorers' own
+* edges are not (design notes, "Power bench time step"). Each restorer
+* output carries the clock buffer's input capacitance instead, so the core
+* still pays for driving it. The largest step max_step sets how finely the
+* rings and the flops' switching charge are resolved; `make
+* power-convergence` halves it.
 
 .include spice/hod_core.spice
 .include build/ctrl/hod_ctrl_gates.spice
+.option klu
 
 .param word=14 tstart=120u
-.param max_step=10n first_step=10n gear=0 trtol=7 reltol=1e-3
+.param max_step=10n first_step=10p gear=0 trtol=7 reltol=1e-3
 .csparam max_step_value={max_step}
 .csparam first_step_value={first_step}
 .csparam gear_value={gear}
@@ -43,9 +50,24 @@ rt4 trim4 0 1k
 
 * the macro: core and gates
 xcore vdd 0 trim0 trim1 trim2 trim3 trim4 ring_en clk_fast clk_slow hod_core
-xctrl vdd_logic 0 rst_n start nsel0 nsel1 nsel2 clk_fast clk_slow ring_en
+xctrl vdd_logic 0 rst_n start nsel0 nsel1 nsel2 clk_fast_gates clk_slow_gates ring_en
 + code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12 code13
 + ready ovf hod_ctrl_gates
+
+* clocks into the gates through the ideal level restorer
+aclock_in [clk_fast clk_slow] [clk_fast_digital clk_slow_digital] power_clock_in
+.model power_clock_in adc_bridge in_low={vdd/2} in_high={vdd/2}
+aclock_out [clk_fast_digital clk_slow_digital] [clk_fast_ideal clk_slow_ideal] power_clock_out
+.model power_clock_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2}
++ t_rise=0.1n t_fall=0.1n
+rclock_fast clk_fast_ideal clk_fast_pin 1k
+xclock_fast clk_fast_pin 0 0 vdd_logic vdd_logic clk_fast_gates sky130_fd_sc_hd__clkbuf_4
+rclock_slow clk_slow_ideal clk_slow_pin 1k
+xclock_slow clk_slow_pin 0 0 vdd_logic vdd_logic clk_slow_gates sky130_fd_sc_hd__clkbuf_4
+
+* the clock buffers' input, Liberty tt_025C_1v80: 0.0021 pF, on the restorers
+cclock_fast clk_fast 0 2.1f
+cclock_slow clk_slow 0 2.1f
 
 * host inputs as load
 xready_load ready 0 0 host host ready_host sky130_fd_sc_hd__inv_1
@@ -77,7 +99,9 @@ save v(vdd) v(vdd_logic) i(vdd) i(vlogic) v(ready) v(clk_fast) v(clk_slow)
 if gear_value > 0
   option method=gear
 end
-option trtol=$&trtol_value reltol=$&reltol_value
+* ngspice sets trtol to 1 where XSPICE devices stand unless xtrtol says
+* otherwise; the bridges stand here, so both take trtol.
+option trtol=$&trtol_value xtrtol=$&trtol_value reltol=$&reltol_value
 
 * run until 40 us past ready
 stop when v(ready) > 1.2

@@ -164,7 +164,7 @@ not met are listed with their figures in signoff/pending, which CI prints.
      - The power bench checks the code its gates counted (row power_code),
        prints the logic's static power, and takes its step settings as
        parameters; make power-convergence halves the step.
-     - not settled. The committed bench's conversion breaks after 2 slow edges on the extracted core; the setting that counted on the schematic (gear, reltol 1e-4, trtol 1) did not finish in 40 minutes, and with KLU took 86 minutes and read code 0 against 207 (doc/design-notes.md, "Power bench time step"): rows power and power_code listed. Idle 0.26 uW and ready-high 0.25 uW (power bench, tt, extracted), met; the logic's static power 3.9 nW.
+     - met at 10 ns: the clocks reach the gates through bridges whose edges are breakpoints; 1.60 uW in all, 0.34 uW of logic, the gates counting 207 against 206.84 (0.16 counts; power bench, tt, extracted; rows power and power_code). Idle 0.26 uW and ready-high 0.25 uW, met; the logic's static power 3.9 nW. The halving to 5 ns (make power-convergence, doc/power-convergence.md) was not run to its end before this table was written (doc/design-notes.md, "Power bench time step").
    * - C5
      - Wider stacks hold about 3 pC, which I_T alone needs about 180 us to
        deliver; a word change then settles slowly.
@@ -197,7 +197,7 @@ not met are listed with their figures in signoff/pending, which CI prints.
      - medium
      - The ratio was raised on the slow side (3 I1 into VB1), f_fast stays
        under 1.3 MHz at tt.
-     - convert bench at tt: f_fast 1.123 MHz and f_slow 43.5 kHz at tt, extracted; the logic's power at that rate is not settled (C4).
+     - convert bench at tt: f_fast 1.123 MHz and f_slow 43.5 kHz at tt, extracted; the logic's power at that rate is 0.34 uW at a 10 ns largest step (C4).
    * - C9
      - The restorer no longer used VBR, but the port remained and the
        mirror still drove a leg into it.

@@ -62,7 +62,7 @@ run.
 | N=8 code at 0 degC at ff_1v98, times 32 | 389, so about 12,448 (an estimate of the N=256 code, not the model's code_fits row) | 14,000 | extracted, span, ff_1v98 |
 | trim search at 10 degC, N=8 code against the target 215 | 42 counts at ff_1v98 (saturated at word 0, code 257), missed; 1 count at ss_1v62 (word 29, generator schematic) | 8 counts | extracted, trimsearch |
 | N=8 code after a word change from 31 to 0 and the procedure's 250 us, against a fresh start, 10 degC | 0 counts at every corner | 1 count | extracted, trimsettle |
-| conversion power, 27 degC, 1.8 V | not settled: the committed bench's conversion breaks after 2 slow edges, and the one setting seen to count correctly did not finish in 40 minutes (doc/design-notes.md) | 10 uW | extracted, logic on the kit's cell transistors, power, tt |
+| conversion power, 27 degC, 1.8 V | 1.60 uW (0.34 uW of it logic), the gates counting 207 against 206.84 from the clocks | 10 uW | extracted, logic on the kit's cell transistors, power, tt (largest step 10 ns; the 5 ns halving is in doc/power-convergence.md once run) |
 | idle and ready-high power | 0.26 uW and 0.25 uW; the logic's static power 3.9 nW | 10 uW | extracted, power, tt |
 | sigma of I2/I1, 30 seeds, 27 degC | 0.86% at each corner | 3% | extracted, gen |
 | x at 35 degC | 2.53 (tt), 2.11 (ss_1v62), 2.99 (ff_1v98) | 3.3 | extracted, gen |
@@ -72,7 +72,7 @@ run.
 | largest trim step, 0 and 70 degC | 3.54% (ff_1v98, 0 degC) | 4% | extracted, trim |
 | off trim units' leakage, word 0 or 31, ff_1v98, 70 degC | 0.083% of the branch | 0.5% | extracted, trim |
 | smallest step across the carries 7/8, 15/16 and 23/24, 30 seeds, 10 degC | 0.62% (tt) | above 0% | extracted, trim_carries, tt |
-| period ratio move, 1.62 to 1.98 V, 27 degC, measured from 250 us | 0.93% (tt), 1.48% (ss_1v62, missed); ff_1v98 read 0.65% with the window from 108 us | 1.2% | extracted, supply |
+| period ratio move, 1.62 to 1.98 V, 27 degC, measured from 250 us | 0.93% (tt), 1.48% (ss_1v62, missed); 0.70% (ff_1v98) | 1.2% | extracted, supply |
 | start-up error at 100 us, 0 and 70 degC | up to 73% (I1, ss_1v62, 0 degC), missed; 0.99% or less on the schematic | 1% | extracted, startup |
 | I1 of the live operating point | 1.25 nA or more | 0.3 nA | extracted, startup |
 | error after the two-point trim, N=256, 0 to 70 degC | 1.11 degC (tt, word 8), 0.48 degC (ss_1v62, word 28), 1.59 degC (ff_1v98, word 0, saturated) | 2.0 degC (stretch 1.0) | model, model (one signoff sim a corner) |
@@ -123,8 +123,9 @@ block's shortest bench at four crossings of the specification's ranges and
 writes doc/crossings.md (`CROSSINGS=` and `BENCHES=` pick a subset).
 `make trim-mismatch` runs the 32-word trim bench in fixed-seed mismatch
 samples and writes doc/trim-mismatch.md (`SAMPLES=100` by default; `JOBS=`
-sets the cores). `make power-convergence` halves the power bench's largest
-step and writes doc/power-convergence.md. Each takes from tens of minutes to
+sets the cores). `make power-convergence` runs the power bench as committed,
+then copies of its deck with the largest step halved, and writes
+doc/power-convergence.md. Each takes from tens of minutes to
 hours on 2 cores with the extracted blocks. `make datasheet-plots` draws the
 datasheet's plots with gnuplot (Debian's gnuplot-nox) from the model and trim
 benches of one run (`PLOT_RUNS=`, by default the last `signoff run`).

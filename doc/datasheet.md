@@ -115,11 +115,11 @@ are the least, the tt and the largest of the three corners' figures.
 | I2/I1 at word 14, 10 °C | 5.16 (ss_1v62) | 8.01 | 12.36 (ff_1v98) | | extracted, trim |
 | sigma of I2/I1, 30 seeds, 27 °C | | 0.86 | | % | extracted, gen (each corner) |
 | largest trim step, 0 and 70 °C | | | 3.54 (ff_1v98, 0 °C) | % | extracted, trim |
-| period-ratio move, 1.62 to 1.98 V, 27 °C | 0.65 (ff_1v98) | 0.93 | 1.48 (ss_1v62, limit 1.2 missed) | % | extracted, supply |
+| period-ratio move, 1.62 to 1.98 V, 27 °C | 0.70 (ff_1v98) | 0.93 | 1.48 (ss_1v62, limit 1.2 missed) | % | extracted, supply |
 | I1 and I2 within 1% of final after a 10 µs ramp | | | 73% left at 100 µs (ss_1v62, 0 °C, limit missed) | | extracted, startup |
 | idle power, start low | | 0.26 | | µW | extracted, logic on kit cell transistors, power, tt |
 | power with ready high, rings stopped | | 0.25 | | µW | extracted, power, tt |
-| power during a conversion | | not settled | | µW | see "Limits not met" |
+| power during a conversion, N=8 | | 1.60 | | µW | extracted, logic on kit cell transistors, power, tt (0.34 µW of it logic) |
 | settle time after a trim-word change | | 250 | | µs | trim/hod_trim.tcl; extracted, trimsettle |
 
 Figures at ss_1v62 are at 0 °C and those at ff_1v98 at 70 °C unless the row
@@ -261,7 +261,6 @@ doc/design-notes.md.
 | trim reach, low and high, 10 °C | −16.5% at ff_1v98, −17.9% at ss_1v62 (extracted, trim) | the same span; three arrangements recorded |
 | generator headroom, at least 0.15 V | 0.071 V at ss_1v62, 0 °C (extracted, gen) | wider stacks broke the start-up rows in six attempts |
 | start-up, I1 and I2 within 1% at 100 µs | 73% (I1) and 14.8% (I2) at ss_1v62, 0 °C (extracted, startup); 0.99% on the schematic | the drawn stack charger switches late |
-| supply move, at most 1.2% | 1.48% at ss_1v62 (extracted, supply) | a steady move at the corner with the least headroom |
-| conversion power, at most 10 µW at tt | not settled | no time-step setting that fits CI counts the code correctly with the logic on transistors |
+| supply move, at most 1.2% | 1.48% at ss_1v62 (extracted, supply) | the rings: alone on ideal tail references their ratio moves 1.56% over 1.62 to 1.98 V at ss, the slow ring following the supply 1.5 times as strongly as the fast one |
 | stretch: error within ±1.0 °C (a goal, not a limit) | 1.11 °C at tt, 1.59 °C at ff_1v98 (model) | the curvature of the ratio law |
 

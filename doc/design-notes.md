@@ -309,6 +309,20 @@ rises (18.13 at 1.62 V, 17.86 at 1.98 V, extracted). Cause not found yet: since
 the first cut the stacks, the mirrors and the rings' tails changed, and the
 drawn rings run about three times slower than their schematics. Row
 supply_move stays open at ss.
+Run apart: each extracted ring alone at ss_1v62 and 27 degC, fed from an
+ideal tail reference into the mirror's W=2 L=4 diode (52 nA for hod_ring2,
+9.35 nA for hod_ring8, near the macro's), with the restorer, a kit inverter
+and the macro's wire loads, as in benches/model_ring.sp. From 1.62 to 1.98 V
+the fast ring rose from 1.0532 to 1.0845 MHz (+2.97%) and the slow ring from
+60.96 to 63.76 kHz (+4.60%), so their ratio fell 1.56% with no generator at
+all, against the 1.48% of the whole core (copies of the model bench's ring
+deck at these two supplies, timed by `::hodmodel::time_ring`, not a
+committed bench). The move sits in the rings: the eight-stage ring's
+frequency follows the supply about 1.5 times as strongly as the two-stage
+ring's. The generator's headroom, which the pending row had named as the
+likely cause, is not it. A fix belongs in the rings (tails whose current
+depends less on their drain voltage, or two rings of equal supply
+sensitivity), which means redrawing both; not made.
 
 ## Trim layout
 
@@ -526,6 +540,30 @@ the clocks' 207.2 (f_fast 1.126 MHz, f_slow 43.46 kHz). Its 1.58 uW in all
 (0.29 uW of logic) is therefore no conversion power either. The setting
 that counted on the schematic does not count on the extracted core, and a
 run of this length does not fit CI.
+
+**Fix: the clocks reach the gates through bridges whose edges are
+breakpoints.** Every failure above comes from one fact: the restorers' edges
+are no breakpoints, so only the truncation test can shorten the step at
+them, and a kit flop whose clock edge falls inside one step settles in a
+state no physical path reaches. ctrl_gates.sp counted right because its
+clocks came from pulse sources, whose edges are breakpoints. The power bench
+now takes each restorer output through an adc_bridge and a dac_bridge with
+0.1 ns edges, then 1 kOhm and a kit clkbuf_4 on the logic's supply, into the
+gates; XSPICE event outputs set breakpoints, so every clock edge restarts the
+step at first_step (now 10 ps). Each restorer output carries the clock
+buffer's input, 2.1 fF (Liberty, tt_025C_1v80), so the core still pays for
+driving it. With KLU, trap, trtol 7 (xtrtol 7 for the bridges), reltol 1e-3
+and a largest step of 10 ns, the whole conversion counts right: code 207
+against 206.84 from the run's own clocks (0.16 counts), 1.597 uW in all,
+0.337 uW of it logic, idle 0.261 uW and ready-high 0.254 uW (`signoff sim
+signoff/hodtherm.toml power --corner tt`, extracted core, 65,757 time points,
+36 minutes on one thread). Rows power and power_code are met. The halving
+to 5 ns runs through `make power-convergence`; its record is
+doc/power-convergence.md once it has run. The bench may take 90 minutes in
+CI, where the machine is shared, and is now the longest single run there.
+`signoff sim ... --at max_step=...` cannot change the step, because the
+deck's own .param line comes after the one that --at writes and ngspice
+keeps the last; the convergence script therefore edits a copy of the deck.
 
 **Static logic current.** With the rings stopped and start low (the 40 us
 before start), the logic supply alone draws 3.9 nW (power bench, every
