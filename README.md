@@ -112,8 +112,11 @@ Run one conversion at typical (N=8, 27 °C, nominal trim word):
     make convert
 
 Run the tests (the project's own tests, then `signoff run` on every
-configuration in signoff/, the macro's and one for each drawn block; about
-about 40 minutes on 8 cores from a clean clone, over the 30 it aims at; the trim search at ff alone takes about 25):
+configuration in signoff/, the macro's and one for each drawn block). From
+a clean clone of b5d21fe, `.ci/run` took 86 minutes on 8 cores, far over the
+30 it aims at: the macro's rows took 70 minutes, of which the power bench,
+listed late and started 23 minutes in, ran 48, and its planted faults 14.
+The power bench is now listed first; that change has not had a whole run.
 
     make test
 
