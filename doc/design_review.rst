@@ -164,7 +164,7 @@ not met are listed with their figures in signoff/pending, which CI prints.
      - The power bench checks the code its gates counted (row power_code),
        prints the logic's static power, and takes its step settings as
        parameters; make power-convergence halves the step.
-     - met at 10 ns: the clocks reach the gates through bridges whose edges are breakpoints; 1.60 uW in all, 0.34 uW of logic, the gates counting 207 against 206.84 (0.16 counts; power bench, tt, extracted; rows power and power_code). Idle 0.26 uW and ready-high 0.25 uW, met; the logic's static power 3.9 nW. The halving to 5 ns (make power-convergence, doc/power-convergence.md) was not run to its end before this table was written (doc/design-notes.md, "Power bench time step").
+     - passes at 10 ns: the clocks reach the gates through bridges whose edges are breakpoints; 1.60 uW in all, 0.34 uW of logic, the gates counting 207 against 206.84 (0.16 counts; power bench, tt, extracted; rows power and power_code). Idle 0.26 uW and ready-high 0.25 uW, met; the logic's static power 3.9 nW. Not converged: the halving to 5 ns broke the conversion (code 423 against 231.8, idle power 0.221 against 0.261 uW), because the drawn generator has not settled when start rises (make power-convergence, doc/power-convergence.md; doc/design-notes.md, "Power bench time step").
    * - C5
      - Wider stacks hold about 3 pC, which I_T alone needs about 180 us to
        deliver; a word change then settles slowly.

@@ -62,7 +62,7 @@ run.
 | N=8 code at 0 degC at ff_1v98, times 32 | 389, so about 12,448 (an estimate of the N=256 code, not the model's code_fits row) | 14,000 | extracted, span, ff_1v98 |
 | trim search at 10 degC, N=8 code against the target 215 | 42 counts at ff_1v98 (saturated at word 0, code 257), missed; 1 count at ss_1v62 (word 29, generator schematic) | 8 counts | extracted, trimsearch |
 | N=8 code after a word change from 31 to 0 and the procedure's 250 us, against a fresh start, 10 degC | 0 counts at every corner | 1 count | extracted, trimsettle |
-| conversion power, 27 degC, 1.8 V | 1.60 uW (0.34 uW of it logic), the gates counting 207 against 206.84 from the clocks | 10 uW | extracted, logic on the kit's cell transistors, power, tt (largest step 10 ns; the 5 ns halving is in doc/power-convergence.md once run) |
+| conversion power, 27 degC, 1.8 V | 1.60 uW (0.34 uW of it logic), the gates counting 207 against 206.84 from the clocks | 10 uW | extracted, logic on the kit's cell transistors, power, tt (largest step 10 ns; not converged: at 5 ns the conversion broke, doc/power-convergence.md) |
 | idle and ready-high power | 0.26 uW and 0.25 uW; the logic's static power 3.9 nW | 10 uW | extracted, power, tt |
 | sigma of I2/I1, 30 seeds, 27 degC | 0.86% at each corner | 3% | extracted, gen |
 | x at 35 degC | 2.53 (tt), 2.11 (ss_1v62), 2.99 (ff_1v98) | 3.3 | extracted, gen |

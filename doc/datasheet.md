@@ -119,7 +119,7 @@ are the least, the tt and the largest of the three corners' figures.
 | I1 and I2 within 1% of final after a 10 µs ramp | | | 73% left at 100 µs (ss_1v62, 0 °C, limit missed) | | extracted, startup |
 | idle power, start low | | 0.26 | | µW | extracted, logic on kit cell transistors, power, tt |
 | power with ready high, rings stopped | | 0.25 | | µW | extracted, power, tt |
-| power during a conversion, N=8 | | 1.60 | | µW | extracted, logic on kit cell transistors, power, tt (0.34 µW of it logic) |
+| power during a conversion, N=8 | | 1.60 | | µW | extracted, logic on kit cell transistors, power, tt (0.34 µW of it logic); not converged: the run at half the step broke (doc/power-convergence.md) |
 | settle time after a trim-word change | | 250 | | µs | trim/hod_trim.tcl; extracted, trimsettle |
 
 Figures at ss_1v62 are at 0 °C and those at ff_1v98 at 70 °C unless the row

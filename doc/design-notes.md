@@ -557,9 +557,18 @@ and a largest step of 10 ns, the whole conversion counts right: code 207
 against 206.84 from the run's own clocks (0.16 counts), 1.597 uW in all,
 0.337 uW of it logic, idle 0.261 uW and ready-high 0.254 uW (`signoff sim
 signoff/hodtherm.toml power --corner tt`, extracted core, 65,757 time points,
-36 minutes on one thread). Rows power and power_code are met. The halving
-to 5 ns runs through `make power-convergence`; its record is
-doc/power-convergence.md once it has run. The bench may take 90 minutes in
+36 minutes on one thread). Rows power and power_code pass. The halving
+to 5 ns does not confirm it (doc/power-convergence.md, written by `tclsh
+scripts/power_convergence.tcl 5e-9 5 doc/power-convergence.md` with the run
+above as its first): at 5 ns the gates counted 423 against 231.8 from the
+clocks, the rings ran at 0.807 MHz and 27.8 kHz instead of 1.123 MHz and
+43.5 kHz, and even the idle power before start, rings stopped, fell from
+0.261 to 0.221 uW. The generator's own current thus differs between the two
+steps when start rises at 120 us: the drawn generator has not settled by
+then (the open start-up rows: 23.7% left at 100 us at tt), so the bench's
+conversion depends on the path its start-up took, and no converged
+conversion power exists yet. The power row passes in CI on the 10 ns
+figure, which the halving does not support. The bench may take 90 minutes in
 CI, where the machine is shared, and is now the longest single run there.
 `signoff sim ... --at max_step=...` cannot change the step, because the
 deck's own .param line comes after the one that --at writes and ngspice
