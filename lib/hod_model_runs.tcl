@@ -808,12 +808,17 @@ proc ::hodmodel::parameter_runs {} {
     # among jobs - 1 decks beside the two-stage ring's one.
     set ring_decks {}
     set groups {}
-    foreach hand [deal [dict get $ring_points hod_ring8] [expr {$jobs - 1}]] letter {a b c d e f g h} {
+    set count 0
+    foreach hand [deal [dict get $ring_points hod_ring8] [expr {$jobs - 1}]] {
         if {[llength $hand] > 0} {
-            lappend groups ring8_$letter hod_ring8 $hand
+            lappend groups ring8_[incr count] hod_ring8 $hand
         }
     }
     lappend groups ring2 hod_ring2 [dict get $ring_points hod_ring2]
+    set loads [dict create]
+    foreach ring {hod_ring8 hod_ring2} {
+        dict set loads $ring [ring_loads [file join $root spice hod_core.spice] $ring]
+    }
     foreach {name ring list} $groups {
         set folder [file join $dir $name]
         file delete -force $folder
@@ -822,7 +827,7 @@ proc ::hodmodel::parameter_runs {} {
         lappend ring_decks [write_deck model_ring.sp [file join $folder $name.sp] \
             [dict create HEADER $header NETLIST $netlist KIT_CELLS $::trimsearch::kit_file \
                 TON ${on_us}u RING $ring POINTS [ring_points $folder $ring $list] \
-                LOADS [ring_loads [file join $root spice hod_core.spice] $ring]]]
+                LOADS [dict get $loads $ring]]]
     }
     progress "rings: [llength $ring_temps] temperatures and $ring_current_count tail currents each"
     run_decks $ring_decks

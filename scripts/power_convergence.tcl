@@ -98,10 +98,7 @@ proc run_copy {base step} {
     puts -nonewline $channel $deck
     close $channel
     # signoff's deck includes the run's cells from its own folder
-    foreach name [regexp -all -inline -line {^\.include\s+([^/\s]\S*)\s*$} $deck] {
-        if {[string match .include* $name]} {
-            continue
-        }
+    foreach {line name} [regexp -all -inline -line {^\.include\s+([^/\s]\S*)\s*$} $deck] {
         file copy -force [file join $base $name] [file join $folder $name]
     }
     set began [clock milliseconds]
