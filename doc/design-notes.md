@@ -243,6 +243,28 @@ The supply bench, which has no XSPICE devices, took KLU alone: its three
 runs at tt took 6 min 41 s against 7 min 45 s, and supply_move read 0.912%
 against 0.917% (`signoff sim signoff/hodtherm.toml supply --corner tt`, both
 on one thread).
+A largest step of 20 ns instead of 10 ns in the conversion decks was tried
+and not taken: the convert bench at tt ran in 90 s instead of 146 s, but
+f_fast rose from 1.1237 to 1.131 MHz (+0.65%) and the code from 207 to 208
+(`signoff sim signoff/hodtherm.toml convert --corner tt`, extracted, both
+steps); at a copy of a trim-search conversion 20 ns moved the fast period
+0.18% and 40 ns 1.5%. The model's ring runs use 5 ns for the fast ring, so
+the coarser step would have shifted the agreement and the trim target by a
+simulator error. The supply bench now writes its corner run again where the
+corner's supply is an end of the range (ss_1v62, ff_1v98) instead of
+repeating it: at ff_1v98 it read 0.6985% as before, in 4.5 minutes.
+
+**The planted mirror fault was not caught.** With two of the three I1 copies
+left out of VB1, the cold insertion's N=256 reading overflowed at tt and
+ff_1v98, the procedure refused the calibration, and the model bench exited
+1 before it printed code_0c_n256, so signoff saw no value rather than a
+failing one. Fix: the model bench (`::modelbench::trim_and_sweep`) treats
+codes that leave 14 bits as a result: it still reads the N=256 count at
+0 degC at the search's word, without saturation (N T_slow/T_fast of the
+model's rings once the conversion ends on overflow), prints it, and leaves
+the error rows without a value. In the patched copy at tt code_fits read
+18148 against 16383 (`signoff sim ... model --corner tt`), and 17028 in the
+whole CI run on b5d21fe, where the fault counts as caught.
 
 **The supply bench averaged the start-up in.** At ss_1v62 the period ratio
 of each slow cycle rose from 17.45 at 80 us to 18.21 at 250 us in the
