@@ -2,6 +2,7 @@
 
 source [file join [file dirname [info script]] .. lib hod_model_runs.tcl]
 source [file join [file dirname [info script]] .. lib hod_model_host.tcl]
+source [file join [file dirname [info script]] .. lib hod_parallel.tcl]
 
 namespace eval ::agree {
     variable temps {0 35 70}
@@ -12,56 +13,6 @@ namespace eval ::agree {
 proc ::agree::progress {message} {
     puts "agree: $message"
     flush stdout
-}
-
-# Convert on transistors
-
-# Runs in its own tclsh with its own SIGNOFF_DIR, so that the three
-# conversions run side by side. Prints one line for the parent to read.
-proc ::agree::transistor_main {temp} {
-    variable word
-    variable n
-    if {[catch {
-        ::trimsearch::setup
-        set reading [::trimsearch::convert $word $n $temp]
-        if {[dict get $reading status] ne "ok"} {
-            error "agree: the transistor conversion at $temp degC timed out"
-        }
-        set judged $::trimsearch::judged
-        puts [format "agree_transistor temp %s code %d ovf %d expected %.4f fast_period_ns %.4f slow_period_ns %.4f" \
-            $temp [dict get $reading code] [dict get $reading ovf] [dict get $judged expected] \
-            [expr {[dict get $judged fast_period] * 1e9}] [expr {[dict get $judged slow_period] * 1e9}]]
-    } message]} {
-        puts stderr $message
-        exit 1
-    }
-}
-
-# Read a transistor conversion's report
-
-proc ::agree::parse {output temp} {
-    set found {}
-    foreach line [split $output \n] {
-        if {![string match "agree_transistor *" [string trim $line]]} {
-            continue
-        }
-        if {![regexp {^\s*agree_transistor temp (\S+) code ([0-9]+) ovf ([01]) expected ([0-9.]+) fast_period_ns ([0-9.]+) slow_period_ns ([0-9.]+)\s*$} \
-                $line -> reported code ovf expected fast slow]} {
-            error "agree: garbled transistor report: '[string trim $line]'"
-        }
-        if {$found ne ""} {
-            error "agree: the transistor conversion at $temp degC reported twice"
-        }
-        if {$reported ne $temp} {
-            error "agree: the report for $temp degC came from $reported degC"
-        }
-        set found [dict create code [scan $code %d] ovf $ovf expected [scan $expected %f] \
-            fast_period_ns [scan $fast %f] slow_period_ns [scan $slow %f]]
-    }
-    if {$found eq ""} {
-        error "agree: no transistor report for $temp degC"
-    }
-    return $found
 }
 
 # Relative error of a model code, in %
@@ -87,6 +38,13 @@ proc ::agree::main {} {
         ::hodmodel::setup
         progress "corner $::env(SIGNOFF_CORNER), VDD $::hodmodel::vdd V"
 
+        # Convert on transistors, side by side with the model's block runs
+        # The conversions need nothing from the block runs, so they start
+        # first and are collected once the model's parameters are made.
+        progress "converting on transistors at [join $temps {, }] degC, word $word, N=$n"
+        set jobs [lmap temp $temps {dict create word $word temp $temp}]
+        set handle [::hodpar::start_conversions $::hodmodel::dir $jobs]
+
         # Make the model's parameters
         set runs [::hodmodel::parameter_runs]
         set params [file join $::hodmodel::dir model_params.txt]
@@ -94,29 +52,18 @@ proc ::agree::main {} {
             [list "Hodtherm model parameters, written by benches/agree.tcl at corner $::env(SIGNOFF_CORNER)"]
         ::hodhost::setup $params
 
-        # Convert on transistors, side by side
-        set children {}
-        foreach temp $temps {
-            set folder [file join $::hodmodel::dir transistor_$temp]
-            file delete -force $folder
-            file mkdir $folder
-            set ::env(SIGNOFF_DIR) $folder
-            lappend children $temp [open |[list [info nameofexecutable] [file normalize [info script]] -transistor $temp 2>@1] r]
-        }
-        set ::env(SIGNOFF_DIR) $::hodmodel::dir
-        progress "converting on transistors at [join $temps {, }] degC, word $word, N=$n"
+        # Collect the transistor conversions
         set transistor [dict create]
-        set failures {}
-        foreach {temp channel} $children {
-            set output [read $channel]
-            if {[catch {close $channel} message]} {
-                lappend failures "at $temp degC: [string trim $output]"
-                continue
+        foreach temp $temps result [::hodpar::collect $handle] {
+            set reading [dict get $result reading]
+            if {[dict get $reading status] ne "ok"} {
+                error "agree: the transistor conversion at $temp degC timed out"
             }
-            dict set transistor $temp [parse $output $temp]
-        }
-        if {[llength $failures] > 0} {
-            error "agree: transistor conversions failed [join $failures {; }]"
+            set judged [dict get $result judged]
+            dict set transistor $temp [dict create code [dict get $reading code] \
+                ovf [dict get $reading ovf] expected [dict get $judged expected] \
+                fast_period_ns [expr {[dict get $judged fast_period] * 1e9}] \
+                slow_period_ns [expr {[dict get $judged slow_period] * 1e9}]]
         }
 
         # Convert on the model and compare
@@ -159,9 +106,5 @@ proc ::agree::main {} {
 }
 
 if {[info exists argv0] && [file normalize [info script]] eq [file normalize $argv0]} {
-    if {[lindex $argv 0] eq "-transistor"} {
-        ::agree::transistor_main [lindex $argv 1]
-    } else {
-        ::agree::main
-    }
+    ::agree::main
 }

@@ -19,8 +19,8 @@ proc probed_main {argv} {
             error "probed: $name is not set"
         }
     }
-    set netlist $::env(SIGNOFF_NETLIST)
-    set dir $::env(SIGNOFF_DIR)
+    set netlist [file normalize $::env(SIGNOFF_NETLIST)]
+    set dir [file normalize $::env(SIGNOFF_DIR)]
 
     # Read the deck and its cells
     set path [file join $root [lindex $argv 0]]
@@ -40,12 +40,35 @@ proc probed_main {argv} {
         }
     }
 
+    # Kit cells that the deck uses and the netlist lacks come from the kit
+    set kit_used {}
+    foreach {line cell} [regexp -all -inline -line -nocase {^\s*x\S+\s.*\s(sky130_fd_sc_hd__[a-z0-9_]+)\s*$} $text] {
+        if {[string tolower $cell] ni $kit_used} {
+            lappend kit_used [string tolower $cell]
+        }
+    }
+    set kit_missing [::trimsearch::missing_cells $netlist $kit_used]
+
     # Fill the probes and put the corner, the netlist and missing cells after the title
     set text [::hodprobe::fill_deck $text $netlist $cells]
     set text [string map [list @ROOT@ $root] $text]
-    set includes [list ".include $::env(SIGNOFF_HEADER)" ".include $netlist"]
+    set includes [list ".include [file normalize $::env(SIGNOFF_HEADER)]" ".include $netlist"]
     foreach cell [::trimsearch::missing_cells $netlist $used] {
         lappend includes ".include [file join $root spice $cell.spice]"
+    }
+    if {[llength $kit_missing] > 0} {
+        foreach name {PDK_ROOT} {
+            if {![info exists ::env($name)]} {
+                error "probed: $name is not set, and the deck needs [join $kit_missing {, }] from the kit"
+            }
+        }
+        set kit_file [file join $dir kit_cells.spice]
+        set channel [open $kit_file w]
+        puts $channel "* Kit cells that the sign-off netlist lacks"
+        puts -nonewline $channel [::trimsearch::kit_subckts \
+            [file join $::env(PDK_ROOT) $::trimsearch::kit_relative] $kit_missing]
+        close $channel
+        lappend includes ".include $kit_file"
     }
     set first [string first \n $text]
     set deck "[string range $text 0 $first][join $includes \n]\n[string range $text [expr {$first + 1}] end]"
@@ -57,8 +80,13 @@ proc probed_main {argv} {
     set log [file join $dir probed.log]
     puts "probed: running [lindex $argv 0]"
     flush stdout
+    # in the run folder, where the deck writes its tables
     set status 0
-    if {[catch {exec -ignorestderr ngspice -b [file join $dir probed.sp] >& $log} message options]} {
+    set here [pwd]
+    cd $dir
+    set failed [catch {exec -ignorestderr ngspice -b [file join $dir probed.sp] >& $log} message options]
+    cd $here
+    if {$failed} {
         set code [lindex [dict get $options -errorcode] 0]
         if {$code ne "CHILDSTATUS"} {
             error "probed: could not run ngspice: $message"

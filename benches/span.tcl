@@ -1,21 +1,26 @@
 # Hodtherm span bench
 
 # The convert bench's conversion at the nominal word, at 0 and at 70 degC,
-# each in its own ngspice run through the trim search's converter.
+# side by side, each in its own ngspice run through the trim search's
+# converter.
 source [file join [file dirname [info script]] trimsearch.tcl]
+source [file join [file dirname [info script]] .. lib hod_parallel.tcl]
 
 proc span_main {} {
+    set temps {0 70}
     if {[catch {
-        ::trimsearch::setup
+        set jobs [lmap temp $temps {dict create word 14 temp $temp}]
+        set results [::hodpar::run_conversions [file normalize $::env(SIGNOFF_DIR)] $jobs]
         set errors {}
-        foreach temp {0 70} {
-            set reading [::trimsearch::convert 14 8 $temp]
+        foreach temp $temps result $results {
+            set reading [dict get $result reading]
             if {[dict get $reading status] ne "ok" || [dict get $reading ovf] != 0} {
                 error "span: no valid conversion at $temp degC: $reading"
             }
             set code($temp) [dict get $reading code]
-            lappend errors [dict get $::trimsearch::judged error]
-            set expected($temp) [dict get $::trimsearch::judged expected]
+            set expected($temp) [dict get $result judged expected]
+            lappend errors [dict get $result judged error]
+            set live($temp) [dict get $result live]
         }
     } message]} {
         puts stderr $message
@@ -23,9 +28,11 @@ proc span_main {} {
     }
 
     # Print the figures
-    foreach temp {0 70} {
+    foreach temp $temps {
         puts "code_${temp}c = $code($temp)"
         puts "expected_${temp}c = [format %.3f $expected($temp)]"
+        puts "i1_move_pct_${temp}c = [format %.4f [dict get $live($temp) i1_move_pct]]"
+        puts "i2_move_pct_${temp}c = [format %.4f [dict get $live($temp) i2_move_pct]]"
     }
     puts "code_error_counts = [format %.3f [::hodmeas::worst_max $errors]]"
     puts "span_counts = [expr {$code(0) - $code(70)}]"

@@ -1,26 +1,46 @@
 # Hodtherm supply bench: period ratio against supply
 
 source [file join [file dirname [info script]] .. lib hod_meas.tcl]
+source [file join [file dirname [info script]] .. lib hod_live.tcl]
 
 namespace eval ::supplypost {
-    # Measure from 250 us, after the generator has settled
-    # At ss_1v62 the ratio still rose by 4% between 100 and 250 us (supply
-    # bench, extracted), so a window that starts at the enable's 60 us
-    # averages the start-up in; 250 us is the trim procedure's settle time.
-    variable settled 250e-6
+    # The rings are enabled at 2 us, as benches/supply.sp sets it
+    variable enable 2e-6
+
+    # Slow periods left out after the enable
+    # From the settled operating point only the first slow period after the
+    # enable differs, by 0.4% at ss_1v62; from the second on each period's
+    # ratio stays within 0.06% of the mean (supply bench, extracted, ss_1v62,
+    # design notes "Conversions from the operating point"). Two are left out.
+    variable skipped_periods 2
+
+    # Least slow periods measured
+    variable periods_min 5
 }
 
 # Measure one supply
 
-proc ::supplypost::period_ratio {path supply} {
-    variable settled
-    set table [::hodmeas::read_table $path]
+# The mean ratio of the slow to the fast period, from the slow edge that ends
+# the skipped periods to the last slow edge of the table.
+proc ::supplypost::period_ratio {path supply {table {}}} {
+    variable enable
+    variable skipped_periods
+    variable periods_min
+    if {$table eq ""} {
+        set table [::hodmeas::read_table $path]
+    }
+    foreach name {time clk_fast clk_slow} {
+        if {![dict exists $table $name]} {
+            error "supply: column $name is missing from $path"
+        }
+    }
     set times [dict get $table time]
     set level [expr {$supply / 2.0}]
     set slow_edges [lmap time [::hodmeas::crossings $times [dict get $table clk_slow] $level rise] \
-        {expr {$time >= $settled ? $time : [continue]}}]
-    if {[llength $slow_edges] < 5} {
-        error "supply: only [llength $slow_edges] slow edges after [expr {$settled * 1e6}] us at $supply V in $path"
+        {expr {$time > $enable ? $time : [continue]}}]
+    set slow_edges [lrange $slow_edges $skipped_periods end]
+    if {[llength $slow_edges] < $periods_min + 1} {
+        error "supply: only [llength $slow_edges] slow edges after the $skipped_periods skipped periods at $supply V in $path"
     }
     set from [lindex $slow_edges 0]
     set to [lindex $slow_edges end]
@@ -38,22 +58,38 @@ proc ::supplypost::move_pct {low others} {
     return [expr {100.0 * $spread / $low}]
 }
 
-proc ::supplypost::main {} {
+# Usage: supply_post.tcl LOG, the log of benches/probed.tcl's ngspice run
+proc ::supplypost::main {argv} {
     global env
-    if {![info exists env(SIGNOFF_VDD)]} {
-        error "supply: SIGNOFF_VDD is not set"
+    variable enable
+    foreach name {SIGNOFF_VDD SIGNOFF_DIR} {
+        if {![info exists env($name)]} {
+            error "supply: $name is not set"
+        }
     }
+    if {[llength $argv] != 1} {
+        error "supply: usage: supply_post.tcl LOG"
+    }
+    set log [lindex $argv 0]
     set ratios {}
     foreach {end supply} [list low 1.62 corner $env(SIGNOFF_VDD) high 1.98] {
-        set ratio [period_ratio [file join $env(SIGNOFF_DIR) supply_$end.txt] $supply]
+        set path [file join $env(SIGNOFF_DIR) supply_$end.txt]
+        set table [::hodmeas::read_table $path]
+        set ratio [period_ratio $path $supply $table]
+        # Refuse a run that did not start from the live state
+        if {[catch {::hodlive::check $table $log $enable} live]} {
+            error "supply: the run at $supply V ($path): $live"
+        }
         puts "ratio_$end = [format %.5f $ratio]"
+        puts "i1_move_pct_$end = [format %.4f [dict get $live i1_move_pct]]"
+        puts "i2_move_pct_$end = [format %.4f [dict get $live i2_move_pct]]"
         lappend ratios $ratio
     }
     puts "move_pct = [format %.4f [move_pct [lindex $ratios 0] [lrange $ratios 1 end]]]"
 }
 
 if {[info exists argv0] && [file normalize [info script]] eq [file normalize $argv0]} {
-    if {[catch {::supplypost::main} message]} {
+    if {[catch {::supplypost::main $argv} message]} {
         puts stderr $message
         exit 1
     }

@@ -3,6 +3,7 @@
 set trimsearch_root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $trimsearch_root trim hod_trim.tcl]
 source [file join $trimsearch_root lib hod_conversion.tcl]
+source [file join $trimsearch_root lib hod_live.tcl]
 
 namespace eval ::trimsearch {
     variable root $::trimsearch_root
@@ -14,10 +15,14 @@ namespace eval ::trimsearch {
     variable kit_cells {sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__inv_1}
     variable kit_relative [file join sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
 
-    # Conversion as benches/convert.sp runs it
-    # Each run stops at the host's time-out after start (::hodtrim::timeout_us).
+    # N=8 conversion from the operating point: the logic's reset is released
+    # at 1 us and start rises at 2 us, with the supply and the trim pins
+    # steady from the operating point on. A word change comes no earlier than
+    # the reset's release. Each run stops at the host's time-out after start
+    # (::hodtrim::timeout_us).
     variable length 8
-    variable start 80e-6
+    variable release 1e-6
+    variable start 2e-6
     variable table conversion.txt
 
     # The time limit only guards against a hung ngspice. The longest run
@@ -33,8 +38,12 @@ namespace eval ::trimsearch {
     variable kit_file {}
     variable vdd {}
 
-    # Last judgement and every code error of the search
+    # Probe expressions of I1 and I2 in the sign-off netlist, set by setup
+    variable probes {}
+
+    # Last judgement, last live-state figures, and every code error of the search
     variable judged {}
+    variable live {}
     variable errors {}
 }
 
@@ -234,6 +243,9 @@ proc ::trimsearch::convert {word n {temp {}} {from {}} {change {}}} {
     variable time_limit
     variable simulator
     variable judged
+    variable release
+    variable probes
+    variable live
 
     if {$n != $::trimsearch::length} {
         error "trimsearch: the deck converts at N=$::trimsearch::length only, not N=$n"
@@ -252,13 +264,13 @@ proc ::trimsearch::convert {word n {temp {}} {from {}} {change {}}} {
     set begin $start
     if {$from eq ""} {
         set from $word
-        set change 20e-6
+        set change $release
     } else {
         if {![string is integer -strict $from] || $from < 0 || $from > 31} {
             error "trimsearch: trim word '$from' is not 0 to 31"
         }
-        if {![string is double -strict $change] || $change < 20e-6} {
-            error "trimsearch: word change time '$change' is not a time after the supply ramp"
+        if {![string is double -strict $change] || $change < $release} {
+            error "trimsearch: word change time '$change' is not a time after the reset's release at $release s"
         }
         set begin [expr {$change + $::hodtrim::settle_us * 1e-6}]
         append folder _from_$from
@@ -269,9 +281,15 @@ proc ::trimsearch::convert {word n {temp {}} {from {}} {change {}}} {
     set channel [open $template r]
     set text [read $channel]
     close $channel
+    foreach key {i1 i2 save} {
+        if {![dict exists $probes $key]} {
+            error "trimsearch: no probe for $key (setup finds them in the netlist)"
+        }
+    }
     set deck [fill $text [dict create HEADER $header NETLIST $netlist KIT_CELLS $kit_file \
         ROOT $root WORD $word FROM $from CHANGE $change NSEL 0 START $begin STOP $stop \
-        TABLE $table TEMP $temp]]
+        RELEASE $release TABLE $table TEMP $temp \
+        BRANCH_ONE [dict get $probes i1] BRANCH_TWO [dict get $probes i2] CURRENTS [dict get $probes save]]]
     set channel [open [file join $folder conversion.sp] w]
     puts -nonewline $channel $deck
     close $channel
@@ -317,10 +335,18 @@ proc ::trimsearch::convert {word n {temp {}} {from {}} {change {}}} {
         }
         error "trimsearch: no reading at word $word: $result"
     }
+    # Refuse a run that did not start from the live state
+    if {[catch {::hodlive::check [::hodmeas::read_table $path] $log $begin} live]} {
+        set message $live
+        set live {}
+        error "trimsearch: no reading at word $word: $message, in $folder"
+    }
     file delete $path
-    progress [format "word %d gives code %d (expected %.2f, ready at %.1f us, %.0f s)" \
+    progress [format "word %d gives code %d (expected %.2f, ready at %.1f us, %.0f s; I1 %.4g nA moved %+.3f%%, I2 %.4g nA moved %+.3f%%)" \
         $word [dict get $result code] [dict get $judged expected] \
-        [expr {[dict get $judged ready_time] * 1e6}] $seconds]
+        [expr {[dict get $judged ready_time] * 1e6}] $seconds \
+        [dict get $live i1_op_na] [dict get $live i1_move_pct] \
+        [dict get $live i2_op_na] [dict get $live i2_move_pct]]
     lappend ::trimsearch::errors [dict get $judged error]
     return $result
 }
@@ -348,6 +374,7 @@ proc ::trimsearch::setup {} {
     variable kit_cells
     variable kit_relative
     variable root
+    variable probes
 
     foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_CORNER PDK_ROOT} {
         if {![info exists ::env($name)] || $::env($name) eq ""} {
@@ -374,6 +401,10 @@ proc ::trimsearch::setup {} {
     if {[llength $missing] > 0} {
         error "trimsearch: the sign-off netlist lacks [join $missing {, }]; list every leaf cell in the bench's cell key"
     }
+
+    # Find I1 and I2 in the netlist: the drawn generator's devices are
+    # renumbered by extraction
+    set probes [::hodlive::probes [file join $root spice hod_gen.spice] $netlist xdut.xcore.xgen]
 
     # Take missing kit cells from the kit
     set from_kit [missing_cells $netlist $kit_cells]

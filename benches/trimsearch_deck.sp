@@ -1,7 +1,12 @@
 * Hodtherm trim search conversion at word @WORD@
 * The trim pins hold word @FROM@ until @CHANGE@ s, then word @WORD@.
 * benches/trimsearch.tcl fills each placeholder and runs one copy per trim word.
-* Circuit and stimulus follow benches/convert.sp, with the trim word and N set.
+* The macro starts from its operating point with the supply and the trim pins
+* steady, the rings stopped and the logic in reset, instead of a supply ramp
+* and 80 us of settling: no row of a conversion judges the start-up (the
+* startup bench does). The table holds the currents I1 and I2 as well, so
+* that the bench can refuse a run whose operating point (the table's first
+* row) was not the live state.
 
 * corner, listed cells and kit cells
 .include @HEADER@
@@ -22,31 +27,31 @@
 * N T_slow/T_fast by 0.03 counts (design notes, "Conversion run time").
 .option klu xtrtol=7
 
-.param word=@WORD@ from=@FROM@ tchange=@CHANGE@ nsel=@NSEL@ tstart=@START@
+.param word=@WORD@ from=@FROM@ tchange=@CHANGE@ nsel=@NSEL@ tstart=@START@ trelease=@RELEASE@
 
-* supply
-vdd vdd 0 pwl(0 0 10u {vdd})
+* supply, steady from the operating point on
+vdd vdd 0 {vdd}
 
-* host pins through 1 kOhm with 5 ns edges
-vrst rst_source 0 pwl(0 0 20u 0 20.005u {vdd})
+* host pins through 1 kOhm with 5 ns edges; reset held until trelease
+vrst rst_source 0 pwl(0 0 {trelease} 0 {trelease+5n} {vdd})
 rrst rst_source rst_n 1k
 vstart start_source 0 pwl(0 0 {tstart} 0 {tstart+5n} {vdd})
 rstart start_source start 1k
-vn0 n0 0 pwl(0 0 10u {vdd*(nsel%2)})
+vn0 n0 0 {vdd*(nsel%2)}
 rn0 n0 nsel0 1k
-vn1 n1 0 pwl(0 0 10u {vdd*(floor(nsel/2)%2)})
+vn1 n1 0 {vdd*(floor(nsel/2)%2)}
 rn1 n1 nsel1 1k
-vn2 n2 0 pwl(0 0 10u {vdd*(floor(nsel/4)%2)})
+vn2 n2 0 {vdd*(floor(nsel/4)%2)}
 rn2 n2 nsel2 1k
-vt0 w0 0 pwl(0 0 10u {vdd*(from%2)} {tchange} {vdd*(from%2)} {tchange+5n} {vdd*(word%2)})
+vt0 w0 0 pwl(0 {vdd*(from%2)} {tchange} {vdd*(from%2)} {tchange+5n} {vdd*(word%2)})
 rt0 w0 trim0 1k
-vt1 w1 0 pwl(0 0 10u {vdd*(floor(from/2)%2)} {tchange} {vdd*(floor(from/2)%2)} {tchange+5n} {vdd*(floor(word/2)%2)})
+vt1 w1 0 pwl(0 {vdd*(floor(from/2)%2)} {tchange} {vdd*(floor(from/2)%2)} {tchange+5n} {vdd*(floor(word/2)%2)})
 rt1 w1 trim1 1k
-vt2 w2 0 pwl(0 0 10u {vdd*(floor(from/4)%2)} {tchange} {vdd*(floor(from/4)%2)} {tchange+5n} {vdd*(floor(word/4)%2)})
+vt2 w2 0 pwl(0 {vdd*(floor(from/4)%2)} {tchange} {vdd*(floor(from/4)%2)} {tchange+5n} {vdd*(floor(word/4)%2)})
 rt2 w2 trim2 1k
-vt3 w3 0 pwl(0 0 10u {vdd*(floor(from/8)%2)} {tchange} {vdd*(floor(from/8)%2)} {tchange+5n} {vdd*(floor(word/8)%2)})
+vt3 w3 0 pwl(0 {vdd*(floor(from/8)%2)} {tchange} {vdd*(floor(from/8)%2)} {tchange+5n} {vdd*(floor(word/8)%2)})
 rt3 w3 trim3 1k
-vt4 w4 0 pwl(0 0 10u {vdd*(floor(from/16)%2)} {tchange} {vdd*(floor(from/16)%2)} {tchange+5n} {vdd*(floor(word/16)%2)})
+vt4 w4 0 pwl(0 {vdd*(floor(from/16)%2)} {tchange} {vdd*(floor(from/16)%2)} {tchange+5n} {vdd*(floor(word/16)%2)})
 rt4 w4 trim4 1k
 
 * the macro
@@ -80,6 +85,7 @@ set wr_vecnames
 save v(xdut.clk_fast) v(xdut.clk_slow) v(ready) v(ovf) v(code0) v(code1) v(code2) v(code3)
 + v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10) v(code11)
 + v(code12) v(code13)
+save @CURRENTS@
 
 * run until 2 us past ready
 * A resume after a finished transient starts it again from zero, so it is
@@ -99,12 +105,15 @@ let clk_fast = v(xdut.clk_fast)
 let clk_slow = v(xdut.clk_slow)
 let ready = v(ready)
 let ovf = v(ovf)
+let i1 = @BRANCH_ONE@
+let i2 = @BRANCH_TWO@
 let bit = 0
 while bit < 14
   let code$&bit = v(code$&bit)
   let bit = bit + 1
 end
 wrdata @TABLE@ clk_fast clk_slow ready code0 code1 code2 code3 code4 code5
-+ code6 code7 code8 code9 code10 code11 code12 code13 ovf
++ code6 code7 code8 code9 code10 code11 code12 code13 ovf i1 i2
+
 .endc
 .end

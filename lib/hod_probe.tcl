@@ -95,11 +95,55 @@ proc ::hodprobe::drain_current {schematic netlist cell instance} {
     return "([join $terms +])"
 }
 
+# Find the cell of an instance in a schematic
+
+# Returns the cell that instance (an X line of cell in schematic) stands for:
+# the last word of its line.
+proc ::hodprobe::instance_cell {schematic cell instance} {
+    if {![file isfile $schematic] || ![file readable $schematic]} {
+        error "hodprobe: no readable schematic '$schematic'"
+    }
+    set channel [open $schematic r]
+    set text [read $channel]
+    close $channel
+    regsub -all {\n\+} $text { } text
+    set cell [string tolower $cell]
+    set instance [string tolower $instance]
+    set inside 0
+    set found {}
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} [string tolower $line]]
+        if {[llength $words] == 0 || [string index [lindex $words 0] 0] eq "*"} {
+            continue
+        }
+        if {[lindex $words 0] eq ".subckt"} {
+            set inside [expr {[lindex $words 1] eq $cell}]
+            continue
+        }
+        if {[lindex $words 0] eq ".ends"} {
+            set inside 0
+            continue
+        }
+        if {$inside && [lindex $words 0] eq $instance} {
+            if {$found ne ""} {
+                error "hodprobe: $cell in '$schematic' has two instances $instance"
+            }
+            set found [lindex $words end]
+        }
+    }
+    if {$found eq ""} {
+        error "hodprobe: $cell in '$schematic' has no instance $instance"
+    }
+    return $found
+}
+
 # Fill a deck's probes
 
 # Replaces each @ID(path)@ with the drain current expression and each
 # @SAVE(path)@ with the vectors that it sums. cells maps an instance at the
-# deck's top (xgen) to its cell and schematic file.
+# deck's top (xgen) to its cell and schematic file. A path may pass through
+# levels (xcore.xgen.xn1c): each level's cell is read from the schematic of
+# the level above, and its schematic is CELL.spice beside that one.
 proc ::hodprobe::fill_deck {text netlist cells} {
     set result {}
     set rest $text
@@ -112,6 +156,10 @@ proc ::hodprobe::fill_deck {text netlist cells} {
             error "hodprobe: no cell is given for instance $top of $path"
         }
         lassign [dict get $cells $top] cell schematic
+        foreach level [lrange [split [string tolower $path] .] 1 end-1] {
+            set cell [instance_cell $schematic $cell $level]
+            set schematic [file join [file dirname $schematic] $cell.spice]
+        }
         set expression [drain_current $schematic $netlist $cell $path]
         if {$kind eq "SAVE"} {
             set expression [join [split [string trim $expression ()] +] " "]

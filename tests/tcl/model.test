@@ -487,25 +487,6 @@ test host-parse-twice "a host report given twice fails" -body {
     ::hodhost::parse "$report\n$report"
 } -returnCodes error -match glob -result {*reported twice*}
 
-set transistor "agree_transistor temp 35 code 199 ovf 0 expected 198.7500 fast_period_ns 917.0000 slow_period_ns 22790.0000"
-
-test agree-parse-known "a transistor report reads its fields" -body {
-    set parsed [::agree::parse "trimsearch: word 14 gives code 199\n$transistor" 35]
-    list [dict get $parsed code] [dict get $parsed expected]
-} -result {199 198.75}
-
-test agree-parse-temperature "a report from another temperature fails" -body {
-    ::agree::parse $transistor 70
-} -returnCodes error -match glob -result {*came from 35 degC}
-
-test agree-parse-garbled "a garbled transistor report fails" -body {
-    ::agree::parse [string map {"code 199" "code -"} $transistor] 35
-} -returnCodes error -match glob -result {*garbled*}
-
-test agree-parse-missing "a missing transistor report fails" -body {
-    ::agree::parse "agree: the conversion timed out" 35
-} -returnCodes error -match glob -result {*no transistor report*}
-
 test agree-error-known "the error is taken against the transistor code, either side" -body {
     list [::agree::error_pct 204 200] [::agree::error_pct 196 200] [::agree::error_pct 200 100]
 } -result {2.0 2.0 100.0}

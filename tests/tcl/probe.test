@@ -31,6 +31,16 @@ test probe-fill-deck {a deck's probes are filled, its other text kept} -body {
         [dict create xdut [list cell $schematic]]
 } -result ".save @m.xdut.x1.msky130_fd_pr__nfet_01v8\[id\] @m.xdut.x3.msky130_fd_pr__nfet_01v8\[id\]\nlet i = (@m.xdut.x2.msky130_fd_pr__nfet_01v8\[id\])\n"
 
+test probe-fill-levels {a probe through a level above the cell finds the cell's device} -body {
+    ::hodprobe::fill_deck "let i = @ID(xdut.xinner.xn2)@" $extracted \
+        [dict create xdut [list probe_top [file join $cases probe_levels probe_top.spice]]]
+} -result "let i = (@m.xdut.xinner.x0.msky130_fd_pr__nfet_01v8\[id\]+@m.xdut.xinner.x4.msky130_fd_pr__nfet_01v8\[id\])"
+
+test probe-fill-levels-unknown {a level that its parent lacks fails} -body {
+    ::hodprobe::fill_deck "let i = @ID(xdut.xnone.xn2)@" $extracted \
+        [dict create xdut [list probe_top [file join $cases probe_levels probe_top.spice]]]
+} -returnCodes error -match glob -result {*probe_top in * has no instance xnone*}
+
 test probe-missing-device {a device missing from the netlist fails} -setup {
     set path [file join /tmp hodtherm_probe_[pid].spice]
     set channel [open $path w]

@@ -11,8 +11,9 @@ file mkdir $work
 
 # Write a table of two square clocks
 
-# The fast clock runs at fast_early until 250 us, then at fast_late; the slow
-# clock at slow throughout. Samples every 25 ns with 20 ns edges.
+# The fast clock runs at fast_early until the slow clock's second rising edge
+# after the 2 us enable, then at fast_late; the slow clock at slow
+# throughout, rising first at 3 us. Samples every 25 ns with square edges.
 proc clock_table {path swing slow_period fast_early fast_late stop} {
     set channel [open $path w]
     puts $channel "time clk_fast clk_slow"
@@ -20,29 +21,40 @@ proc clock_table {path swing slow_period fast_early fast_late stop} {
     set last 0.0
     for {set index 0} {$index * 25e-9 <= $stop} {incr index} {
         set time [expr {$index * 25e-9}]
-        set period [expr {$time < 250e-6 ? $fast_early : $fast_late}]
+        set period [expr {$time < 3e-6 + $slow_period ? $fast_early : $fast_late}]
         set fast_phase [expr {$fast_phase + ($time - $last) / $period}]
         set last $time
         set fast [expr {fmod($fast_phase, 1.0) < 0.5 ? $swing : 0.0}]
-        set slow [expr {fmod($time / $slow_period, 1.0) < 0.5 ? $swing : 0.0}]
+        set slow [expr {$time >= 3e-6 && fmod(($time - 3e-6) / $slow_period, 1.0) < 0.5 ? $swing : 0.0}]
         puts $channel [format "%.9e %.4f %.4f" $time $fast $slow]
     }
     close $channel
 }
 
-clock_table [file join $work settling.txt] 1.62 20e-6 1.25e-6 1e-6 500e-6
-clock_table [file join $work short.txt] 1.62 20e-6 1e-6 1e-6 300e-6
+clock_table [file join $work settling.txt] 1.62 20e-6 1.25e-6 1e-6 250e-6
+clock_table [file join $work short.txt] 1.62 20e-6 1e-6 1e-6 120e-6
 
 # Period ratio
 
-test ratio-known "the ratio after the settle time, not the start-up's" -body {
+test ratio-known "the ratio after the skipped periods, not the first periods'" -body {
     set ratio [::supplypost::period_ratio [file join $work settling.txt] 1.62]
-    expr {abs($ratio - 20.0) < 0.01}
-} -result 1
+    format %.1f $ratio
+} -result {20.0}
 
-test ratio-short "a run with too few slow edges after the settle time fails" -body {
+test ratio-short "a run with too few slow edges after the skipped periods fails" -body {
     ::supplypost::period_ratio [file join $work short.txt] 1.62
-} -returnCodes error -match glob -result {*only * slow edges after 250*}
+} -returnCodes error -match glob -result {*only * slow edges after the 2 skipped periods*}
+
+test ratio-no-clock "a table without the slow clock fails" -setup {
+    set path [file join $work no_slow.txt]
+    set channel [open $path w]
+    puts $channel "time clk_fast
+0 0
+1e-6 1.62"
+    close $channel
+} -body {
+    ::supplypost::period_ratio $path 1.62
+} -returnCodes error -match glob -result {*column clk_slow is missing*}
 
 test ratio-missing "a missing table fails" -body {
     ::supplypost::period_ratio [file join $work no_such_table.txt] 1.62

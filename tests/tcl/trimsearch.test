@@ -64,14 +64,16 @@ set table_source {
     # Options: code, ovf, high (the logic level), drop (columns left out)
     # and garble (a stray field on row 100).
     proc write_table {path args} {
-        set options [dict merge {code 200 ovf 0 high 1.8 drop {} garble 0} $args]
+        set options [dict merge {code 200 ovf 0 high 1.8 drop {} garble 0 i1_end 2e-9} $args]
         set high [dict get $options high]
         set stop 432.5e-6
         set settle 429.9e-6
         set signals [dict create \
             clk_fast [clock_corners 1e-6 $stop $high] \
             clk_slow [clock_corners 25e-6 $stop $high] \
-            ready [step_corners 430e-6 0.0 $high]]
+            ready [step_corners 430e-6 0.0 $high] \
+            i1 [list 0.0 2e-9 $stop [dict get $options i1_end]] \
+            i2 [list 0.0 15e-9 $stop 15e-9]]
         for {set bit 0} {$bit < 14} {incr bit} {
             set level [expr {([dict get $options code] >> $bit) & 1 ? $high : 0.0}]
             dict set signals code$bit [step_corners $settle 0.0 $level]
@@ -151,6 +153,13 @@ set fake [makeFile [string map [list @TABLE_SOURCE@ $table_source] {
         overflow {
             write_table conversion.txt code 16383 ovf 1
         }
+        drift {
+            write_table conversion.txt code 200 i1_end 2.1e-9
+        }
+        fallback {
+            puts "Transient op started"
+            write_table conversion.txt code 200
+        }
         dead - early {
             # Both rings dead: every column low until the deck's stop, or
             # until half of it for a run that ended early
@@ -183,6 +192,7 @@ proc use_fake {mode {limit 60}} {
     set ::trimsearch::kit_file [file join $scratch kit_cells.spice]
     set ::trimsearch::vdd 1.8
     set ::trimsearch::time_limit $limit
+    set ::trimsearch::probes [dict create i1 (@m.i1) i2 (@m.i2) save {@m.i1 @m.i2}]
     set ::trimsearch::simulator [list [info nameofexecutable] $fake $mode]
     set ::trimsearch::errors {}
 }
@@ -235,7 +245,7 @@ test reading-garbled "a garbled row fails" -body {
     set path [file join $scratch garbled.txt]
     write_table $path garble 1
     ::trimsearch::reading $path 0 8 1.8
-} -returnCodes error -match glob -result {*line 101 has 20 fields*}
+} -returnCodes error -match glob -result {*line 101 has 22 fields*}
 
 test reading-missing "a missing table fails" -body {
     ::trimsearch::reading [file join $scratch no_such_table.txt] 0 8 1.8
@@ -306,9 +316,9 @@ test fill-deck "the bench's template fills completely" -body {
     set text [read $channel]
     close $channel
     set deck [::trimsearch::fill $text [dict create HEADER h.spice NETLIST c.spice \
-        KIT_CELLS k.spice ROOT /project WORD 21 FROM 21 CHANGE 20e-6 NSEL 0 START 80e-6 STOP 3e-3 \
-        TABLE t.txt TEMP 10]]
-    list [regexp -line {^\.param word=21 from=21 tchange=20e-6 nsel=0 tstart=80e-6$} $deck] [regexp -line {^set temp = 10$} $deck] \
+        KIT_CELLS k.spice ROOT /project WORD 21 FROM 21 CHANGE 1e-6 NSEL 0 START 2e-6 STOP 3e-3 \
+        TABLE t.txt TEMP 10 RELEASE 1e-6 BRANCH_ONE (@m.a) BRANCH_TWO (@m.b) CURRENTS {@m.a @m.b}]]
+    list [regexp -line {^\.param word=21 from=21 tchange=1e-6 nsel=0 tstart=2e-6 trelease=1e-6$} $deck] [regexp -line {^set temp = 10$} $deck] \
         [regexp -line {^\.include h.spice$} $deck] [regexp -line {^tran 10n 3e-3$} $deck] \
         [regexp {sim_args=\["/project/build/ctrl/hod_ctrl.vvp"\]} $deck]
 } -result {1 1 1 1 1}
@@ -353,7 +363,7 @@ test convert-known "a run at word 7 writes its deck and reads code 194" -body {
     set deck [read $channel]
     close $channel
     list [dict get $reading code] [dict get $reading word] [dict get $reading status] \
-        [regexp -line {^\.param word=7 from=7 tchange=20e-6 nsel=0 } $deck]
+        [regexp -line {^\.param word=7 from=7 tchange=1e-6 nsel=0 } $deck]
 } -result {194 7 ok 1}
 
 test convert-change "a run after a word change holds the old word until the change and starts the settle time later" -setup {
@@ -370,7 +380,7 @@ test convert-change "a run after a word change holds the old word until the chan
     close $channel
     set begin [expr {40e-6 + $::hodtrim::settle_us * 1e-6}]
     list [dict get $reading word] [regexp -line {^\.param word=0 from=31 tchange=40e-6 nsel=0 } $deck] \
-        [regexp -line "tstart=$begin\$" $deck]
+        [regexp -line "tstart=$begin trelease=1e-6\$" $deck]
 } -result {0 1 1}
 
 test convert-change-bad-word "a word change from a word out of range is refused" -body {
@@ -378,10 +388,10 @@ test convert-change-bad-word "a word change from a word out of range is refused"
     ::trimsearch::convert 0 8 {} 32 40e-6
 } -returnCodes error -match glob -result {*trim word '32' is not 0 to 31*}
 
-test convert-change-bad-time "a word change before the supply has settled is refused" -body {
+test convert-change-bad-time "a word change before the logic's reset is released is refused" -body {
     use_fake good
-    ::trimsearch::convert 0 8 {} 31 5e-6
-} -returnCodes error -match glob -result {*is not a time after the supply ramp*}
+    ::trimsearch::convert 0 8 {} 31 0.5e-6
+} -returnCodes error -match glob -result {*is not a time after the reset's release*}
 
 test convert-stale "a table left by an earlier run is never judged" -body {
     use_fake silent
@@ -404,8 +414,8 @@ test convert-stop "a run stops at the host's time-out after start" -body {
     set deck [read $channel]
     close $channel
     regexp -line {^tran 10n (\S+)$} $deck -> stop
-    list [expr {abs($stop - (80e-6 + [::hodtrim::timeout_us 8] * 1e-6)) < 1e-12}] \
-        [expr {$stop > 80e-6 + 23 * $::hodtrim::slow_period_max_us * 1e-6}]
+    list [expr {abs($stop - (2e-6 + [::hodtrim::timeout_us 8] * 1e-6)) < 1e-12}] \
+        [expr {$stop > 2e-6 + 23 * $::hodtrim::slow_period_max_us * 1e-6}]
 } -result {1 1}
 
 test convert-dead "a conversion with no ready by the time-out returns a timed-out reading" -body {
@@ -433,6 +443,16 @@ test convert-no-table "a run that writes no table fails" -body {
     use_fake silent
     ::trimsearch::convert 4 8
 } -returnCodes error -match glob -result {*no reading at word 4*}
+
+test convert-drift "a run whose I1 moved 5% from its operating point is refused" -body {
+    use_fake drift
+    ::trimsearch::convert 4 8
+} -returnCodes error -match glob -result {*no reading at word 4: hodlive: i1 moved 5.000% *not start from the live state*}
+
+test convert-fallback "a run whose operating point fell back to a transient one is refused" -body {
+    use_fake fallback
+    ::trimsearch::convert 4 8
+} -returnCodes error -match glob -result {*no reading at word 4: hodlive: the operating point fell back*}
 
 test convert-other-n "only N=8 is converted" -body {
     use_fake good
