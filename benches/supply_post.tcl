@@ -49,6 +49,39 @@ proc ::supplypost::period_ratio {path supply {table {}}} {
     return [expr {$slow / $fast}]
 }
 
+# The first periods against the settled ratio
+
+# Each of the first 'count' slow periods after the enable, as the change in %
+# of its slow-to-fast period ratio against the mean ratio from the period
+# after them to the table's last slow edge. A conversion discards the periods
+# before its window: the reset synchroniser's two and rtl/hod_ctrl.sv's
+# warm-up period, so these show whether the window opens on settled rings.
+proc ::supplypost::first_periods_pct {path supply table {count 3}} {
+    variable enable
+    variable periods_min
+    set times [dict get $table time]
+    set level [expr {$supply / 2.0}]
+    set slow [dict get $table clk_slow]
+    set fast [dict get $table clk_fast]
+    set edges [lmap time [::hodmeas::crossings $times $slow $level rise] \
+        {expr {$time > $enable ? $time : [continue]}}]
+    if {[llength $edges] < $count + $periods_min + 1} {
+        error "supply: only [llength $edges] slow edges after the enable at $supply V in $path"
+    }
+    set from [lindex $edges $count]
+    set to [lindex $edges end]
+    set settled [expr {[::hodmeas::mean_period $times $slow $level $from $to]
+        / [::hodmeas::mean_period $times $fast $level $from $to]}]
+    set result {}
+    for {set index 0} {$index < $count} {incr index} {
+        set a [lindex $edges $index]
+        set b [lindex $edges [expr {$index + 1}]]
+        set ratio [expr {($b - $a) / [::hodmeas::mean_period $times $fast $level $a $b]}]
+        lappend result [expr {100.0 * ($ratio - $settled) / $settled}]
+    }
+    return $result
+}
+
 # Largest move over the range
 
 # The spread of the ratios at the three supplies, against the ratio at 1.62 V.
@@ -81,6 +114,11 @@ proc ::supplypost::main {argv} {
             error "supply: the run at $supply V ($path): $live"
         }
         puts "ratio_$end = [format %.5f $ratio]"
+        set index 1
+        foreach change [first_periods_pct $path $supply $table] {
+            puts "period${index}_change_pct_$end = [format %.4f $change]"
+            incr index
+        }
         puts "i1_move_pct_$end = [format %.4f [dict get $live i1_move_pct]]"
         puts "i2_move_pct_$end = [format %.4f [dict get $live i2_move_pct]]"
         lappend ratios $ratio

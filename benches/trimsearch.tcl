@@ -190,7 +190,7 @@ proc ::trimsearch::reading {path word n vdd {start {}}} {
     if {$start eq ""} {
         set start $::trimsearch::start
     }
-    set result [::hodconv::judge $path $n $start 4 $vdd]
+    set result [::hodconv::judge $path $n $start 2 $vdd]
     set table [::hodmeas::read_table $path]
     if {![dict exists $table ovf]} {
         error "trimsearch: column ovf is missing from $path"

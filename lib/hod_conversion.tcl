@@ -11,9 +11,10 @@ namespace eval ::hodconv {
 
 # From a table with time, the two clocks, ready and the code bits: the code
 # read 0.5 us after ready rises, against N x T_slow / T_fast with both periods
-# taken over the window that the control counts in, from the warm-up's end
-# (slow edge 'warmup + 1' after start) to ready.
-proc ::hodconv::judge {path n start {warmup 4} {swing 1.8}} {
+# taken over the window that the control counts in, from the slow edge that
+# opens it (edge 'skip + 1' after start: two for the reset synchroniser and
+# rtl/hod_ctrl.sv's one warm-up period) to ready.
+proc ::hodconv::judge {path n start {skip 2} {swing 1.8}} {
     variable code_width
     set table [::hodmeas::read_table $path]
     foreach name {time clk_fast clk_slow ready} {
@@ -48,10 +49,10 @@ proc ::hodconv::judge {path n start {warmup 4} {swing 1.8}} {
     # Time both rings over the counted window
     set slow_edges [::hodmeas::crossings $times $slow $level rise]
     set slow_edges [lmap time $slow_edges {expr {$time > $start ? $time : [continue]}}]
-    if {[llength $slow_edges] < $warmup + 2} {
+    if {[llength $slow_edges] < $skip + 2} {
         error "hodconv: only [llength $slow_edges] slow edges after start"
     }
-    set from [lindex $slow_edges $warmup]
+    set from [lindex $slow_edges $skip]
     set slow_period [::hodmeas::mean_period $times $slow $level $from $ready_time]
     set fast_period [::hodmeas::mean_period $times $fast $level $from $ready_time]
     set expected [expr {$n * $slow_period / $fast_period}]

@@ -13,7 +13,7 @@ source [file join [file dirname [info script]] hod_meas.tcl]
 source [file join [file dirname [info script]] hod_probe.tcl]
 
 namespace eval ::hodlive {
-    namespace export probes check
+    namespace export probes check op_fallback
 
     # Largest move of I1 or I2 from the operating point to the run's end, in %
     variable tolerance_pct 1.0
@@ -38,6 +38,16 @@ proc ::hodlive::probes {schematic netlist prefix} {
     }
     dict set result save [join $saves " "]
     return $result
+}
+
+# Find a transient fallback of the operating point in a log's text
+
+# Returns ngspice's line that says so, or nothing.
+proc ::hodlive::op_fallback {text} {
+    if {[regexp -nocase -line {^.*transient op started.*$} $text line]} {
+        return [string trim $line]
+    }
+    return {}
 }
 
 # Check that a run started from the live state
@@ -71,8 +81,9 @@ proc ::hodlive::check {table log start} {
     set channel [open $log r]
     set text [read $channel]
     close $channel
-    if {[regexp -nocase -line {^.*transient op started.*$} $text line]} {
-        error "hodlive: the operating point fell back to a transient one ('[string trim $line]'), see $log"
+    set line [op_fallback $text]
+    if {$line ne ""} {
+        error "hodlive: the operating point fell back to a transient one ('$line'), see $log"
     }
 
     set figures [dict create]

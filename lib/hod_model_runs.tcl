@@ -21,12 +21,16 @@ namespace eval ::hodmodel {
     variable check_temps {10 60}
     variable check_words {0 7 21 31}
 
-    # Settling: the generator runs 600 us from the supply ramp, and each
-    # current is averaged over its last 20 us and over 20 us ending 50 us
-    # earlier. The two must agree within settle_pct. At 400 us the mirror
-    # current at ff_1v98, 0 degC, word 28 still moved 0.31% (model bench,
-    # extracted), because the drawn generator starts slowly.
-    variable gen_stop_us 600
+    # Settling: each point starts from its operating point, with the supply
+    # and the trim pins steady, and runs 70 us on; each current is averaged
+    # over its last 20 us and over the first 20 us, from the operating point
+    # on. The two must agree within settle_pct, so that a point whose
+    # operating point was not the live state is refused, as is one whose log
+    # shows that the operating point fell back to a transient one. From a
+    # supply ramp the drawn generator needed over 400 us to settle (at 400 us
+    # the mirror current at ff_1v98, 0 degC, word 28 still moved 0.31%), so
+    # the ramp cost 600 us a point.
+    variable gen_stop_us 70
     variable settle_pct 0.2
 
     # Ring points: five temperatures and four tail currents spanning the
@@ -213,8 +217,8 @@ proc ::hodmodel::gen_points {pairs} {
     variable gen_stop_us
     set stop $gen_stop_us
     set late [expr {$stop - 20}]
-    set early_end [expr {$stop - 50}]
-    set early [expr {$early_end - 20}]
+    set early 0
+    set early_end 20
     set text {}
     foreach {temp word} $pairs {
         append text [string map [list @T@ $temp @W@ $word @STOP@ $stop @LATE@ $late \
@@ -223,7 +227,7 @@ proc ::hodmodel::gen_points {pairs} {
 alterparam word = @W@
 reset
 set temp = @T@
-tran 1u @STOP@u uic
+tran 1u @STOP@u
 let i_branch1 = @ID(xgen.xn1c)@
 let i_branch2 = @ID(xgen.xn2c)@
 let i_mirror1 = @ID(xmirror.xd1)@
@@ -265,8 +269,13 @@ proc ::hodmodel::read_gen_points {path pairs {settle_pct {}}} {
         error "hodmodel: no readable log '$path'"
     }
     set channel [open $path r]
-    set lines [split [read $channel] \n]
+    set text [read $channel]
     close $channel
+    set fallback [::hodlive::op_fallback $text]
+    if {$fallback ne ""} {
+        error "hodmodel: an operating point in $path fell back to a transient one ('$fallback')"
+    }
+    set lines [split $text \n]
     set found [dict create]
     foreach line $lines {
         if {![regexp {^\s*model_gen_point\M(.*)$} $line -> rest]} {
@@ -298,7 +307,7 @@ proc ::hodmodel::read_gen_points {path pairs {settle_pct {}}} {
         foreach {late early} {i1 e1 i2 e2 m1 f1 m2 f2} {
             set change [expr {100.0 * abs([set $late] - [set $early]) / [set $late]}]
             if {$change > $settle_pct} {
-                error [format "hodmodel: generator point %s has not settled: %s moved %.3g%% in 50 us" \
+                error [format "hodmodel: generator point %s has not settled: %s moved %.3g%% from the first 20 us to the last" \
                     $key $late $change]
             }
         }

@@ -13,7 +13,10 @@ module hod_ctrl (
     output logic        ovf
 );
 
-    localparam int WARMUP_CYCLES = 4;
+    // One slow period after the reset synchroniser's two: from the live
+    // operating point only the rings' first period differs from the settled
+    // ratio (design notes, "Conversions from the operating point").
+    localparam int WARMUP_CYCLES = 1;
     localparam int CLOSE_TIMEOUT_CYCLES = 8;
     localparam int IDLE_TIMEOUT_BITS = 11;
 

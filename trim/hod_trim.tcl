@@ -47,9 +47,9 @@ namespace eval ::hodtrim {
     variable timeout_margin 2.0
 
     # Slow periods of a conversion beyond its window: two to release the
-    # reset, the warm-up, up to the close time-out and half a period to the
-    # first edge, as rtl/hod_ctrl.sv counts them.
-    variable overhead_cycles 15
+    # reset, one of warm-up, up to the close time-out of eight and half a
+    # period to the first edge, as rtl/hod_ctrl.sv counts them.
+    variable overhead_cycles 12
 }
 
 # Take one reading

@@ -224,7 +224,7 @@ module hod_ctrl_tb;
         fork
             convert(17.31, 3'd0, seen, result, overflowed);
             begin
-                repeat (14) @(posedge clk_slow);
+                repeat (11) @(posedge clk_slow);
                 slow_alive = 1'b0;
             end
         join

@@ -145,16 +145,16 @@ module hod_logic_tb;
 
     // Bring a conversion to one phase
     // After start the reset synchroniser releases at slow edge 2, warm-up
-    // ends at edge 6 and the window at edge 6 + N; closing waits for the
+    // ends at edge 3 and the window at edge 3 + N; closing waits for the
     // acknowledge, about 3 edges.
     task automatic reach_phase(input logic [1:0] phase, input logic [2:0] select);
         bit seen;
         nsel = select;
         start = 1'b1;
         case (phase)
-            WARMUP:  wait_slow_edges(4);
-            WINDOW:  wait_slow_edges(6 + window_cycles(select) / 2);
-            CLOSING: wait_slow_edges(7 + window_cycles(select));
+            WARMUP:  wait_slow_edges(2);
+            WINDOW:  wait_slow_edges(3 + window_cycles(select) / 2);
+            CLOSING: wait_slow_edges(4 + window_cycles(select));
             default: begin
                 wait_ready(1'b1, ready_limit_ns(select), seen);
                 check(seen, "done reached: ready");
@@ -236,9 +236,9 @@ module hod_logic_tb;
         watchdog(1'b1, 0, 3'd0, 1'b0, "fast ring stopped from the start");
         watchdog(1'b1, 10, 3'd2, 1'b0, "fast ring stopped in the window");
         watchdog(1'b0, 0, 3'd0, 1'b0, "slow ring stopped from the start");
-        watchdog(1'b0, 3, 3'd0, 1'b0, "slow ring stopped in warm-up");
+        watchdog(1'b0, 2, 3'd0, 1'b0, "slow ring stopped in warm-up");
         watchdog(1'b0, 10, 3'd3, 1'b1, "slow ring stopped in the window");
-        watchdog(1'b0, 15, 3'd0, 1'b0, "slow ring stopped while closing");
+        watchdog(1'b0, 12, 3'd0, 1'b0, "slow ring stopped while closing");
 
         // Start dropped in every phase, then a clean conversion
         foreach (phases[index]) begin

@@ -124,17 +124,17 @@ module hod_reset_tb;
 
     // Bring a conversion to one phase
     // After start the reset synchroniser releases at slow edge 2, warm-up
-    // ends at edge 6 and the window at edge 6 + N; closing waits for the
+    // ends at edge 3 and the window at edge 3 + N; closing waits for the
     // acknowledge, about 3 edges. The phase is matched by if, because
     // Icarus 13 breaks a case statement on a string.
     task automatic reach_phase(input string phase, input int window_cycles);
         start = 1'b1;
         if (phase == "WARMUP")
-            slow_edges(4);
+            slow_edges(2);
         else if (phase == "WINDOW")
-            slow_edges(6 + window_cycles / 2);
+            slow_edges(3 + window_cycles / 2);
         else if (phase == "CLOSING")
-            slow_edges(7 + window_cycles);
+            slow_edges(4 + window_cycles);
         else if (phase == "DONE")
             wait_ready(window_cycles + 40);
         else

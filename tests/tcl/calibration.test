@@ -412,12 +412,12 @@ test temperature-6 {hot word out of range fails} -body {
 
 # Time a conversion out
 
-test timeout-1 {time-out covers N plus 15 slow periods at the slowest period, with the margin} -body {
+test timeout-1 {time-out covers N plus 12 slow periods at the slowest period, with the margin} -body {
     set period $::hodtrim::slow_period_max_us
     set margin $::hodtrim::timeout_margin
-    list [expr {[::hodtrim::timeout_us 8] == int(ceil($margin * 23 * $period))}] \
-        [expr {[::hodtrim::timeout_us 256] == int(ceil($margin * 271 * $period))}] \
-        [expr {[::hodtrim::timeout_us 256] > 271 * $period}] \
+    list [expr {[::hodtrim::timeout_us 8] == int(ceil($margin * 20 * $period))}] \
+        [expr {[::hodtrim::timeout_us 256] == int(ceil($margin * 268 * $period))}] \
+        [expr {[::hodtrim::timeout_us 256] > 268 * $period}] \
         [expr {$margin >= 1.5}]
 } -result {1 1 1 1}
 

@@ -337,6 +337,10 @@ test gen-read-twice "a point logged twice fails" -body {
     ::hodmodel::read_gen_points [file join $cases model_gen_points_twice.txt] {0 14}
 } -returnCodes error -match glob -result {*stands twice*}
 
+test gen-read-fallback "a log whose operating point fell back to a transient one fails" -body {
+    ::hodmodel::read_gen_points [file join $cases model_gen_points_fallback.txt] {70 31 0 14}
+} -returnCodes error -match glob -result {*fell back to a transient one*}
+
 test gen-read-no-log "a missing log fails" -body {
     ::hodmodel::read_gen_points [file join $cases no_such_log.txt] {0 14}
 } -returnCodes error -match glob -result {*no readable log*}

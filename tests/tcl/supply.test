@@ -69,6 +69,24 @@ test ratio-garbled "a garbled table fails" -setup {
     ::supplypost::period_ratio $path 1.62
 } -returnCodes error -match glob -result {*}
 
+# First periods against the settled ratio
+
+test first-known "the first period at a fast period 25% long reads -20%, the later ones 0% (to the table's 25 ns grid)" -body {
+    lmap change [::supplypost::first_periods_pct [file join $work settling.txt] 1.62 \
+        [::hodmeas::read_table [file join $work settling.txt]]] {expr {round($change)}}
+} -result {-20 0 0}
+
+test first-sign "a first period whose fast ring runs fast reads a positive change" -body {
+    set path [file join $work fast_first.txt]
+    clock_table $path 1.62 20e-6 0.8e-6 1e-6 250e-6
+    lmap change [::supplypost::first_periods_pct $path 1.62 [::hodmeas::read_table $path]] {expr {round($change)}}
+} -result {25 0 0}
+
+test first-short "a run with too few slow edges fails" -body {
+    ::supplypost::first_periods_pct [file join $work short.txt] 1.62 \
+        [::hodmeas::read_table [file join $work short.txt]]
+} -returnCodes error -match glob -result {*only * slow edges after the enable*}
+
 # Largest move
 
 test move-known "spread of the three ratios against the 1.62 V ratio" -body {

@@ -51,27 +51,27 @@ A conversion follows a four-phase handshake.
 
 1. Raise start. The rings start and the control releases its reset in each
    clock domain through two flops.
-2. The control discards four slow periods while the rings settle, then opens
-   the counting window for N slow periods.
+2. The control discards one slow period after its reset synchroniser's two,
+   while the rings settle, then opens the counting window for N slow periods.
 3. When the window has closed in both domains, code is set, ready rises and
    the rings stop.
 4. Read code and ovf, then lower start. ready falls and the macro is idle.
 
-A conversion takes about (N + 8) slow periods from start to ready. The slow
+A conversion takes about (N + 5) slow periods from start to ready. The slow
 period is 23.0 µs at tt and 27 °C (f_slow 43.5 kHz, extracted, convert, tt),
-so N = 8 takes about 0.38 ms and N = 256 about 6.1 ms there. The slow ring is
+so N = 8 takes about 0.31 ms and N = 256 about 6.0 ms there. The slow ring is
 slowest when cold at ff and at high trim words: 40.7 µs at ff_1v98, 0 °C, word
 14 (extracted, span, ff_1v98) and 54.4 µs at word 31 (extracted, one
 conversion through benches/trimsearch.tcl's converter at ff_1v98, 0 °C).
 
 | N | conversion time at tt, 27 °C (typical) | host time-out |
 |---|---|---|
-| 8 | 0.38 ms | 2.53 ms |
-| 16 | 0.55 ms | 3.41 ms |
-| 32 | 0.92 ms | 5.17 ms |
-| 64 | 1.66 ms | 8.69 ms |
-| 128 | 3.13 ms | 15.73 ms |
-| 256 | 6.07 ms | 29.81 ms |
+| 8 | 0.31 ms | 2.20 ms |
+| 16 | 0.48 ms | 3.08 ms |
+| 32 | 0.85 ms | 4.84 ms |
+| 64 | 1.59 ms | 8.36 ms |
+| 128 | 3.06 ms | 15.40 ms |
+| 256 | 6.00 ms | 29.48 ms |
 
 ### Dead rings and the host time-out
 
@@ -83,7 +83,7 @@ temperature.
 
 If both rings stop, ready never rises. Stop waiting after the host time-out
 
-    time-out = 2 · (N + 15) · 55 µs
+    time-out = 2 · (N + 12) · 55 µs
 
 (the table above), lower start, and treat the conversion as failed. The
 55 µs is the slowest slow period measured (above), with a factor of 2 as

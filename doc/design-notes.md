@@ -202,8 +202,7 @@ run folder.
 **A resume after a finished transient runs it again.** ngspice restarts an
 analysis that has already reached its stop time, so the trim-search deck
 resumes only when the transient ended before its stop time. The convert bench
-still resumes unconditionally, which doubles the time of a conversion whose
-ready never rises before the judge fails it.
+now converts through the same deck (benches/convert.tcl), so it does too.
 
 **Code bits judged against 1.8 V.** The judge reads a bit as 1 only at 90% of
 its swing, so a bit at 1.62 V would sit on the threshold. The trim-search and
