@@ -14,8 +14,10 @@ namespace eval ::supplypost {
     # design notes "Conversions from the operating point"). Two are left out.
     variable skipped_periods 2
 
-    # Least slow periods measured
+    # Least slow periods measured, and least after the first periods that
+    # first_periods_pct sets them against
     variable periods_min 5
+    variable reference_min 4
 }
 
 # Measure one supply
@@ -58,14 +60,14 @@ proc ::supplypost::period_ratio {path supply {table {}}} {
 # warm-up period, so these show whether the window opens on settled rings.
 proc ::supplypost::first_periods_pct {path supply table {count 3}} {
     variable enable
-    variable periods_min
+    variable reference_min
     set times [dict get $table time]
     set level [expr {$supply / 2.0}]
     set slow [dict get $table clk_slow]
     set fast [dict get $table clk_fast]
     set edges [lmap time [::hodmeas::crossings $times $slow $level rise] \
         {expr {$time > $enable ? $time : [continue]}}]
-    if {[llength $edges] < $count + $periods_min + 1} {
+    if {[llength $edges] < $count + $reference_min + 1} {
         error "supply: only [llength $edges] slow edges after the enable at $supply V in $path"
     }
     set from [lindex $edges $count]
