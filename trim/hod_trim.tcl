@@ -8,9 +8,10 @@ namespace eval ::hodtrim {
     variable target 215
 
     # Wait after a trim-word change before a conversion starts, so that the
-    # generator's stacks have settled. Trimsettle bench, word 31 to 0 at
-    # 10 degC, extracted core: 150 us left 1 count at ss_1v62 and ff_1v98,
-    # 250 us leaves 0 counts at every corner.
+    # generator's stacks have settled. Word 31 to 0 at 10 degC, extracted
+    # core (trimsettle bench, whose case the trimsearch bench now runs):
+    # 150 us left 1 count at ss_1v62 and ff_1v98, 250 us leaves 0 counts at
+    # every corner.
     variable settle_us 250
 
     variable word_min 0
@@ -18,8 +19,26 @@ namespace eval ::hodtrim {
     variable code_max 16383
     variable search_n 8
 
-    # Converter calls per search. Five go to the successive approximation,
-    # one to word 0 if it ends there, and up to two to each neighbour step.
+    # Base units of the two branches: M2 is 10 lvt units and M1 11 svt units
+    # (spice/hod_gen.spice), so with the arrays (spice/hod_trim.spice)
+    # R(w) = u (10 + w) / (11 + 31 - w).
+    variable lvt_base 10
+    variable svt_base 11
+
+    # The lvt half moves ln rho more than the svt half. Fitting
+    # ln rho(w) - ln rho(0) = b_lvt ln((10 + w)/10) - b_svt ln((42 - w)/42)
+    # to the 32 words of `signoff sim signoff/hodtherm.toml trim --corner C
+    # --at temp=10` (extracted hod_gen and hod_trim, schematic hod_mirror)
+    # gives b_lvt/b_svt = 1.58 at tt, 1.51 at ss_1v62 and 1.62 at ff_1v98.
+    # From the two end words, a single beta on ln R predicts the word of a
+    # ratio up to 1.23, 1.11 and 1.30 words high in the middle of the range;
+    # this weight brings it within 0.09, 0.19 and 0.08 words.
+    variable lvt_weight 1.57
+
+    # Conversions per search, the procedure's bound. A part whose code follows
+    # the power law takes 5: both ends, then the predicted word and its two
+    # neighbours. A prediction one word off takes one more, and so may each
+    # carry that mismatch turns over.
     variable call_limit 12
 
     # Calibration readings
@@ -52,15 +71,12 @@ namespace eval ::hodtrim {
     variable overhead_cycles 15
 }
 
-# Take one reading
+# Check one reading
 
 # A reading that is missing, garbled, overflowed or timed out stops the search,
 # because a code taken from it would pick a wrong word without notice.
-proc ::hodtrim::take_reading {convert word n} {
+proc ::hodtrim::check_converted {word n reading} {
     variable code_max
-    if {[catch {{*}$convert $word $n} reading]} {
-        error "hodtrim: converter failed at word $word: $reading"
-    }
     if {[string trim $reading] eq ""} {
         error "hodtrim: missing reading at word $word"
     }
@@ -103,6 +119,52 @@ proc ::hodtrim::take_reading {convert word n} {
     return [dict create word $word n $n code $value(code) ovf 0]
 }
 
+# Take one reading
+
+proc ::hodtrim::take_reading {convert word n} {
+    if {[catch {{*}$convert $word $n} reading]} {
+        error "hodtrim: converter failed at word $word: $reading"
+    }
+    return [check_converted $word $n $reading]
+}
+
+# Take a round of readings at once
+
+# A batch converter takes a list of words and N, and returns one reading a
+# word in the order asked, so that a bench can convert them side by side. A
+# list of another length, or a reading from another word, stops the search
+# as a bad reading does.
+proc ::hodtrim::take_batch {batch words n} {
+    if {[catch {{*}$batch $words $n} answer]} {
+        error "hodtrim: batch converter failed at words [join $words {, }]: $answer"
+    }
+    if {[catch {llength $answer} count]} {
+        error "hodtrim: batch converter gave a garbled list for words [join $words {, }]: '$answer'"
+    }
+    if {$count != [llength $words]} {
+        error "hodtrim: batch converter gave $count readings for the [llength $words] words [join $words {, }]"
+    }
+    set readings {}
+    foreach word $words reading $answer {
+        lappend readings [check_converted $word $n $reading]
+    }
+    return $readings
+}
+
+# Take a round with whichever converter was given
+
+# A one-word converter reads the round's words one after the other, in order.
+proc ::hodtrim::take_round {convert batch words n} {
+    if {$batch ne ""} {
+        return [take_batch $batch $words $n]
+    }
+    set readings {}
+    foreach word $words {
+        lappend readings [take_reading $convert $word $n]
+    }
+    return $readings
+}
+
 # Pick the nearest reading
 
 # The word whose code lies nearest the goal; of equal distances the lower
@@ -124,25 +186,139 @@ proc ::hodtrim::nearest_reading {readings goal} {
     return $best
 }
 
+# Give ln R at a word
+
+# ln R(w) - ln u, from the arrays' unit counts
+proc ::hodtrim::log_ratio {word} {
+    variable lvt_base
+    variable svt_base
+    variable word_max
+    return [expr {log(double($lvt_base + $word) / ($svt_base + $word_max - $word))}]
+}
+
+# Give the trim coordinate at a word
+
+# ln code is close to a straight line in this coordinate: the lvt half's
+# ln(10 + w) weighted by lvt_weight against the svt half's ln(42 - w).
+proc ::hodtrim::coordinate {word} {
+    variable lvt_base
+    variable svt_base
+    variable word_max
+    variable lvt_weight
+    return [expr {$lvt_weight * log(double($lvt_base + $word)) - log(double($svt_base + $word_max - $word))}]
+}
+
+# Give the word at a coordinate
+
+# The inverse of coordinate, as a real number, by halving: the coordinate
+# rises from minus to plus infinity between -10 and 42.
+proc ::hodtrim::word_at_coordinate {value} {
+    variable lvt_base
+    variable svt_base
+    variable word_max
+    set low [expr {-double($lvt_base)}]
+    set high [expr {double($svt_base + $word_max)}]
+    for {set step 0} {$step < 60} {incr step} {
+        set middle [expr {($low + $high) / 2.0}]
+        if {[coordinate $middle] < $value} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [expr {($low + $high) / 2.0}]
+}
+
+# Measure beta
+
+# The slope of ln code against ln R between two words. The N=8 code is close
+# to proportional to I2/I1 = rho, and rho ~ R^beta.
+proc ::hodtrim::beta {low code_low high code_high} {
+    return [expr {(log($code_high) - log($code_low)) / ([log_ratio $high] - [log_ratio $low])}]
+}
+
+# Predict the word of a code
+
+# The word, as a real number, where the line of ln code against the trim
+# coordinate through the readings at two words reaches the goal. Between the
+# ends its slope is the part's; between nearer words, the local one.
+proc ::hodtrim::predict_word {low code_low high code_high goal} {
+    if {$code_low < 1 || $code_high < 1 || $goal < 1 || $code_low == $code_high} {
+        error "hodtrim: no prediction from code $code_low at word $low and code $code_high at word $high"
+    }
+    set fraction [expr {(log($goal) - log($code_low)) / (log($code_high) - log($code_low))}]
+    return [word_at_coordinate [expr {[coordinate $low] + $fraction * ([coordinate $high] - [coordinate $low])}]]
+}
+
+# Find the words read around the goal
+
+# Of the words read next to best (the nearest word above it and the nearest
+# below it that have been read), the one whose code and best's enclose the
+# goal, as {lower higher}; of two, the pair with fewer words between them,
+# the lower pair on a tie. {} when neither encloses the goal.
+proc ::hodtrim::bracket {codes best goal} {
+    set words [lsort -integer [dict keys $codes]]
+    set index [lsearch -exact -integer $words $best]
+    if {$index < 0} {
+        error "hodtrim: word $best has not been read"
+    }
+    set found {}
+    foreach other [list [lindex $words [expr {$index - 1}]] [lindex $words [expr {$index + 1}]]] {
+        if {$other eq ""} {
+            continue
+        }
+        set low [expr {min($best, $other)}]
+        set high [expr {max($best, $other)}]
+        set code_low [dict get $codes $low]
+        set code_high [dict get $codes $high]
+        if {$code_low < 1 || $code_high < 1 || $code_low == $code_high
+                || $goal < min($code_low, $code_high) || $goal > max($code_low, $code_high)} {
+            continue
+        }
+        if {$found eq "" || $high - $low < [lindex $found 1] - [lindex $found 0]} {
+            set found [list $low $high]
+        }
+    }
+    return $found
+}
+
 # Search the trim word
 
 # The N=8 code rises with the word: a larger word puts more lvt units beside
-# M2 and takes svt units off M1, which raises R and so I2/I1. Options:
-# -target code, -n N.
+# M2 and takes svt units off M1, which raises R and so I2/I1. The search
+# reads in rounds, so that a bench can convert a round's words side by side:
+#
+# 1. Both ends, 0 and 31. They tell saturation, and beta for this part.
+# 2. While the goal lies between the codes of the nearest word read and a
+#    word read two or more words from it, the word that the power law
+#    through the two predicts (ln code a straight line in the trim
+#    coordinate), and its two neighbours, of those that lie between the two.
+# 3. Mismatch can make the code fall across a carry, so a word read early
+#    may be nearer than the prediction: the nearest word read so far, lower
+#    word on a tie, has its unread neighbours read, until both neighbours of
+#    the nearest word have been read.
+#
+# Options: -target code, -n N, and -batch converter, which takes a round's
+# words at once in place of the one-word converter (give convert as {}).
 proc ::hodtrim::search {convert args} {
     variable target
     variable word_min
     variable word_max
     variable search_n
     variable call_limit
+    variable code_max
 
-    set options [dict create -target $target -n $search_n]
+    set options [dict create -target $target -n $search_n -batch {}]
     if {[llength $args] % 2} {
         error "hodtrim: options come in pairs: $args"
     }
     foreach {option value} $args {
         if {![dict exists $options $option]} {
             error "hodtrim: unknown option '$option'"
+        }
+        if {$option eq "-batch"} {
+            dict set options $option $value
+            continue
         }
         if {![regexp {^[0-9]+$} $value]} {
             error "hodtrim: $option needs a whole number, not '$value'"
@@ -151,58 +327,73 @@ proc ::hodtrim::search {convert args} {
     }
     set goal [dict get $options -target]
     set n [dict get $options -n]
+    set batch [dict get $options -batch]
     if {$n ni {8 16 32 64 128 256}} {
         error "hodtrim: -n must be a conversion length from 8 to 256, not $n"
+    }
+    if {$goal < 1 || $goal > $code_max} {
+        error "hodtrim: -target must be a code from 1 to $code_max, not $goal"
+    }
+    if {($convert eq "") == ($batch eq "")} {
+        error "hodtrim: give either a one-word converter or -batch, not [expr {$batch eq "" ? "neither" : "both"}]"
     }
 
     set codes [dict create]
     set readings {}
-    set measure {{word} {
-        upvar 1 codes codes readings readings convert convert n n call_limit call_limit
-        if {![dict exists $codes $word]} {
-            if {[llength $readings] >= $call_limit} {
-                error "hodtrim: no result within $call_limit converter calls"
-            }
-            set reading [::hodtrim::take_reading $convert $word $n]
-            lappend readings $reading
-            dict set codes $word [dict get $reading code]
-        }
-        return [dict get $codes $word]
-    }}
-
-    # Approximate successively
-    set word $word_min
-    for {set bit 4} {$bit >= 0} {incr bit -1} {
-        set trial [expr {$word | (1 << $bit)}]
-        if {[apply $measure $trial] <= $goal} {
-            set word $trial
-        }
-    }
-
-    # Read the bracket
-    # The approximation has read word + 1 already, and word itself unless it is 0.
-    apply $measure $word
-    if {$word < $word_max} {
-        apply $measure [expr {$word + 1}]
-    }
-
-    # Step to a nearer neighbour
-    # Mismatch can make the code fall across a carry, so a word read early in
-    # the approximation may be nearer than its final bracket. Start from the
-    # nearest word read so far, read both its neighbours, and repeat until no
-    # reading is nearer.
-    set best [nearest_reading $readings $goal]
+    set rounds {}
+    set round [list $word_min $word_max]
     while 1 {
+        if {[llength $readings] + [llength $round] > $call_limit} {
+            error "hodtrim: no result within $call_limit conversions"
+        }
+        foreach reading [take_round $convert $batch $round $n] {
+            lappend readings $reading
+            dict set codes [dict get $reading word] [dict get $reading code]
+        }
+        lappend rounds $round
+
+        # Check the ends
+        if {[llength $rounds] == 1} {
+            set code_low [dict get $codes $word_min]
+            set code_high [dict get $codes $word_max]
+            if {$code_low < 1} {
+                error "hodtrim: code 0 at word $word_min, so the power law has no start"
+            }
+            if {$code_high <= $code_low} {
+                error "hodtrim: code $code_high at word $word_max is not above code $code_low at word $word_min, so the word does not raise the code"
+            }
+            set beta [beta $word_min $code_low $word_max $code_high]
+        }
+
+        # Stop when the nearest word's neighbours are read
+        set best [nearest_reading $readings $goal]
+        set unread {}
         foreach neighbour [list [expr {$best - 1}] [expr {$best + 1}]] {
-            if {$neighbour >= $word_min && $neighbour <= $word_max} {
-                apply $measure $neighbour
+            if {$neighbour >= $word_min && $neighbour <= $word_max && ![dict exists $codes $neighbour]} {
+                lappend unread $neighbour
             }
         }
-        set nearer [nearest_reading $readings $goal]
-        if {$nearer == $best} {
+        if {[llength $unread] == 0} {
             break
         }
-        set best $nearer
+
+        # Predict, or step to the neighbours
+        # The predicted word lies in the pair, so at least one of it and its
+        # neighbours lies between the pair's words.
+        set pair [bracket $codes $best $goal]
+        if {[llength $pair] == 2 && [lindex $pair 1] - [lindex $pair 0] >= 2} {
+            lassign $pair low high
+            set predicted [predict_word $low [dict get $codes $low] $high [dict get $codes $high] $goal]
+            set centre [expr {round($predicted)}]
+            set round {}
+            foreach word [list [expr {$centre - 1}] $centre [expr {$centre + 1}]] {
+                if {$word > $low && $word < $high} {
+                    lappend round $word
+                }
+            }
+        } else {
+            set round $unread
+        }
     }
     set distance [expr {abs([dict get $codes $best] - $goal)}]
 
@@ -217,7 +408,8 @@ proc ::hodtrim::search {convert args} {
     }
 
     return [dict create word $best code $code target $goal error_counts $distance \
-        status $status readings $readings]
+        status $status readings $readings conversions [llength $readings] \
+        rounds $rounds beta [format %.4f $beta]]
 }
 
 # Give the host's time-out
