@@ -26,6 +26,16 @@ namespace eval ::trimsearch {
     variable time_limit 1800
     variable simulator {ngspice}
 
+    # ngspice runs at once, one thread each: a search round holds at most
+    # three words, and the first round two words and the settle case.
+    variable parallel 3
+
+    # Settle case: the word moves from 31 to 0 at this time on the running
+    # macro, across every bit, from the highest ratio to the lowest.
+    variable settle_from 31
+    variable settle_word 0
+    variable settle_change 100e-6
+
     # Set from the environment by setup
     variable dir {}
     variable header {}
@@ -33,9 +43,17 @@ namespace eval ::trimsearch {
     variable kit_file {}
     variable vdd {}
 
-    # Last judgement and every code error of the search
+    # Last judgement, every code error of the bench's conversions, and the
+    # settle case's conversion after the word change once it has run
     variable judged {}
     variable errors {}
+    variable changed {}
+
+    # Runs in flight: their outcomes by job number, and the event that wakes
+    # the wait
+    variable outcomes {}
+    variable channels {}
+    variable event {}
 }
 
 # Report progress
@@ -213,27 +231,20 @@ proc ::trimsearch::ready_missing {path start stop vdd} {
     return 1
 }
 
-# Convert at one trim word
+# Write one conversion's deck
 
-# The callback of ::hodtrim::search. A run that hung, or a conversion that
-# raised no ready within the host's time-out, returns a reading with status
-# timeout, which the search refuses. Any other failure is an error, with the
-# run's folder in the message. With a word in from, the pins
-# hold that word until change (s), and the conversion starts the procedure's
-# settle time later.
-proc ::trimsearch::convert {word n {temp {}} {from {}} {change {}}} {
+# Returns the job: word, n, folder, begin and stop. With a word in from, the
+# pins hold that word until change (s), and the conversion starts the
+# procedure's settle time later.
+proc ::trimsearch::prepare {word n {temp {}} {from {}} {change {}}} {
     variable template
     variable root
     variable dir
     variable header
     variable netlist
     variable kit_file
-    variable vdd
     variable start
     variable table
-    variable time_limit
-    variable simulator
-    variable judged
 
     if {$n != $::trimsearch::length} {
         error "trimsearch: the deck converts at N=$::trimsearch::length only, not N=$n"
@@ -242,7 +253,6 @@ proc ::trimsearch::convert {word n {temp {}} {from {}} {change {}}} {
         error "trimsearch: trim word '$word' is not 0 to 31"
     }
 
-    # Write the deck
     set folder [file join $dir word_$word]
     if {$temp eq ""} {
         set temp [::hodmeas::number $::env(SIGNOFF_TEMP) SIGNOFF_TEMP]
@@ -275,54 +285,266 @@ proc ::trimsearch::convert {word n {temp {}} {from {}} {change {}}} {
     set channel [open [file join $folder conversion.sp] w]
     puts -nonewline $channel $deck
     close $channel
+    return [dict create word $word n $n from $from folder $folder begin $begin stop $stop]
+}
 
-    # Run ngspice
-    set log [file join $folder conversion.log]
-    set began [clock milliseconds]
+# Name a job in messages
+
+proc ::trimsearch::job_name {job} {
+    if {[dict get $job from] != [dict get $job word]} {
+        return "word [dict get $job word] from [dict get $job from]"
+    }
+    return "word [dict get $job word]"
+}
+
+# Start one job's ngspice
+
+# The run's output goes to conversion.log in its folder, through the pipe,
+# so that the end of the pipe tells that the run has ended.
+proc ::trimsearch::launch {index job} {
+    variable time_limit
+    variable simulator
+    variable channels
+    set folder [dict get $job folder]
     set here [pwd]
     cd $folder
-    set status 0
     try {
-        exec timeout --kill-after=30 $time_limit {*}$simulator -b conversion.sp >& $log
-    } trap CHILDSTATUS {message options} {
-        set status [lindex [dict get $options -errorcode] 2]
+        set channel [open [list | timeout --kill-after=30 $time_limit {*}$simulator -b conversion.sp 2>@1] r]
     } on error {message} {
-        error "trimsearch: could not run ngspice at word $word: $message"
+        error "trimsearch: could not run ngspice at [job_name $job]: $message"
     } finally {
         cd $here
     }
-    set seconds [expr {([clock milliseconds] - $began) / 1000.0}]
+    set log [open [file join $folder conversion.log] w]
+    fconfigure $channel -blocking 0 -translation binary
+    fconfigure $log -translation binary
+    dict set channels $index $channel
+    fileevent $channel readable [list ::trimsearch::collect $index $channel $log [clock milliseconds]]
+}
+
+# Take a run's output, and its exit status at its end
+
+# A failure here ends the run's wait with that failure as its status, so
+# that the wait never hangs on a run whose end was lost.
+proc ::trimsearch::collect {index channel log began} {
+    variable outcomes
+    variable channels
+    set status {}
+    try {
+        puts -nonewline $log [read $channel]
+        if {![eof $channel]} {
+            return
+        }
+        fconfigure $channel -blocking 1
+        set status 0
+        if {[catch {close $channel} message options]} {
+            set code [dict get $options -errorcode]
+            switch -- [lindex $code 0] {
+                CHILDSTATUS {set status [lindex $code 2]}
+                CHILDKILLED {set status "killed by [lindex $code 2]"}
+                default {set status "failed: $message"}
+            }
+        }
+    } on error {message} {
+        catch {close $channel}
+        set status "failed: $message"
+    }
+    catch {close $log}
+    dict unset channels $index
+    dict set outcomes $index [dict create status $status \
+        seconds [expr {([clock milliseconds] - $began) / 1000.0}]]
+    set ::trimsearch::event $index
+}
+
+# Run jobs side by side
+
+# At most parallel runs at once; returns each job's exit status and seconds,
+# in the jobs' order. Should a run fail to start, the runs already started
+# are stopped before the error goes on.
+proc ::trimsearch::run_jobs {jobs} {
+    variable parallel
+    variable outcomes
+    variable channels
+    set outcomes [dict create]
+    set channels [dict create]
+    set next 0
+    try {
+        while {[dict size $outcomes] < [llength $jobs]} {
+            while {$next < [llength $jobs] && $next - [dict size $outcomes] < $parallel} {
+                launch $next [lindex $jobs $next]
+                incr next
+            }
+            vwait ::trimsearch::event
+        }
+    } on error {message options} {
+        dict for {index channel} $channels {
+            catch {exec kill {*}[pid $channel]}
+            catch {close $channel}
+        }
+        set channels [dict create]
+        return -options $options $message
+    }
+    set list {}
+    for {set index 0} {$index < [llength $jobs]} {incr index} {
+        lappend list [dict get $outcomes $index]
+    }
+    return $list
+}
+
+# Judge one finished run
+
+# A run that hung, or a conversion that raised no ready within the host's
+# time-out, returns a reading with status timeout, which the search refuses.
+# Any other failure is an error, with the run's folder in the message.
+proc ::trimsearch::judge_job {job outcome} {
+    variable table
+    variable vdd
+    variable judged
+    variable time_limit
+    dict with job {}
+    set status [dict get $outcome status]
+    set log [file join $folder conversion.log]
+    set name [job_name $job]
 
     # Check the run
-    if {$status == 124 || $status == 137} {
-        progress "word $word timed out after $time_limit s, in $folder"
+    if {$status eq "124" || $status eq "137"} {
+        progress "$name timed out after $time_limit s, in $folder"
         return [dict create word $word n $n status timeout]
     }
-    if {$status != 0} {
-        error "trimsearch: ngspice exited with status $status at word $word, see $log"
+    if {$status ne "0"} {
+        error "trimsearch: ngspice exited with status $status at $name, see $log"
     }
     set failure [log_failure $log]
     if {$failure ne ""} {
-        error "trimsearch: ngspice failed at word $word ($failure), see $log"
+        error "trimsearch: ngspice failed at $name ($failure), see $log"
     }
 
     # Judge the table
-    # A judged table is deleted, since twelve of them would fill the run
+    # A judged table is deleted, since a dozen of them would fill the run
     # folder. A table that fails to read stays for inspection.
     set path [file join $folder $table]
     if {[catch {reading $path $word $n $vdd $begin} result]} {
         if {[ready_missing $path $begin $stop $vdd]} {
-            progress "word $word raised no ready within [::hodtrim::timeout_us $n] us, in $folder"
+            progress "$name raised no ready within [::hodtrim::timeout_us $n] us, in $folder"
             return [dict create word $word n $n status timeout]
         }
-        error "trimsearch: no reading at word $word: $result"
+        error "trimsearch: no reading at $name: $result"
     }
     file delete $path
-    progress [format "word %d gives code %d (expected %.2f, ready at %.1f us, %.0f s)" \
-        $word [dict get $result code] [dict get $judged expected] \
-        [expr {[dict get $judged ready_time] * 1e6}] $seconds]
+    progress [format "%s gives code %d (expected %.2f, ready at %.1f us, %.0f s)" \
+        $name [dict get $result code] [dict get $judged expected] \
+        [expr {[dict get $judged ready_time] * 1e6}] [dict get $outcome seconds]]
     lappend ::trimsearch::errors [dict get $judged error]
     return $result
+}
+
+# Convert at one trim word
+
+# The one-word converter: benches/span.tcl, benches/agree.tcl and the
+# model's runs call it, and ::hodtrim::search can. With a word in from, the
+# pins hold that word until change (s), and the conversion starts the
+# procedure's settle time later.
+proc ::trimsearch::convert {word n {temp {}} {from {}} {change {}}} {
+    set job [prepare $word $n $temp $from $change]
+    return [judge_job $job [lindex [run_jobs [list $job]] 0]]
+}
+
+# Convert a list of words side by side
+
+# The batch converter of ::hodtrim::search: one reading a word, in the order
+# asked, each a fresh start at its word. Jobs lists further jobs (from
+# prepare) that run beside them; their readings follow the words'.
+proc ::trimsearch::convert_batch {words n {jobs {}}} {
+    set mine {}
+    foreach word $words {
+        lappend mine [prepare $word $n]
+    }
+    set all [concat $mine $jobs]
+    set readings {}
+    foreach job $all outcome [run_jobs $all] {
+        lappend readings [judge_job $job $outcome]
+    }
+    return $readings
+}
+
+# Convert a search round
+
+# The search's batch converter in this bench. The round that reads word 0
+# fresh also runs the settle case beside it: word 0 after the word moves
+# from 31 on the running macro.
+proc ::trimsearch::search_round {words n} {
+    variable changed
+    variable settle_from
+    variable settle_word
+    variable settle_change
+    if {$settle_word ni $words || $changed ne ""} {
+        return [convert_batch $words $n]
+    }
+    set readings [convert_batch $words $n \
+        [list [prepare $settle_word $n {} $settle_from $settle_change]]]
+    set changed [lindex $readings end]
+    progress "settle case: word $settle_from to $settle_word at [expr {$settle_change * 1e6}] us, beside the search's round [join $words {, }]"
+    return [lrange $readings 0 end-1]
+}
+
+# Give the settle figures
+
+# The conversion after the word change against the fresh one at the same
+# word. Whichever of the two the search's rounds did not run (a search that
+# read no word 0) runs here, side by side.
+proc ::trimsearch::settle_figures {result} {
+    variable changed
+    variable settle_from
+    variable settle_word
+    variable settle_change
+    set fresh {}
+    foreach reading [dict get $result readings] {
+        if {[catch {dict get $reading word} word] || ![string is integer -strict $word]} {
+            error "trimsearch: the search gave a garbled reading: '$reading'"
+        }
+        if {$word == $settle_word} {
+            set fresh $reading
+        }
+    }
+    set jobs {}
+    if {$fresh eq ""} {
+        lappend jobs [prepare $settle_word $::trimsearch::length]
+    }
+    if {$changed eq ""} {
+        lappend jobs [prepare $settle_word $::trimsearch::length {} $settle_from $settle_change]
+    }
+    if {[llength $jobs] > 0} {
+        progress "settle case after the search: [join [lmap job $jobs {job_name $job}] {, }]"
+        foreach job $jobs outcome [run_jobs $jobs] {
+            set reading [judge_job $job $outcome]
+            if {[dict get $job from] == [dict get $job word]} {
+                set fresh $reading
+            } else {
+                set changed $reading
+            }
+        }
+    }
+    foreach {name reading} [list changed $changed fresh $fresh] {
+        if {[catch {dict size $reading}]} {
+            error "trimsearch: the settle case's $name conversion gave a garbled reading: '$reading'"
+        }
+        if {[dict exists $reading status] && [dict get $reading status] ne "ok"} {
+            error "trimsearch: the settle case's $name conversion has status [dict get $reading status]"
+        }
+        foreach key {code ovf} {
+            if {![dict exists $reading $key] || ![string is integer -strict [dict get $reading $key]]} {
+                error "trimsearch: the settle case's $name conversion gave a garbled reading: '$reading'"
+            }
+        }
+        if {[dict get $reading ovf] != 0} {
+            error "trimsearch: the settle case's $name conversion overflowed"
+        }
+    }
+    set code_changed [dict get $changed code]
+    set code_fresh [dict get $fresh code]
+    return [dict create code_changed $code_changed code_fresh $code_fresh \
+        settle_us $::hodtrim::settle_us \
+        settle_error_counts [expr {abs($code_changed - $code_fresh)}]]
 }
 
 # Number the search status
@@ -392,7 +614,9 @@ proc ::trimsearch::setup {} {
 proc ::trimsearch::main {} {
     variable errors
     variable vdd
+    variable changed
     set errors {}
+    set changed {}
     set began [clock seconds]
     if {[catch {
         set from_kit [setup]
@@ -401,15 +625,19 @@ proc ::trimsearch::main {} {
         if {[llength $from_kit] > 0} {
             progress "took [join $from_kit {, }] from the kit library"
         }
-        set result [::hodtrim::search ::trimsearch::convert]
+        set result [::hodtrim::search {} -batch ::trimsearch::search_round]
+        progress "rounds: [join [lmap round [dict get $result rounds] {join $round {, }}] {; }]"
         set figures [dict create \
             error_counts [dict get $result error_counts] \
             word [dict get $result word] \
             code [dict get $result code] \
             target [dict get $result target] \
             saturated [status_number [dict get $result status]] \
-            conversions [llength [dict get $result readings]] \
-            conversion_error_max [format %.3f [tcl::mathfunc::max {*}$errors]]]
+            conversions [dict get $result conversions] \
+            rounds [llength [dict get $result rounds]] \
+            beta [dict get $result beta]]
+        set figures [dict merge $figures [settle_figures $result]]
+        dict set figures conversion_error_max [format %.3f [tcl::mathfunc::max {*}$errors]]
     } message]} {
         puts stderr $message
         exit 1

@@ -117,21 +117,49 @@ eval $table_source
 
 # Runs as 'tclsh fake.tcl MODE -b conversion.sp' in the word's folder. It
 # reads the trim word from the deck and writes a table whose code is
-# 180 + 2 x word, so the target 200 falls at word 10.
+# 180 + 2 x word, so the target 200 falls at word 10. A mode ending in _at_W
+# acts so at word W only (any word held before a change included), and is
+# good elsewhere.
 set fake [makeFile [string map [list @TABLE_SOURCE@ $table_source] {
     @TABLE_SOURCE@
     lassign $argv mode flag deck
     set channel [open $deck r]
     set text [read $channel]
     close $channel
-    if {![regexp -line {^\.param word=(\d+) } $text -> word]} {
+    if {![regexp -line {^\.param word=(\d+) from=(\d+) } $text -> word from]} {
         puts "no word in $deck"
         exit 3
+    }
+    if {[regexp {^(.*)_at_(\d+)$} $mode -> kind at]} {
+        set mode [expr {$word == $at || $from == $at ? $kind : "good"}]
     }
     switch -- $mode {
         good {
             puts "Doing analysis at TEMP = 10.000000"
             puts "tran simulation interrupted"
+            write_table conversion.txt code [expr {180 + 2 * $word}]
+        }
+        settle_high - settle_low {
+            # The conversion after a word change reads 3 counts high or 2 low
+            set offset [expr {$from == $word ? 0 : ($mode eq "settle_high" ? 3 : -2)}]
+            write_table conversion.txt code [expr {180 + 2 * $word + $offset}]
+        }
+        count {
+            # Count the runs in flight: each marks itself in ../active for
+            # 400 ms and writes the most it saw to peak.txt
+            set active [file join .. active]
+            file mkdir $active
+            set mark [file join $active [file tail [pwd]]]
+            close [open $mark w]
+            set peak 0
+            for {set look 0} {$look < 8} {incr look} {
+                set peak [expr {max($peak, [llength [glob -nocomplain -directory $active *]])}]
+                after 50
+            }
+            file delete $mark
+            set channel [open peak.txt w]
+            puts $channel $peak
+            close $channel
             write_table conversion.txt code [expr {180 + 2 * $word}]
         }
         hang {
@@ -390,7 +418,7 @@ test convert-stale "a table left by an earlier run is never judged" -body {
     ::trimsearch::convert 9 8
 } -returnCodes error -match glob -result {*no reading at word 9*no readable table*}
 
-test convert-timeout "a hung run returns a timed-out reading, which the search refuses" -body {
+test convert-timeout "listed miss (the search now reads word 0 first, so it stops at word 0, not 16; round-search-timeout covers a round): a hung run returns a timed-out reading, which the search refuses" -body {
     use_fake hang 1
     set reading [::trimsearch::convert 4 8]
     list [dict get $reading status] \
@@ -408,7 +436,7 @@ test convert-stop "a run stops at the host's time-out after start" -body {
         [expr {$stop > 80e-6 + 23 * $::hodtrim::slow_period_max_us * 1e-6}]
 } -result {1 1}
 
-test convert-dead "a conversion with no ready by the time-out returns a timed-out reading" -body {
+test convert-dead "listed miss (the search now reads word 0 first, so it stops at word 0, not 16): a conversion with no ready by the time-out returns a timed-out reading" -body {
     use_fake dead
     set reading [::trimsearch::convert 4 8]
     list $reading [catch {::hodtrim::search ::trimsearch::convert} message] $message
@@ -448,7 +476,7 @@ test convert-bad-word "a word outside 0 to 31 fails" -body {
 
 # The clocks give 200 counts at every word, so the largest code error is
 # that of word 16 (212 counts), not that of the last conversion.
-test search-known "the search finds word 10 for target 200 on code 180 + 2 x word" -body {
+test search-known "listed miss (the search now reads word 31, whose code 242 is 42 counts from the clocks' 200, so the largest code error is 42, not 12; word, code and error still hold): the search finds word 10 for target 200 on code 180 + 2 x word" -body {
     use_fake good
     set result [::hodtrim::search ::trimsearch::convert -target 200]
     list [dict get $result word] [dict get $result code] [dict get $result error_counts] \
@@ -457,10 +485,181 @@ test search-known "the search finds word 10 for target 200 on code 180 + 2 x wor
         [format %.2f [tcl::mathfunc::max {*}$::trimsearch::errors]]
 } -result {10 200 0 0 1 12.00}
 
-test search-overflow "an overflowed conversion stops the search" -body {
+test search-overflow "listed miss (the search now reads word 0 first, so it stops at word 0, not 16; round-search-overflow covers a round): an overflowed conversion stops the search" -body {
     use_fake overflow
     ::hodtrim::search ::trimsearch::convert
 } -returnCodes error -match glob -result {*overflowed reading at word 16*}
+
+# Run the conversions side by side
+
+# The fake's table holds slow edges from about 200 us on, so the settle case
+# changes the word at 40 us and waits 150 us, as convert-change does.
+proc short_settle {} {
+    set ::kept_settle [list $::hodtrim::settle_us $::trimsearch::settle_change]
+    set ::hodtrim::settle_us 150
+    set ::trimsearch::settle_change 40e-6
+}
+proc restore_settle {} {
+    lassign $::kept_settle ::hodtrim::settle_us ::trimsearch::settle_change
+}
+
+proc peaks {words} {
+    lmap word $words {
+        set channel [open [file join $::scratch word_$word peak.txt] r]
+        set peak [string trim [read $channel]]
+        close $channel
+        set peak
+    }
+}
+
+test batch-order "a batch returns one reading a word, in the order asked" -body {
+    use_fake good
+    set readings [::trimsearch::convert_batch {7 3 12} 8]
+    lmap reading $readings {list [dict get $reading word] [dict get $reading code] [dict get $reading status]}
+} -result {{7 194 ok} {3 186 ok} {12 204 ok}}
+
+test batch-side-by-side "three runs of a batch are in flight together" -setup {
+    file delete -force [file join $scratch active]
+} -body {
+    use_fake count
+    ::trimsearch::convert_batch {1 2 3} 8
+    tcl::mathfunc::max {*}[peaks {1 2 3}]
+} -result 3
+
+test batch-cap "no more than the set number of runs are in flight, and every run ends" -setup {
+    file delete -force [file join $scratch active]
+    set kept $::trimsearch::parallel
+    set ::trimsearch::parallel 2
+} -cleanup {
+    set ::trimsearch::parallel $kept
+} -body {
+    use_fake count
+    set readings [::trimsearch::convert_batch {4 5 6 7 8} 8]
+    list [tcl::mathfunc::max {*}[peaks {4 5 6 7 8}]] \
+        [lmap reading $readings {dict get $reading code}]
+} -result {2 {188 190 192 194 196}}
+
+test batch-crash "a crashed run in a batch fails, naming its word" -body {
+    use_fake crash_at_5
+    ::trimsearch::convert_batch {4 5 6} 8
+} -returnCodes error -match glob -result {*exited with status 1 at word 5,*}
+
+test batch-timeout "a hung run in a batch returns a timed-out reading for its word alone" -body {
+    use_fake hang_at_6 1
+    set readings [::trimsearch::convert_batch {5 6} 8]
+    list [dict get [lindex $readings 0] status] [lindex $readings 1]
+} -result {ok {word 6 n 8 status timeout}}
+
+test batch-no-table "a run that writes no table in a batch fails" -body {
+    use_fake silent_at_3
+    ::trimsearch::convert_batch {2 3} 8
+} -returnCodes error -match glob -result {*no reading at word 3: *no readable table*}
+
+test batch-extra-job "a job given beside the words runs with them and its reading comes last" -setup short_settle -cleanup restore_settle -body {
+    use_fake settle_high
+    set readings [::trimsearch::convert_batch {0 31} 8 [list [::trimsearch::prepare 0 8 {} 31 40e-6]]]
+    lmap reading $readings {list [dict get $reading word] [dict get $reading code]}
+} -result {{0 180} {31 242} {0 183}}
+
+test batch-no-simulator "a simulator that is not there fails every conversion" -body {
+    use_fake good
+    set ::trimsearch::simulator [list [file join $scratch no_such_ngspice]]
+    ::trimsearch::convert_batch {2 3} 8
+} -returnCodes error -match glob -result {*exited with status 127 at word 2,*}
+
+# Run the search's rounds
+
+test round-settle "the round that reads word 0 runs the settle case beside it and keeps it apart" -setup short_settle -cleanup restore_settle -body {
+    use_fake settle_high
+    set ::trimsearch::changed {}
+    set readings [::trimsearch::search_round {0 31} 8]
+    set channel [open [file join $scratch word_0_from_31 conversion.sp] r]
+    set deck [read $channel]
+    close $channel
+    list [lmap reading $readings {dict get $reading word}] [dict get $::trimsearch::changed code] \
+        [regexp -line {^\.param word=0 from=31 tchange=40e-6 } $deck]
+} -result {{0 31} 183 1}
+
+test round-once "the settle case runs once, and not in a round without word 0" -body {
+    use_fake good
+    set ::trimsearch::changed {}
+    file delete -force [file join $scratch word_0_from_31]
+    ::trimsearch::search_round {9 10 11} 8
+    set before [file exists [file join $scratch word_0_from_31]]
+    set ::trimsearch::changed {word 0 n 8 code 999 ovf 0 status ok}
+    ::trimsearch::search_round {0 1} 8
+    list $before [file exists [file join $scratch word_0_from_31]] [dict get $::trimsearch::changed code]
+} -result {0 0 999}
+
+test round-settle-crash "a failed settle conversion stops the round" -setup short_settle -cleanup restore_settle -body {
+    use_fake crash_at_31
+    set ::trimsearch::changed {}
+    ::trimsearch::search_round {0 12} 8
+} -returnCodes error -match glob -result {*exited with status 1 at word 0 from 31,*}
+
+test round-search "the search through the bench's rounds finds word 10 and takes the settle case in its first round" -setup short_settle -cleanup restore_settle -body {
+    use_fake good
+    set ::trimsearch::changed {}
+    set result [::hodtrim::search {} -batch ::trimsearch::search_round -target 200]
+    list [dict get $result word] [dict get $result code] [dict get $result error_counts] \
+        [lindex [dict get $result rounds] 0] [dict get $::trimsearch::changed code]
+} -result {10 200 0 {0 31} 180}
+
+test round-search-timeout "a hung run in a round stops the search at its word" -setup short_settle -cleanup restore_settle -body {
+    use_fake hang_at_31 1
+    set ::trimsearch::changed {}
+    ::hodtrim::search {} -batch ::trimsearch::search_round
+} -returnCodes error -result {hodtrim: converter timed out at word 31}
+
+test round-search-overflow "an overflowed run in the first round stops the search" -setup short_settle -cleanup restore_settle -body {
+    use_fake overflow
+    set ::trimsearch::changed {}
+    ::hodtrim::search {} -batch ::trimsearch::search_round
+} -returnCodes error -result {hodtrim: overflowed reading at word 0}
+
+# Give the settle figures
+
+test settle-high "a changed conversion 3 counts high gives 3" -setup short_settle -cleanup restore_settle -body {
+    use_fake settle_high
+    set ::trimsearch::changed {}
+    set result [::hodtrim::search {} -batch ::trimsearch::search_round -target 200]
+    ::trimsearch::settle_figures $result
+} -result {code_changed 183 code_fresh 180 settle_us 150 settle_error_counts 3}
+
+test settle-low "a changed conversion 2 counts low gives 2, not -2" -setup short_settle -cleanup restore_settle -body {
+    use_fake settle_low
+    set ::trimsearch::changed {}
+    set result [::hodtrim::search {} -batch ::trimsearch::search_round -target 200]
+    ::trimsearch::settle_figures $result
+} -result {code_changed 178 code_fresh 180 settle_us 150 settle_error_counts 2}
+
+test settle-after "without word 0 in the search, both settle conversions run after it" -setup short_settle -cleanup restore_settle -body {
+    use_fake settle_high
+    set ::trimsearch::changed {}
+    file delete -force [file join $scratch word_0] [file join $scratch word_0_from_31]
+    set figures [::trimsearch::settle_figures {readings {{word 10 n 8 code 200 ovf 0}}}]
+    list $figures [file exists [file join $scratch word_0]] [file exists [file join $scratch word_0_from_31]]
+} -result {{code_changed 183 code_fresh 180 settle_us 150 settle_error_counts 3} 1 1}
+
+test settle-overflow "an overflowed settle conversion fails" -body {
+    set ::trimsearch::changed {word 0 n 8 code 16383 ovf 1 status ok}
+    ::trimsearch::settle_figures {readings {{word 0 n 8 code 180 ovf 0}}}
+} -returnCodes error -match glob -result {*settle case's changed conversion overflowed*}
+
+test settle-timeout "a timed-out settle conversion fails" -body {
+    set ::trimsearch::changed {word 0 n 8 status timeout}
+    ::trimsearch::settle_figures {readings {{word 0 n 8 code 180 ovf 0}}}
+} -returnCodes error -match glob -result {*settle case's changed conversion has status timeout*}
+
+test settle-garbled "a garbled reading in the search's result fails" -body {
+    set ::trimsearch::changed {word 0 n 8 code 180 ovf 0 status ok}
+    ::trimsearch::settle_figures {readings {{word 0 n 8 code}}}
+} -returnCodes error -match glob -result {*the search gave a garbled reading: 'word 0 n 8 code'}
+
+test settle-not-count "a code that is no whole count fails" -body {
+    set ::trimsearch::changed {word 0 n 8 code 18x ovf 0 status ok}
+    ::trimsearch::settle_figures {readings {{word 0 n 8 code 180 ovf 0}}}
+} -returnCodes error -match glob -result {*changed conversion gave a garbled reading: 'word 0 n 8 code 18x ovf 0 status ok'}
 
 cleanupTests
 file delete -force $temporary
