@@ -418,7 +418,7 @@ test convert-stale "a table left by an earlier run is never judged" -body {
     ::trimsearch::convert 9 8
 } -returnCodes error -match glob -result {*no reading at word 9*no readable table*}
 
-test convert-timeout "listed miss (the search now reads word 0 first, so it stops at word 0, not 16; round-search-timeout covers a round): a hung run returns a timed-out reading, which the search refuses" -body {
+test convert-timeout "listed miss (the search now reads word 0 first, so it stops at word 0, not 16; round-search-timeout stops a round at its hung word): a hung run returns a timed-out reading, which the search refuses" -body {
     use_fake hang 1
     set reading [::trimsearch::convert 4 8]
     list [dict get $reading status] \
@@ -485,7 +485,7 @@ test search-known "listed miss (the search now reads word 31, whose code 242 is 
         [format %.2f [tcl::mathfunc::max {*}$::trimsearch::errors]]
 } -result {10 200 0 0 1 12.00}
 
-test search-overflow "listed miss (the search now reads word 0 first, so it stops at word 0, not 16; round-search-overflow covers a round): an overflowed conversion stops the search" -body {
+test search-overflow "listed miss (the search now reads word 0 first, so it stops at word 0, not 16; round-search-overflow stops the first round at its overflowed word): an overflowed conversion stops the search" -body {
     use_fake overflow
     ::hodtrim::search ::trimsearch::convert
 } -returnCodes error -match glob -result {*overflowed reading at word 16*}
