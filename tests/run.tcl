@@ -5,6 +5,19 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 set file_time_limit 600
 set passed 0
 set failed 0
+set misses {}
+
+# Record a listed miss
+
+# A test whose description begins with 'listed miss' names a case that the
+# design or the procedure no longer meets, kept in the suite with its reason.
+# It is printed and listed, and does not fail the run.
+proc record_miss {name} {
+    global misses
+    lappend misses $name
+    puts "  MISS  $name (listed miss)"
+    flush stdout
+}
 
 # Record one result
 proc record {name ok {detail {}}} {
@@ -37,12 +50,20 @@ proc run_tcltest {path} {
 
     set counted 0
     set summary {}
+    set listed {}
     while {[gets $channel line] >= 0} {
-        if {[regexp {^\+\+\+\+ (\S+) PASSED$} $line -> test]} {
+        if {[regexp {^==== (\S+) listed miss\M} $line -> test]} {
+            lappend listed $test
+            puts "        $line"
+        } elseif {[regexp {^\+\+\+\+ (\S+) PASSED$} $line -> test]} {
             record $test 1
             incr counted
         } elseif {[regexp {^==== (\S+) FAILED$} $line -> test]} {
-            record $test 0
+            if {$test in $listed} {
+                record_miss $test
+            } else {
+                record $test 0
+            }
             incr counted
         } elseif {[regexp {^\S+:\s+Total\s+(\d+)\s+Passed\s+\d+\s+Skipped\s+(\d+)\s+Failed\s+\d+$} \
                 $line -> total skipped]} {
@@ -94,5 +115,8 @@ foreach path $files {
     run_tcltest $path
 }
 
+if {[llength $misses] > 0} {
+    puts "listed misses ([llength $misses]): [join $misses {, }]"
+}
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

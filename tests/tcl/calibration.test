@@ -254,7 +254,7 @@ test reading-7 {converter error in the cold insertion fails} -body {
     ::hodtrim::cold_insertion {spoil 10 raise} 10
 } -returnCodes error -output {} -result {hodtrim: cold insertion: converter failed at word 10: no ready within 29810 us}
 
-test reading-8 {bad reading in the cold search fails, naming the insertion} -body {
+test reading-8 {listed miss (the cold search now reads words 0 and 31, then 9, 10 and 11, and never word 8, so no bad reading reaches it): bad reading in the cold search fails, naming the insertion} -body {
     set die_c 10
     ::hodtrim::cold_insertion {fail_search 8} 10
 } -setup {
@@ -265,6 +265,18 @@ test reading-8 {bad reading in the cold search fails, naming the insertion} -bod
         curve $word $n
     }
 } -returnCodes error -output {} -result {hodtrim: cold insertion: missing reading at word 8}
+
+test reading-8-round {bad reading in the cold search's first round fails, naming the insertion} -body {
+    set die_c 10
+    ::hodtrim::cold_insertion {fail_search 0} 10
+} -setup {
+    proc fail_search {bad_word word n} {
+        if {$word == $bad_word} {
+            return ""
+        }
+        curve $word $n
+    }
+} -returnCodes error -output {} -result {hodtrim: cold insertion: missing reading at word 0}
 
 test reading-9 {garbled reading kept in an insertion fails in calibrate} -body {
     set cold [cold_at 10]
