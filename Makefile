@@ -21,19 +21,23 @@ check: all
 convert: all
 	signoff sim $(SIGNOFF_CONFIG) convert --corner tt
 
-# Cores for one sign-off run, and subsets to run again
+# Cores for one signoff run, and subsets to run again
 JOBS ?= 2
 CROSSINGS ?=
 BENCHES ?=
 SAMPLES ?= 100
 
-# Run the leaf benches at the four crossings into doc/crossings.md
-crossings: all
+# Run the leaf benches at the four crossings of runs/crossings.toml through
+# signoff sim, and copy signoff's lines and table into doc/crossings.md.
+# CROSSINGS= picks corners (signoff's --corner), BENCHES= benches.
+crossings: all layout
 	tclsh scripts/crossings.tcl -jobs $(JOBS) \
 		$(if $(CROSSINGS),-crossings "$(CROSSINGS)") $(if $(BENCHES),-benches "$(BENCHES)")
 
-# Run the 32-word trim bench under mismatch into doc/trim-mismatch.md
-trim-mismatch: all
+# Run the 32-word trim bench in SAMPLES fixed-seed mismatch samples through
+# signoff sim on runs/trim_mismatch.toml, and copy signoff's lines and table
+# into doc/trim-mismatch.md
+trim-mismatch: all layout
 	tclsh scripts/trim_mismatch.tcl -jobs $(JOBS) -samples $(SAMPLES)
 
 # Halve the power bench's largest step until the power settles

@@ -1,48 +1,100 @@
 # Hodtherm crossings run
 
-# Runs each leaf block's shortest bench once at four crossings of the
-# specification's process, supply and temperature ranges, through a
-# configuration written into build/ that adds those corners to the
-# project's, and writes doc/crossings.md. Options: -crossings NAMES,
-# -benches NAMES (a subset, to run again cheaply), -jobs N.
-# Exits non-zero if a figure misses its row's limit or is missing.
+# Runs the gen, trim, startup and supply benches at the four crossings of
+# runs/crossings.toml through `signoff sim`, one run for each crossing
+# temperature, and writes doc/crossings.md: the command, date, time and exit
+# status of each run, and signoff's own row lines, last line and table
+# (spec/table.md), copied as signoff wrote them. signoff judges every row;
+# this script judges nothing. Options: -crossings NAMES, -benches NAMES (a
+# subset, passed to signoff as --corner and bench names), -jobs N.
+# Exits with signoff's status: non-zero when a run failed or a row missed.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-source [file join $root lib hod_runs.tcl]
 cd $root
 
-set config_source signoff/hodtherm.toml
+set config runs/crossings.toml
 set work build/crossings
-set config $work/crossings.toml
 set output doc/crossings.md
 
-# Crossings: name, process, supply, temperature, res and cap, words
+# The crossings of runs/crossings.toml: name, temperature, words. The
+# temperature replaces each row's own (--at temp), so that every bench runs
+# at the crossing itself; runs/crossings.toml gives each corner the same.
 set crossings {
-    x_ss_0c_1v98         ss 1.98 0  high "ss devices, 0 degC, 1.98 V (res and cap high)"
-    x_ff_70c_1v62        ff 1.62 70 low  "ff devices, 70 degC, 1.62 V (res and cap low)"
-    x_ss_lowrc_0c_1v62   ss 1.62 0  low  "ss devices, res and cap low, 0 degC, 1.62 V"
-    x_ff_highrc_70c_1v98 ff 1.98 70 high "ff devices, res and cap high, 70 degC, 1.98 V"
+    x_ss_0c_1v98         0  "ss devices, 0 degC, 1.98 V (res and cap high)"
+    x_ff_70c_1v62        70 "ff devices, 70 degC, 1.62 V (res and cap low)"
+    x_ss_lowrc_0c_1v62   0  "ss devices, res and cap low, 0 degC, 1.62 V"
+    x_ff_highrc_70c_1v98 70 "ff devices, res and cap high, 70 degC, 1.98 V"
 }
 
-# Figures: bench, blocks it covers, row
-set figures {
-    gen     {hod_gen, hod_trim, hod_mirror}   gen_headroom
-    gen     {hod_gen, hod_trim, hod_mirror}   gen_x
-    trim    {hod_trim}                        trim_step
-    startup {hod_gen}                         startup_i1
-    startup {hod_gen}                         startup_i2
-    startup {hod_gen}                         startup_live
-    supply  {hod_ring2, hod_ring8, hod_restore} supply_move
+# Each leaf block's shortest bench
+set all_benches {gen trim startup supply}
+
+proc progress {message} {
+    puts "crossings: $message"
+    flush stdout
 }
 
-# The supply bench enables the rings at 60 us; judge clocks from 100 us
-set clock_from 100e-6
-set clock_edges_min 5
+# Run a command, copying its output to stdout and to a log; returns its exit
+# status. A command that cannot start fails.
+proc run_logged {command log} {
+    set channel [open |[concat $command [list 2>@1]] r]
+    set out [open $log w]
+    while {[gets $channel line] >= 0} {
+        puts "  $line"
+        flush stdout
+        puts $out $line
+    }
+    close $out
+    if {[catch {close $channel} message options]} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] eq "CHILDSTATUS"} {
+            return [lindex $code 2]
+        }
+        error "crossings: [lindex $command 0] failed: $message"
+    }
+    return 0
+}
+
+# Read a file whole; a missing or empty one fails
+proc read_text {path what} {
+    if {![file readable $path]} {
+        error "crossings: signoff left no $what ($path)"
+    }
+    set channel [open $path r]
+    set text [string trimright [read $channel]]
+    close $channel
+    if {$text eq ""} {
+        error "crossings: $what $path is empty"
+    }
+    return $text
+}
+
+# signoff's row lines and last line from a run's log, as written; a log
+# with no row line fails
+proc signoff_lines {log} {
+    set lines [split [read_text $log "run log"] \n]
+    set kept [lmap line $lines {expr {[string match {row *} $line] ? $line : [continue]}}]
+    if {[llength $kept] == 0} {
+        error "crossings: signoff printed no row line in $log"
+    }
+    lappend kept [lindex $lines end]
+    return $kept
+}
+
+# The row lines that signoff did not mark met ("row NAME, met ...")
+proc unmet_lines {lines} {
+    lmap line $lines {
+        expr {[string match {row *} $line] && ![regexp {^row [^,]+, met[ :]} $line] ? $line : [continue]}
+    }
+}
 
 # Read options
 set chosen_crossings {}
 set chosen_benches {}
 set jobs 2
+if {[llength $argv] % 2 != 0} {
+    error "crossings: options come in pairs: '$argv'"
+}
 foreach {option value} $argv {
     switch -- $option {
         -crossings {set chosen_crossings $value}
@@ -51,7 +103,10 @@ foreach {option value} $argv {
         default {error "crossings: unknown option '$option'"}
     }
 }
-set names [lmap {name process vdd temp rc about} $crossings {set name}]
+if {![regexp {^[1-9][0-9]*$} $jobs]} {
+    error "crossings: -jobs needs a whole number from 1, not '$jobs'"
+}
+set names [lmap {name temp about} $crossings {set name}]
 foreach name $chosen_crossings {
     if {$name ni $names} {
         error "crossings: unknown crossing '$name' (known: $names)"
@@ -60,195 +115,110 @@ foreach name $chosen_crossings {
 if {$chosen_crossings eq ""} {
     set chosen_crossings $names
 }
-set bench_names [lsort -unique [lmap {bench blocks row} $figures {set bench}]]
 foreach bench $chosen_benches {
-    if {$bench ni $bench_names} {
-        error "crossings: unknown bench '$bench' (known: $bench_names)"
+    if {$bench ni $all_benches} {
+        error "crossings: unknown bench '$bench' (known: $all_benches)"
     }
 }
 if {$chosen_benches eq ""} {
-    set chosen_benches $bench_names
+    set chosen_benches $all_benches
 }
 
-proc progress {message} {
-    puts "crossings: $message"
-    flush stdout
-}
-
-# Read the limits of the rows judged
-set rows [::hodruns::spec_rows $root $config_source]
-set limits [dict create]
-foreach {bench blocks row} $figures {
-    dict set limits $row [::hodruns::limits $rows $row]
-}
-
-# Write the configuration
-file mkdir $work
-set channel [open $config w]
-puts $channel "# Hodtherm crossings: the project's configuration and four crossing corners"
-puts $channel "# Generated by scripts/crossings.tcl; not for CI."
-puts $channel "include = \"$config_source\""
-foreach {name process vdd temp rc about} $crossings {
-    puts $channel ""
-    puts $channel "\[\[corner\]\]"
-    puts $channel "name = \"$name\""
-    puts $channel "process = \"$process\""
-    puts $channel "vdd = $vdd"
-    puts $channel "temp = $temp"
-    puts $channel "res = \"$rc\""
-    puts $channel "cap = \"$rc\""
-}
-close $channel
-progress "wrote $config"
-if {[catch {exec signoff validate $config 2>@1} message]} {
-    error "crossings: signoff validate refused $config: $message"
-}
-
-# Run the crossings of one temperature
-
-# The temperature replaces each row's own, so every bench runs at the
-# crossing itself. Crossings of one temperature share a run, so that their
-# long supply benches run side by side.
-proc run_group {temp names} {
-    global config work jobs chosen_benches
-    set out $work/temp_$temp
-    set command [list signoff sim $config {*}$chosen_benches --corner [join $names ,] \
-        --at temp=$temp --samples 0 -j $jobs --out $out]
-    progress "run: $command"
-    set start [clock seconds]
-    set status [::hodruns::run_command $command [list apply {{out start} {
-        progress "[llength [glob -nocomplain -types d $out/spec/*/*]] runs started,\
-            [expr {[clock seconds] - $start}] s"
-    }} $out $start]]
-    set seconds [expr {[clock seconds] - $start}]
-    progress "[join $names {, }] took $seconds s, signoff exit status $status"
-    return [list $command $seconds $status $out]
-}
-
-# Check the restored clocks at the crossing's own supply
-proc clock_figure {out name vdd} {
-    global clock_from clock_edges_min
-    set dirs [glob -nocomplain -types d -directory $out/spec/supply ${name}_temp_*]
-    if {[llength $dirs] != 1} {
-        error "[llength $dirs] supply run folders for $name in $out/spec/supply"
-    }
-    set table [::hodmeas::read_table [file join [lindex $dirs 0] supply_corner.txt]]
-    set words {}
-    set ok 1
-    foreach clock {clk_fast clk_slow} {
-        set check [::hodruns::clock_check $table $clock $vdd $clock_from]
-        lappend words [format "%s %d edges, %.3f to %.3f V" $clock [dict get $check edges] \
-            [dict get $check low] [dict get $check high]]
-        if {[dict get $check edges] < $clock_edges_min || ![dict get $check full_swing]} {
-            set ok 0
-        }
-    }
-    list [join $words {; }] [expr {$ok ? "pass" : "miss"}]
-}
-
-# Run each temperature's crossings
+# Group the chosen crossings by temperature, so that crossings of one
+# temperature share a run and their long supply benches run side by side
 set groups [dict create]
-foreach {name process vdd temp rc about} $crossings {
+foreach {name temp about} $crossings {
     if {$name in $chosen_crossings} {
         dict lappend groups $temp $name
     }
 }
+
+# Run each group; its folder is emptied first, so no old table is read
+file mkdir $work
 set runs {}
-set outs [dict create]
-dict for {temp names} $groups {
-    lassign [run_group $temp $names] command seconds status out
-    lappend runs [list [join $names {, }] $command $seconds $status]
-    foreach name $names {
-        dict set outs $name $out
+set status_all 0
+dict for {temp group} $groups {
+    set out $work/temp_$temp
+    file delete -force $out
+    set command [list signoff sim $config {*}$chosen_benches --corner [join $group ,] \
+        --at temp=$temp --samples 0 -j $jobs --out $out]
+    progress "run: [join $command { }]"
+    set start [clock seconds]
+    set status [run_logged $command $work/temp_$temp.log]
+    set seconds [expr {[clock seconds] - $start}]
+    progress "[join $group {, }] took $seconds s, signoff exit status $status"
+    if {$status != 0} {
+        set status_all 1
     }
+    lappend runs [dict create group $group command $command seconds $seconds status $status \
+        date [clock format $start -format {%Y-%m-%d %H:%M UTC} -gmt 1] \
+        lines [signoff_lines $work/temp_$temp.log] table [read_text $out/spec/table.md table]]
 }
 
-# Judge each crossing's figures
-set lines {}
-set misses 0
-foreach {name process vdd temp rc about} $crossings {
-    if {$name ni $chosen_crossings} {
-        continue
-    }
-    set out [dict get $outs $name]
-    if {[catch {::hodruns::read_values $out/spec/values.csv} entries]} {
-        progress "no values for $name: $entries"
-        set entries {}
-    }
-    foreach {bench blocks row} $figures {
-        if {$bench ni $chosen_benches} {
-            continue
-        }
-        set limit [dict get $limits $row]
-        set limit_words [join [lmap {bound value} $limit {
-            expr {$bound eq "min" ? "at least $value" : "at most $value"}
-        }] ", "]
-        set found [::hodruns::pick $entries $row "$name *"]
-        if {[llength $found] != 1} {
-            lappend lines [list $blocks $name "$row ($bench)" "[llength $found] figures" $limit_words - "miss (no figure)"]
-            incr misses
-            continue
-        }
-        set entry [lindex $found 0]
-        set result [::hodruns::judge [dict get $entry value] $limit]
-        if {$result ne "pass"} {
-            incr misses
-        }
-        lappend lines [list $blocks $name "$row ($bench)" \
-            [string trim "[format %.4g [dict get $entry value]] [dict get $entry unit]"] $limit_words \
-            [dict get $entry netlist] $result]
-    }
-    if {"supply" in $chosen_benches} {
-        if {[catch {clock_figure $out $name $vdd} clock_result]} {
-            lappend lines [list {hod_ring2, hod_ring8, hod_restore} $name "restored clocks (supply)" \
-                "none: $clock_result" "$clock_edges_min edges, full swing" - "miss (no figure)"]
-            incr misses
-        } else {
-            lassign $clock_result words result
-            if {$result ne "pass"} {
-                incr misses
-            }
-            lappend lines [list {hod_ring2, hod_ring8, hod_restore} $name "restored clocks (supply)" \
-                $words "$clock_edges_min edges, full swing" schematic $result]
-        }
-    }
-}
-
-# Write the table
+# Write the record
 set channel [open $output w]
 puts $channel "# Crossings of the specification's ranges"
 puts $channel ""
-puts $channel "Generated by scripts/crossings.tcl (make crossings) on\
-    [clock format [clock seconds] -format {%Y-%m-%d} -gmt 1]; do not edit it by hand."
-puts $channel "Each leaf block's shortest bench ran once at four crossings of the"
-puts $channel "specification's process, supply and temperature ranges, on"
-puts $channel "[::hodruns::netlist_words $root $config_source]. The Netlist column is"
-puts $channel "signoff's word for it, which stays 'schematic' while any block is. The"
-puts $channel "crossing's temperature replaces each row's own;"
-puts $channel "the gen bench's headroom and x still span 0, 35 and 70 degC at the crossing's"
-puts $channel "devices and supply."
-puts $channel "Each figure is judged against its row's limit, read from the project's"
-puts $channel "configuration and the specification's limits."
-puts $channel "A restored clock passes with at least $clock_edges_min rising edges after"
-puts $channel "[expr {round($clock_from * 1e6)}] us and swings within 10% of each rail,"
-puts $channel "read from the supply bench's run at the crossing's own supply."
+puts $channel "Generated by scripts/crossings.tcl (make crossings) from signoff's own output;"
+puts $channel "do not edit it by hand. The benches [join $chosen_benches {, }] ran once at each"
+puts $channel "crossing below, corners of runs/crossings.toml, which includes the project's"
+puts $channel "configuration and so the specification's locked limits. The crossing's"
+puts $channel "temperature replaces each row's own (--at temp); the gen bench still spans"
+puts $channel "0, 35 and 70 degC at the crossing's devices and supply. signoff judges"
+puts $channel "every row: below are its row lines, its last line (which names the blocks"
+puts $channel "simulated from their schematics; the drawn blocks are extracted) and its"
+puts $channel "table, copied as it wrote them. signoff sim ends 'Not a sign-off': this is"
+puts $channel "a record outside CI, not the sign-off run."
+puts $channel ""
+# Copy the rows that signoff did not mark met, so that no miss is hidden
+set rows 0
+set unmet {}
+foreach run $runs {
+    incr rows [llength [lrange [dict get $run lines] 0 end-1]]
+    lappend unmet {*}[unmet_lines [dict get $run lines]]
+}
+puts $channel "signoff marked [llength $unmet] of $rows row results not met (signoff exits 1"
+puts $channel "when a row misses); misses at the crossings are open items in signoff/pending:"
+puts $channel ""
+if {[llength $unmet] == 0} {
+    puts $channel "- none"
+}
+foreach line $unmet {
+    puts $channel "- $line"
+}
+puts $channel ""
+puts $channel "Why not \`signoff run\`: it has no option that picks rows or corners (--only"
+puts $channel "takes checks only, such as spec), and a configuration that includes the"
+puts $channel "locked limits carries every locked row and the three locked corners, to which"
+puts $channel "the crossings add up. \`signoff run runs/crossings.toml --only spec\` therefore"
+puts $channel "judges every row of the project at all seven corners: it started the power"
+puts $channel "and trimsearch benches first. The item is open in signoff/pending as a"
+puts $channel "'tool:' row."
 puts $channel ""
 puts $channel "| Crossing | Devices, temperature, supply |"
 puts $channel "|---|---|"
-foreach {name process vdd temp rc about} $crossings {
+foreach {name temp about} $crossings {
     if {$name in $chosen_crossings} {
         puts $channel "| $name | $about |"
     }
 }
-puts $channel ""
-puts $channel [::hodruns::markdown_table {Block Crossing Figure Value Limit Netlist Result} $lines]
-puts $channel ""
-puts $channel "Runs (signoff exits 1 when a row misses):"
-puts $channel ""
 foreach run $runs {
-    lassign $run names command seconds status
-    puts $channel "- $names: `[join $command { }]`, $seconds s, exit status $status"
+    puts $channel ""
+    puts $channel "## [join [dict get $run group] {, }]"
+    puts $channel ""
+    puts $channel "Run on [dict get $run date]: `[join [dict get $run command] { }]`,\
+        [dict get $run seconds] s on $jobs cores, exit status [dict get $run status]."
+    puts $channel ""
+    puts $channel "signoff's row lines and last line:"
+    puts $channel ""
+    puts $channel "```"
+    puts $channel [join [dict get $run lines] \n]
+    puts $channel "```"
+    puts $channel ""
+    puts $channel "signoff's table (spec/table.md):"
+    puts $channel ""
+    puts $channel [dict get $run table]
 }
 close $channel
-progress "wrote $output: [llength $lines] figures, $misses missed or missing"
-exit [expr {$misses > 0}]
+progress "wrote $output"
+exit $status_all
