@@ -3,11 +3,12 @@
 # Runs the gen, trim, startup and supply benches at the four crossings of
 # runs/crossings.toml through `signoff sim`, one run for each crossing
 # temperature, and writes doc/crossings.md: the command, date, time and exit
-# status of each run, and signoff's own row lines, last line and table
-# (spec/table.md), copied as signoff wrote them. signoff judges every row;
-# this script judges nothing. Options: -crossings NAMES, -benches NAMES (a
-# subset, passed to signoff as --corner and bench names), -jobs N.
-# Exits with signoff's status: non-zero when a run failed or a row missed.
+# status of each run, and signoff's own row lines, last line, table
+# (spec/table.md) and values (spec/values.csv), copied as signoff wrote
+# them. signoff judges every row; this script judges nothing. Options:
+# -crossings NAMES, -benches NAMES (a subset, passed to signoff as --corner
+# and bench names), -jobs N. Exits with signoff's status: non-zero when a
+# run failed or a row missed.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
@@ -81,6 +82,24 @@ proc signoff_lines {log} {
     return $kept
 }
 
+# signoff's values (spec/values.csv), each crossing's figure of each row, as
+# a Markdown table; a line whose fields do not match the header fails
+proc values_table {path} {
+    set lines [split [read_text $path values] \n]
+    set header [split [lindex $lines 0] ,]
+    set result [list "| [join $header { | }] |" "|[string repeat {---|} [llength $header]]"]
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set fields [split $line ,]
+        if {[llength $fields] != [llength $header]} {
+            error "crossings: $path line $number has [llength $fields] fields, not [llength $header]"
+        }
+        lappend result "| [join $fields { | }] |"
+    }
+    join $result \n
+}
+
 # The row lines that signoff did not mark met ("row NAME, met ...")
 proc unmet_lines {lines} {
     lmap line $lines {
@@ -152,7 +171,8 @@ dict for {temp group} $groups {
     }
     lappend runs [dict create group $group command $command seconds $seconds status $status \
         date [clock format $start -format {%Y-%m-%d %H:%M UTC} -gmt 1] \
-        lines [signoff_lines $work/temp_$temp.log] table [read_text $out/spec/table.md table]]
+        lines [signoff_lines $work/temp_$temp.log] table [read_text $out/spec/table.md table] \
+        values [values_table $out/spec/values.csv]]
 }
 
 # Write the record
@@ -166,10 +186,11 @@ puts $channel "configuration and so the specification's locked limits. The cross
 puts $channel "temperature replaces each row's own (--at temp); the gen bench still spans"
 puts $channel "0, 35 and 70 degC at the crossing's devices and supply. signoff judges"
 puts $channel "every row: below are its row lines, its last line (which names the blocks"
-puts $channel "simulated from their schematics; the drawn blocks are extracted) and its"
-puts $channel "table, copied as it wrote them. signoff sim ends 'Not a sign-off': this is"
-puts $channel "a record outside CI, not the sign-off run."
+puts $channel "simulated from their schematics; the drawn blocks are extracted), its"
+puts $channel "table and its values, copied as it wrote them. signoff sim ends 'Not a"
+puts $channel "sign-off': this is a record outside CI, not the sign-off run."
 puts $channel ""
+
 # Copy the rows that signoff did not mark met, so that no miss is hidden
 set rows 0
 set unmet {}
@@ -178,7 +199,7 @@ foreach run $runs {
     lappend unmet {*}[unmet_lines [dict get $run lines]]
 }
 puts $channel "signoff marked [llength $unmet] of $rows row results not met (signoff exits 1"
-puts $channel "when a row misses); misses at the crossings are open items in signoff/pending:"
+puts $channel "when a row misses; signoff/pending lists the open items):"
 puts $channel ""
 if {[llength $unmet] == 0} {
     puts $channel "- none"
@@ -215,9 +236,13 @@ foreach run $runs {
     puts $channel [join [dict get $run lines] \n]
     puts $channel "```"
     puts $channel ""
-    puts $channel "signoff's table (spec/table.md):"
+    puts $channel "signoff's table (spec/table.md), each row's worst over these crossings:"
     puts $channel ""
     puts $channel [dict get $run table]
+    puts $channel ""
+    puts $channel "signoff's values (spec/values.csv), each crossing's figure:"
+    puts $channel ""
+    puts $channel [dict get $run values]
 }
 close $channel
 progress "wrote $output"
