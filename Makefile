@@ -1,7 +1,7 @@
 # Hodtherm build and test
 
 SIGNOFF_CONFIG := signoff/hodtherm.toml
-SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml %.benches.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all test check signoff convert crossings trim-mismatch power-convergence datasheet-plots clean
 
@@ -21,24 +21,19 @@ check: all
 convert: all
 	signoff sim $(SIGNOFF_CONFIG) convert --corner tt
 
-# Cores for one signoff run, and subsets to run again
+# Cores for the runs outside CI
 JOBS ?= 2
-CROSSINGS ?=
-BENCHES ?=
-SAMPLES ?= 100
 
-# Run the leaf benches at the four crossings of runs/crossings.toml through
-# signoff sim, and copy signoff's lines and table into doc/crossings.md.
-# CROSSINGS= picks corners (signoff's --corner), BENCHES= benches.
+# Run the leaf benches at the four crossings of runs/crossings.toml and the
+# trim bench in mismatch samples (runs/trim_mismatch.toml), each through
+# signoff run, and copy signoff's output and table into doc/
 crossings: all layout
-	tclsh scripts/crossings.tcl -jobs $(JOBS) \
-		$(if $(CROSSINGS),-crossings "$(CROSSINGS)") $(if $(BENCHES),-benches "$(BENCHES)")
+	tclsh scripts/signoff_record.tcl runs/crossings.toml doc/crossings.md \
+		"Crossings of the specification's ranges" -jobs $(JOBS)
 
-# Run the 32-word trim bench in SAMPLES fixed-seed mismatch samples through
-# signoff sim on runs/trim_mismatch.toml, and copy signoff's lines and table
-# into doc/trim-mismatch.md
 trim-mismatch: all layout
-	tclsh scripts/trim_mismatch.tcl -jobs $(JOBS) -samples $(SAMPLES)
+	tclsh scripts/signoff_record.tcl runs/trim_mismatch.toml doc/trim-mismatch.md \
+		"Trim steps under mismatch" -jobs $(JOBS)
 
 # Halve the power bench's largest step until the power settles
 # About an hour on one core, too long for CI: the record is committed.

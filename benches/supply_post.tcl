@@ -112,7 +112,7 @@ proc ::supplypost::main {argv} {
         set table [::hodmeas::read_table $path]
         set ratio [period_ratio $path $supply $table]
         # Refuse a run that did not start from the live state
-        if {[catch {::hodlive::check $table $log $enable} live]} {
+        if {[catch {::hodlive::check $table $log} live]} {
             error "supply: the run at $supply V ($path): $live"
         }
         puts "ratio_$end = [format %.5f $ratio]"

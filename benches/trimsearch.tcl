@@ -37,11 +37,12 @@ namespace eval ::trimsearch {
 
     # Settle case: the word moves from 31 to 0 at this time on the running
     # macro, across every bit, from the highest ratio to the lowest. The run
-    # starts from the settled operating point at word 31, so the change comes
-    # 1 us after the reset's release.
+    # starts from the settled operating point at word 31 and holds it 60 us,
+    # over which that operating point must hold as a live state does
+    # (::hodlive::check).
     variable settle_from 31
     variable settle_word 0
-    variable settle_change 2e-6
+    variable settle_change 60e-6
 
     # Set from the environment by setup
     variable dir {}
@@ -305,7 +306,7 @@ proc ::trimsearch::prepare {word n {temp {}} {from {}} {change {}}} {
     set channel [open [file join $folder conversion.sp] w]
     puts -nonewline $channel $deck
     close $channel
-    return [dict create word $word n $n from $from folder $folder begin $begin stop $stop]
+    return [dict create word $word n $n from $from change $change folder $folder begin $begin stop $stop]
 }
 
 # Name a job in messages
@@ -451,8 +452,10 @@ proc ::trimsearch::judge_job {job outcome} {
         }
         error "trimsearch: no reading at $name: $result"
     }
-    # Refuse a run that did not start from the live state
-    if {[catch {::hodlive::check [::hodmeas::read_table $path] $log $begin} live]} {
+    # Refuse a run that did not start from the live state: a run whose word
+    # changes holds its operating point's word until the change
+    set until [expr {$from != $word ? $change : {}}]
+    if {[catch {::hodlive::check [::hodmeas::read_table $path] $log $until} live]} {
         set message $live
         set live {}
         error "trimsearch: no reading at $name: $message, in $folder"

@@ -18,6 +18,11 @@ namespace eval ::hodlive {
     # Largest move of I1 or I2 from the operating point to the run's end, in %
     variable tolerance_pct 1.0
 
+    # Least time over which the currents are compared, in s: the generator's
+    # slowest settling after a trim-word change has a time constant of about
+    # 40 us (design notes, "Start-up misses with the drawn generator")
+    variable span_min 50e-6
+
     # Devices whose drain currents are I1 and I2, by schematic instance of hod_gen
     variable devices {i1 xn1c i2 xn2c}
 }
@@ -54,13 +59,16 @@ proc ::hodlive::op_fallback {text} {
 
 # table is a run's table as ::hodmeas::read_table gives it, with the columns
 # time, i1 and i2: its first row is the operating point, its last the run's
-# end. log is the run's ngspice log, start the time at which the rings start;
-# the run must go on at least as long again, so that the transient after the
-# operating point is a long one. Returns the figures: i1_op_na, i2_op_na,
-# i1_move_pct, i2_move_pct (signed, end against operating point),
-# transient_us.
-proc ::hodlive::check {table log start} {
+# end. log is the run's ngspice log. The currents at the operating point are
+# compared with those at the run's end, or, with until, at the last row at or
+# before until: a run whose trim word changes at until holds its operating
+# point's word only that long. The comparison spans at least span_min, so
+# that the transient after the operating point is a long one. Returns the
+# figures: i1_op_na, i2_op_na, i1_move_pct, i2_move_pct (signed, against the
+# operating point), transient_us (the time compared over).
+proc ::hodlive::check {table log {until {}}} {
     variable tolerance_pct
+    variable span_min
     foreach name {time i1 i2} {
         if {[catch {dict exists $table $name} present] || !$present} {
             error "hodlive: the run's table has no column $name"
@@ -70,10 +78,16 @@ proc ::hodlive::check {table log start} {
     if {[lindex $times 0] != 0.0} {
         error "hodlive: the run's table starts at [lindex $times 0] s, not at the operating point"
     }
-    set values [dict create time_end [lindex $times end]]
+    set last [expr {[llength $times] - 1}]
+    if {$until ne ""} {
+        while {$last > 0 && [lindex $times $last] > $until} {
+            incr last -1
+        }
+    }
+    set values [dict create time_end [lindex $times $last]]
     foreach name {i1 i2} {
         dict set values ${name}_op [lindex [dict get $table $name] 0]
-        dict set values ${name}_end [lindex [dict get $table $name] end]
+        dict set values ${name}_end [lindex [dict get $table $name] $last]
     }
     if {![file isfile $log] || ![file readable $log]} {
         error "hodlive: no readable log '$log'"
@@ -102,8 +116,8 @@ proc ::hodlive::check {table log start} {
         dict set figures ${name}_move_pct $move
     }
     set transient [dict get $values time_end]
-    if {$transient < 2.0 * $start} {
-        error "hodlive: the run ended at [format %.4g $transient] s, too soon after the conversion's start at [format %.4g $start] s to tell the live state"
+    if {$transient < $span_min} {
+        error "hodlive: the currents are compared over [format %.4g $transient] s only, under [format %.4g $span_min] s, too short to tell the live state"
     }
     dict set figures transient_us [expr {$transient * 1e6}]
     return $figures

@@ -402,18 +402,18 @@ test convert-change "a run after a word change holds the old word until the chan
     set ::hodtrim::settle_us $kept
 } -body {
     use_fake good
-    set reading [::trimsearch::convert 0 8 {} 31 40e-6]
+    set reading [::trimsearch::convert 0 8 {} 31 60e-6]
     set channel [open [file join $scratch word_0_from_31 conversion.sp] r]
     set deck [read $channel]
     close $channel
-    set begin [expr {40e-6 + $::hodtrim::settle_us * 1e-6}]
-    list [dict get $reading word] [regexp -line {^\.param word=0 from=31 tchange=40e-6 nsel=0 } $deck] \
+    set begin [expr {60e-6 + $::hodtrim::settle_us * 1e-6}]
+    list [dict get $reading word] [regexp -line {^\.param word=0 from=31 tchange=60e-6 nsel=0 } $deck] \
         [regexp -line "tstart=$begin trelease=1e-6\$" $deck]
 } -result {0 1 1}
 
 test convert-change-bad-word "a word change from a word out of range is refused" -body {
     use_fake good
-    ::trimsearch::convert 0 8 {} 32 40e-6
+    ::trimsearch::convert 0 8 {} 32 60e-6
 } -returnCodes error -match glob -result {*trim word '32' is not 0 to 31*}
 
 test convert-change-bad-time "a word change before the logic's reset is released is refused" -body {
@@ -517,7 +517,7 @@ test search-overflow "listed miss (the search now reads word 0 first, so it stop
 proc short_settle {} {
     set ::kept_settle [list $::hodtrim::settle_us $::trimsearch::settle_change]
     set ::hodtrim::settle_us 150
-    set ::trimsearch::settle_change 40e-6
+    set ::trimsearch::settle_change 60e-6
 }
 proc restore_settle {} {
     lassign $::kept_settle ::hodtrim::settle_us ::trimsearch::settle_change
@@ -577,7 +577,7 @@ test batch-no-table "a run that writes no table in a batch fails" -body {
 
 test batch-extra-job "a job given beside the words runs with them and its reading comes last" -setup short_settle -cleanup restore_settle -body {
     use_fake settle_high
-    set readings [::trimsearch::convert_batch {0 31} 8 [list [::trimsearch::prepare 0 8 {} 31 40e-6]]]
+    set readings [::trimsearch::convert_batch {0 31} 8 [list [::trimsearch::prepare 0 8 {} 31 60e-6]]]
     lmap reading $readings {list [dict get $reading word] [dict get $reading code]}
 } -result {{0 180} {31 242} {0 183}}
 
@@ -597,7 +597,7 @@ test round-settle "the round that reads word 0 runs the settle case beside it an
     set deck [read $channel]
     close $channel
     list [lmap reading $readings {dict get $reading word}] [dict get $::trimsearch::changed code] \
-        [regexp -line {^\.param word=0 from=31 tchange=40e-6 } $deck]
+        [regexp -line {^\.param word=0 from=31 tchange=60e-6 } $deck]
 } -result {{0 31} 183 1}
 
 test round-once "the settle case runs once, and not in a round without word 0" -body {
