@@ -276,6 +276,123 @@ reads 1.484% at ss_1v62 (1.485% before) and 0.931% at tt (0.912%): the miss
 at ss is a steady move of the ratio with the supply, 18.21 at 1.62 V
 against 17.94 at 1.98 V, not the start-up.
 
+## Run time of the sign-off
+
+**CI took 81 to 89 minutes on 8 cores.** The trim search made five or six
+whole-circuit conversions a corner one after the other (27 to 36 minutes a
+corner), the power bench ran 36 minutes alone with the logic on the kit's
+cell transistors, and every conversion simulated a supply ramp and 80 us of
+settling before start. The changes below shorten the conversions, run them
+side by side, and take fewer. Figures are `signoff sim signoff/hodtherm.toml
+BENCH --corner C` on this machine while other runs shared it (extracted
+hod_gen, hod_trim, hod_ring2, hod_ring8; schematic hod_mirror, hod_restore).
+
+**Conversions from the operating point.** A conversion that does not judge
+the start-up now starts from the macro's operating point: supply and trim
+pins steady, rings stopped, the logic's reset released at 1 us and start
+raised at 2 us (benches/trimsearch_deck.sp, used by the convert, span,
+trimsearch and agree benches). ngspice can fall back to a transient
+operating point without an error, and the generator has a dead state, so each
+run writes I1 and I2 (the bottom diodes of the two stacks, found in the
+extracted netlist by lib/hod_probe.tcl) with its clocks, and
+lib/hod_live.tcl refuses a run whose currents at its end moved by more than
+1% from the operating point, or whose log shows the fallback
+(tests/tcl/live.test). A run whose trim word changes is compared up to the
+change, which the settle case puts 60 us after the operating point. At tt,
+word 14, 27 degC: code 207 against 206.86 from the clocks, ready 380.5 us
+after start, I1 2.2104 nA and I2 15.115 nA moved -0.0005% and -0.0007%
+(convert, 2 min 28 s), against code 207 and 206.81 with the ramp and 80 us
+(2 min 44 s). span at ss_1v62: 69 counts (181 at 0 degC, 112 at 70 degC)
+against 70 with the ramp, where the drawn generator had not settled by start.
+The supply bench likewise starts each supply from its operating point, enables
+the rings at 2 us and runs 250 us instead of 500 us: tt 0.9369% (three runs,
+4 min 21 s, 14 minutes in the last CI), ss_1v62 1.4891% (1.484% with the
+ramp), ff_1v98 0.7024% (0.6985%).
+
+**The rings settle in one period.** From the operating point the rings' first
+slow period after the enable differs from the settled period ratio by -0.19%
+to -0.4%, and every later one lies within 0.06% of it: supply bench at tt
+(-0.22% to -0.39% for the first period, second on within 0.04%), ss_1v62
+(-0.4%, within 0.06%) and ff_1v98 (-0.19% to -0.24%, second and third within
+0.03%), each at 1.62 V, its own supply and 1.98 V, 27 degC. The supply bench
+now prints each supply's first three periods against the settled ratio
+(period1_change_pct_low and so on), so every corner of a sign-off run and
+every crossing of `make crossings` shows it. The control therefore discards
+one slow period after its reset synchroniser's two instead of four
+(rtl/hod_ctrl.sv WARMUP_CYCLES), so the window opens on the third slow edge:
+an N=8 conversion takes about 13 slow periods instead of 16. At tt, 27 degC:
+ready 311.5 us after start (380.5 with four), code 207 against 206.87. The
+host time-out becomes 2 (N + 12) 55 us (trim/hod_trim.tcl), and the logic
+and reset benches wait for the phases at the new edges. With the shorter
+warm-up the model bench at ss_1v62 reads error_two_point 0.566 degC against
+0.484 degC (word 28 both, code_0c_n256 7441 against 7442): the model's rings
+are ideal, so the change is where the windows fall in the fast ring's phase,
+a count here and there at N=256.
+
+**The model's generator points from the operating point.** Each of the 116
+generator points of the model's block runs settled from a supply ramp over
+600 us. They now start from their operating point and run 70 us; the first
+and last 20 us must agree within 0.2%, and a fallback to a transient operating
+point is refused (tests/tcl/model.test, gen-read-fallback). At ss_1v62 every
+current of every point agreed with the ramp's within 0.011%, and each of the
+five generator decks took 13 s instead of 48 s (model, ss_1v62, both runs
+sharing the machine); the ring decks, about 100 s each, now set the time of
+the block runs.
+
+**Conversions side by side.** span converts at 0 and 70 degC at once, and
+agree starts its three transistor conversions before the model's block runs
+and collects them after (lib/hod_parallel.tcl: each conversion in a tclsh and
+a run folder of its own, one ngspice thread each). span at ss_1v62 took 2 min
+36 s for both. span and agree both convert at 0 and 70 degC at the nominal
+word, but the locked rows read span.span_counts, span.code_error_counts and
+agree.error_max_pct, and benches share no results, so each makes its own.
+
+**Trim search too slow for one bench run.** Symptom: the trimsearch bench
+took 27 to 36 minutes a corner, against 15 minutes for one bench run at one
+corner. Cause: the successive approximation read five or six whole-circuit
+N=8 conversions one after the other, each word depending on the reading
+before. Fix: the search reads words 0 and 31, predicts the word from the
+power law through them, reads it with its neighbours, and walks only when
+needed. It asks for a round of words at once; the bench runs a round side by
+side (three ngspice runs at most), with the settle case (word 31 to 0) beside
+the first round, sharing its fresh conversion at word 0, so the trimsettle
+bench is gone. With the ramp-start deck, `signoff sim signoff/hodtherm.toml
+trimsearch --corner tt` took 612 s, 5 conversions in 2 rounds (word 8, code
+214, 1 count off); at ff_1v98 832 s, 3 conversions in 2 rounds (saturated at
+word 0), word 31 alone 513 s. The old search's tests that name its words
+stay as listed misses (tests/run.tcl prints them and does not count them as
+failures).
+
+**A single beta predicts the word 1.1 to 1.3 words high.** Symptom: with
+ln code a straight line in ln R through words 0 and 31, the predicted word of
+the trim bench's I2/I1 at 10 degC lay up to 1.23 (tt), 1.11 (ss_1v62) and
+1.30 (ff_1v98) words high in mid-range, so most searches needed a third
+round. Cause: the lvt half moves ln rho more than the svt half; a fit gives
+b_lvt/b_svt = 1.58, 1.51 and 1.62 (about 0.30 against 0.19). Fix: the search
+predicts in the coordinate 1.57 ln(10+w) - ln(42-w), and the worst error
+falls to 0.09, 0.19 and 0.08 words (`signoff sim signoff/hodtherm.toml trim
+--corner C --at temp=10`; tests/tcl/trim.test predict-7).
+
+**A word-change run read as a dead operating point.** The settle case holds
+word 31 at its operating point and moves to word 0; its I1 at the end lay
+87% above the operating point's, and the live check refused the run
+(trimsearch, ff_1v98). Cause: the check compared with the run's end, at
+another word. Fix: a run whose word changes is compared up to the change,
+60 us after the operating point (tests/tcl/live.test, live-until-*).
+
+**Runs outside CI judged by their own code.** The crossings and trim mismatch
+runs read signoff's configurations with a TOML reader of their own
+(lib/hod_runs.tcl) and held figures to the limits read there. A configuration
+that includes the locked limits carries every locked row at the three locked
+corners, and signoff run has no option that picks rows. Fix: the cells and
+benches moved to signoff/hodtherm.benches.toml, which signoff/hodtherm.toml
+includes with the locked limits; runs/crossings.toml (four crossing corners)
+and runs/trim_mismatch.toml (100 samples at tt, 10 degC) include only the
+benches, with rows that repeat the limits of the rows of the same names, each
+naming its source. `signoff run` on either runs only the benches that its
+rows use, and scripts/signoff_record.tcl copies signoff's output, verdict and
+table into doc/crossings.md and doc/trim-mismatch.md.
+
 ## Rings and restorers
 
 Runs of the ring bench (benches/ring.sp) in a scratch configuration, with
