@@ -133,9 +133,13 @@ trim/hod_trim.tcl. It talks to the part through a converter callback, so
 the same procedure drives a tester, the real-number model and ngspice.
 
 1. **Cold insertion, 10 °C.** The procedure searches the trim word for the
-   N=8 code nearest the target 215 (a binary search, then the neighbours of
-   the nearest word read, since mismatch can break monotonicity), and then
-   takes an N=256 reading at that word.
+   N=8 code nearest the target 215, then takes an N=256 reading at that
+   word. The search reads in rounds: words 0 and 31, which give saturation
+   and the part's beta; the word that the power law through them predicts
+   (R(w) = u(10+w)/(42−w), the lvt half weighted 1.57 against the svt half),
+   with its two neighbours; then, since mismatch can break monotonicity, the
+   neighbours of the nearest word read, until both neighbours of the nearest
+   word have been read (the lower word on a tie).
 2. **Hot insertion, 60 °C.** The procedure takes an N=256 reading at the same
    word.
 3. **Calibration.** From the two readings it computes a fixed-point gain and
@@ -160,9 +164,35 @@ offset outside the format below.
 | `::hodtrim::calibrate first second` | word, status, cold_temp_c, hot_temp_c, gain_q, offset_q, gain, offset and the format's constants |
 | `::hodtrim::temperature calibration n code` | °C, computed as your firmware does |
 | `::hodtrim::timeout_us n` | the host time-out for a conversion of length N, in µs |
+| `::hodtrim::search convert ?-target code? ?-n N? ?-batch batch?` | word, code, target, error_counts, status, readings, conversions, rounds and beta |
 
 The converter is called as `{*}$convert word n` and returns a dict with word,
-n, code, ovf and an optional status (ok or timeout).
+n, code, ovf and an optional status (ok or timeout). A batch converter is
+called as `{*}$batch words n` and returns one reading per word, in the order
+asked.
+
+### Tester time of the trim search
+
+A tester makes each round's conversions one after the other, each 250 µs
+after its word change; a batch converter (`-batch`) may take a round at once.
+
+| part | N=8 conversions | rounds |
+|---|---|---|
+| in range, predicted word nearest (typical) | 5 | 2 |
+| in range, prediction one word off | 6 | 3 |
+| saturated low or high | 3 | 2 |
+| worst case, the procedure's bound | 12 | 11 |
+
+Across every target between the codes of words 0 and 31 on the trim bench's
+I2/I1 at 10 °C (codes taken as 26.85·I2/I1; the procedure alone,
+tests/tcl/trim.test corners-1), the search took 5 conversions or fewer for 135
+of 149 targets at tt, 89 of 96 at ss_1v62 and 220 of 231 at ff_1v98, never
+more than 6; the successive approximation it replaces took 5 or 6. Past 12
+conversions the search stops with an error. At tt a part takes about 5 ×
+(0.25 ms + 0.31 ms) = 2.8 ms of conversions at N=8 (about 13 slow periods of
+23 µs each, estimated from the conversion protocol), and at worst about 12 ×
+(0.25 ms + 0.71 ms) = 11.5 ms, taking every conversion at the slowest slow
+period measured, 54.4 µs (above).
 
 ### Fixed-point format
 

@@ -317,7 +317,12 @@ to -0.4%, and every later one lies within 0.06% of it: supply bench at tt
 0.03%), each at 1.62 V, its own supply and 1.98 V, 27 degC. The supply bench
 now prints each supply's first three periods against the settled ratio
 (period1_change_pct_low and so on), so every corner of a sign-off run and
-every crossing of `make crossings` shows it. The control therefore discards
+every crossing of `make crossings` shows it. At the four crossings (`make
+crossings`, 0 and 70 degC, each supply's run logged under
+build/records/crossings/signoff/spec/supply/): the first period -0.27% to
+-0.61%, the second within 0.053%, the third within 0.096%
+(x_ss_lowrc_0c_1v62 at 1.98 V), so the window's first period is off by a
+tenth of a per cent at worst, about 0.01% of an N=8 code. The control therefore discards
 one slow period after its reset synchroniser's two instead of four
 (rtl/hod_ctrl.sv WARMUP_CYCLES), so the window opens on the third slow edge:
 an N=8 conversion takes about 13 slow periods instead of 16. At tt, 27 degC:
