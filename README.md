@@ -120,18 +120,19 @@ The power bench is now listed first; that change has not had a whole run.
 
     make test
 
-Three runs stand outside CI, each through a configuration that it writes into
-build/ and that includes the project's. `make crossings` runs each leaf
-block's shortest bench at four crossings of the specification's ranges and
-writes doc/crossings.md (`CROSSINGS=` and `BENCHES=` pick a subset).
-`make trim-mismatch` runs the 32-word trim bench in fixed-seed mismatch
-samples and writes doc/trim-mismatch.md (`SAMPLES=100` by default; `JOBS=`
-sets the cores). `make power-convergence` runs the power bench as committed,
-then copies of its deck with the largest step halved, and writes
-doc/power-convergence.md. Each takes from tens of minutes to
-hours on 2 cores with the extracted blocks. `make datasheet-plots` draws the
-datasheet's plots with gnuplot (Debian's gnuplot-nox) from the model and trim
-benches of one run (`PLOT_RUNS=`, by default the last `signoff run`).
+Runs outside CI each end in signoff's own verdict. `make crossings` runs
+`signoff run runs/crossings.toml`: the gen, trim, startup and supply benches
+at four crossings of the specification's ranges, and copies signoff's output
+and table into doc/crossings.md (441 s on 3 cores). `make trim-mismatch`
+runs `signoff run runs/trim_mismatch.toml`: the 32-word trim bench in 100
+fixed-seed mismatch samples at tt, 10 °C, into doc/trim-mismatch.md. Both
+configurations share the cells and benches of signoff/hodtherm.benches.toml
+with the sign-off configuration, and their rows repeat the limits of the
+rows of the same names, each naming its source; `JOBS=` sets the cores.
+`make power-convergence` runs the power bench at its committed step and at
+half of it and writes doc/power-convergence.md. `make datasheet-plots` draws
+the datasheet's plots with gnuplot (Debian's gnuplot-nox) from the model and
+trim benches of one run (`PLOT_RUNS=`, by default the last `signoff run`).
 
 ## Layout of the repository
 
@@ -144,9 +145,10 @@ benches of one run (`PLOT_RUNS=`, by default the last `signoff run`).
 | model/ | the real-number model (hod_model.sv) and its one-conversion host, for Icarus and Verilator |
 | flow/ | the OpenROAD flow's configuration and SDC for the control logic |
 | benches/ | ngspice decks and their post scripts |
-| lib/ | measurement procedures used by the post scripts and the runs outside CI |
-| scripts/ | logic build scripts, the crossings run and the trim mismatch run |
+| lib/ | measurement procedures used by the benches and their post scripts |
+| scripts/ | logic build scripts, the record of a run outside CI, the power convergence run and the plots |
+| runs/ | configurations of the runs outside CI, each judged by `signoff run` |
 | trim/ | the production trim and calibration procedure |
 | tests/ | the project's own tests (`tclsh tests/run.tcl`) and their inputs |
-| signoff/ | the configurations (the macro, and one for each drawn block), the locked limits and the pending list |
+| signoff/ | the configurations (the macro, and one for each drawn block), the macro's cells and benches, the locked limits and the pending list |
 | doc/ | design notes, the review table, the crossings and trim-mismatch records, the layout picture |
