@@ -66,7 +66,10 @@ not met are listed with their figures in signoff/pending, which CI prints.
        units of 5.8 um2.
      - row ratio_sigma (30 seeds): 0.86% at each corner, extracted. Row
        trim_carries (30 seeds, 10 degC): smallest carry step 0.62% at tt,
-       extracted; the 32-word sweep under mismatch in doc/trim-mismatch.md.
+       extracted; the 32-word sweep in 100 mismatch samples at tt, 10 degC
+       (`make trim-mismatch`, signoff run, doc/trim-mismatch.md): largest
+       step 5.11% in sample 71, 6 of 100 samples over the 4% of trim_step,
+       missed and listed; smallest step above 0% in every sample.
    * - R6
      - rho follows R to the power beta, so the first trim step is the
        largest.
@@ -176,7 +179,7 @@ not met are listed with their figures in signoff/pending, which CI prints.
      - rows startup_i1 and startup_i2: met at every corner on the schematic
        (worst 0.99% at ff_1v98, 70 degC), but missed with the drawn
        generator (up to 73% at ss_1v62, 0 degC; doc/design-notes.md, "Start-up
-       misses with the drawn generator"), listed. Row trim_settle (word 31 to 0, 250 us, 10 degC): 0 counts at every corner, extracted, met.
+       misses with the drawn generator"), listed. Row trim_settle (word 31 to 0, 250 us, 10 degC, the trimsearch bench's settle case): 0 counts at every corner, extracted, met.
    * - C6
      - With 10 base units on each side, the svt end step reaches 4.0 to 4.1%.
      - medium
