@@ -1,6 +1,7 @@
 # Hodtherm trim bench: step and reach
 
 source [file join [file dirname [info script]] .. lib hod_log.tcl]
+source [file join [file dirname [info script]] .. lib hod_live.tcl]
 
 # I2/I1 at the nominal word 14, tt, 10 degC: a constant of the design
 # (trim bench, tt, schematic)
@@ -15,6 +16,13 @@ for {set word 0} {$word < 32} {incr word} {
     lappend names rho_word$word
 }
 set figures [::hodlog::figures $log [concat $names off_lvt_pct off_svt_pct]]
+# Refuse runs that did not start from the live state
+set words {}
+for {set word 0} {$word < 32} {incr word} {
+    lappend words $word
+}
+puts "live_move_pct = [format %.4f [::hodlive::check_log $log $words word]]"
+
 set rhos {}
 foreach name $names {
     lappend rhos [dict get $figures $name]

@@ -11,9 +11,10 @@
 
 source [file join [file dirname [info script]] hod_meas.tcl]
 source [file join [file dirname [info script]] hod_probe.tcl]
+source [file join [file dirname [info script]] hod_log.tcl]
 
 namespace eval ::hodlive {
-    namespace export probes check op_fallback
+    namespace export probes check op_fallback check_log
 
     # Largest move of I1 or I2 from the operating point to the run's end, in %
     variable tolerance_pct 1.0
@@ -121,4 +122,33 @@ proc ::hodlive::check {table log {until {}}} {
     }
     dict set figures transient_us [expr {$transient * 1e6}]
     return $figures
+}
+
+# Check a block run's log for the live state
+
+# For the generator's block benches, which echo each current late and early
+# in a run from the operating point: i1_KEYw and i1_early_KEYw, and the same
+# for i2, for each w of words. Fails when the log shows a transient fallback
+# of the operating point, or when a current moved by more than tolerance_pct
+# from early to late; else returns the largest move in %.
+proc ::hodlive::check_log {log words {key {}}} {
+    variable tolerance_pct
+    if {![file isfile $log] || ![file readable $log]} {
+        error "hodlive: no readable log '$log'"
+    }
+    set channel [open $log r]
+    set text [read $channel]
+    close $channel
+    set line [op_fallback $text]
+    if {$line ne ""} {
+        error "hodlive: an operating point fell back to a transient one ('$line'), see $log"
+    }
+    set worst 0.0
+    foreach current {i1 i2} {
+        if {[catch {::hodlog::settled $log $words ${current}_$key ${current}_early_$key $tolerance_pct} move]} {
+            error "hodlive: not the live state: $move"
+        }
+        set worst [expr {max($worst, $move)}]
+    }
+    return $worst
 }

@@ -8,6 +8,8 @@
 # with signoff's status. A run that leaves no verdict line or no table fails.
 # Usage: tclsh scripts/signoff_record.tcl CONFIG DOC TITLE [-jobs N]
 
+package require csv
+
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
 
@@ -67,12 +69,12 @@ proc run_logged {command log} {
 # header fails
 proc values_table {path} {
     set lines [split [read_text $path values] \n]
-    set header [split [lindex $lines 0] ,]
+    set header [::csv::split [lindex $lines 0]]
     set result [list "| [join $header { | }] |" "|[string repeat {---|} [llength $header]]"]
     set number 1
     foreach line [lrange $lines 1 end] {
         incr number
-        set fields [split $line ,]
+        set fields [::csv::split $line]
         if {[llength $fields] != [llength $header]} {
             error "signoff_record: $path line $number has [llength $fields] fields, not [llength $header]"
         }
