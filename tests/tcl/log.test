@@ -96,10 +96,15 @@ proc run_carries_post {log} {
 
 test carry-post-known "the script prints each carry step and the smallest" -body {
     run_carries_post log_carries.txt
-} -result [list 0 "carry_step_7_pct = 3.0000
+} -result [list 0 "live_move_pct = 0.0000
+carry_step_7_pct = 3.0000
 carry_step_15_pct = -1.0000
 carry_step_23_pct = 1.0000
 carry_step_min_pct = -1.0000"]
+
+test carry-post-drift "the script fails on a current that moved 2% from its operating point" -body {
+    run_carries_post log_carries_drift.txt
+} -match glob -result {1 *i2_word16 has not settled: 2%*}
 
 test carry-post-missing-log "the script fails without a run log" -body {
     lindex [run_carries_post ""] 0
