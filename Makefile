@@ -48,11 +48,17 @@ PLOT_RUNS ?= build/signoff/hodtherm
 datasheet-plots:
 	tclsh scripts/datasheet_plots.tcl $(PLOT_RUNS) doc
 
+# Bench runs that signoff starts at once in a sign-off run. The trim search,
+# span and agree benches run up to three ngspice processes each and the model's
+# block runs five, so five bench runs keep the 8 cores of CI busy without
+# sharing each core among several conversions of one chain.
+SIGNOFF_JOBS ?= 5
+
 # Judge every configuration, each whole
 signoff: all layout
 	status=0; for config in $(SIGNOFF_CONFIGS); do \
 		echo "== signoff run $$config"; \
-		signoff run $$config || status=1; \
+		signoff run -j $(SIGNOFF_JOBS) $$config || status=1; \
 	done; exit $$status
 
 test: check signoff

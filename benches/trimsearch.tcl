@@ -31,6 +31,15 @@ namespace eval ::trimsearch {
     variable time_limit 1800
     variable simulator {ngspice}
 
+    # The trim search's rounds are the longest chain of conversions in a
+    # sign-off run (at ff_1v98 its word 31 alone takes about 6 minutes on a
+    # free core, then a second round), and its bench starts among the first.
+    # Its own ngspice runs therefore take a higher priority than the other
+    # benches' runs that share the machine, so that the chain keeps a core.
+    # nice needs root for that; elsewhere it says so in the run's log and
+    # runs ngspice at the usual priority.
+    variable priority {nice -n -10}
+
     # ngspice runs at once, one thread each: a search round holds at most
     # three words, and the first round two words and the settle case.
     variable parallel 3
@@ -652,6 +661,9 @@ proc ::trimsearch::main {} {
     variable errors
     variable vdd
     variable changed
+    variable simulator
+    variable priority
+    set simulator [concat $priority $simulator]
     set errors {}
     set changed {}
     set began [clock seconds]
