@@ -17,7 +17,7 @@ edit it by hand. Its configuration, runs/trim_mismatch.toml, says:
 > those corners, so the limits are repeated, each with its source. Each row
 > takes 100 samples.
 
-Run on 2026-12-24 02:15 UTC: `signoff run runs/trim_mismatch.toml -j 3 -v --out build/records/trim_mismatch/signoff`, 483 s on 3 cores, exit status 1. signoff's
+Run on 2026-12-24 02:42 UTC: `signoff run runs/trim_mismatch.toml -j 3 -v --out build/records/trim_mismatch/signoff`, 363 s on 3 cores, exit status 0. signoff's
 last line is its verdict; its rows that are not met and stand in
 signoff/pending are listed there with their reasons. hod_gen, hod_trim,
 hod_ring2 and hod_ring8 are simulated from their extracted layouts,
@@ -28,35 +28,238 @@ hod_mirror and hod_restore from their schematics.
 ```
 signoff 1.6c: hodtherm-trim-mismatch (models, sky130); logs in build/records/trim_mismatch/signoff
 N/A   arcs         no Liberty is given, and [[spec]] rows judge the model: an analog macro: its rows are judged on ngspice benches of the transistor netlists, and the control logic is judged by its own bench and flow
-N/A   logic        no Liberty is given, and [[spec]] rows judge the model: an analog macro: its rows are judged on ngspice benches of the transistor netlists, and the control logic is judged by its own bench and flow
-N/A   rebuilt      no [[rebuilt]] view is listed
 N/A   reference    no Liberty is given, and [[spec]] rows judge the model: an analog macro: its rows are judged on ngspice benches of the transistor netlists, and the control logic is judged by its own bench and flow
+N/A   rebuilt      no [[rebuilt]] view is listed
 N/A   liberty      no Liberty is given, and [[spec]] rows judge the model: an analog macro: its rows are judged on ngspice benches of the transistor netlists, and the control logic is judged by its own bench and flow
+N/A   logic        no Liberty is given, and [[spec]] rows judge the model: an analog macro: its rows are judged on ngspice benches of the transistor netlists, and the control logic is judged by its own bench and flow
 PASS  lock         1 of 1 items passed, 0 s
         pass files: 0 of 1 locked files are missing or changed
         note: this configuration includes no locked *.limits.toml, so its limits are its own
-ERROR spec         0 of 2 items passed, 482 s
-        error trim_mismatch_step_max: 1 of 100 runs gave no value: at tt temp=10 sample 21, the command of bench trim exited with 1: "error "hodlive: not the live state: $move""; see build/records/trim_mismatch/signoff/spec/trim/tt_temp_10_sample_21/command.log [open: 5.11% at tt, 10 degC, in 6 of 100 fixed-seed mismatch samples over 4% (make trim-mismatch, doc/trim-mismatch.md): units of the first cut's size; the trim arrays are sized again on matched bins with the generator]
-        error trim_mismatch_step_min: 1 of 100 runs gave no value: at tt temp=10 sample 21, the command of bench trim exited with 1: "error "hodlive: not the live state: $move""; see build/records/trim_mismatch/signoff/spec/trim/tt_temp_10_sample_21/command.log
+OPEN  spec         1 of 2 items passed, 363 s
+        fail trim_mismatch_step_max: 5.1058 % (at most 4) at tt temp=10 sample 71; 100 values from 3.1967 to 5.1058, 6 outside [open: 5.11% at tt, 10 degC, in 6 of 100 fixed-seed mismatch samples over 4% (make trim-mismatch, doc/trim-mismatch.md): units of the first cut's size; the trim arrays are sized again on matched bins with the generator]
+        pass trim_mismatch_step_min: 0.3769 % (at least 0) at tt temp=10 sample 52; 100 values from 0.3769 to 1.8101
         note: hod_mirror: simulated from the SPICE netlist, with no layout extracted
-        note: stretch row trim_mismatch_step_max_3sigma, not measured: 1 of 100 runs gave no value: at tt temp=10 sample 21, the command of bench trim exited with 1: "error "hodlive: not the live state: $move""; see build/records/trim_mismatch/signoff/spec/trim/tt_temp_10_sample_21/command.log
+        note: stretch row trim_mismatch_step_max_3sigma, missed on the schematic: 4.489506 % (at most 4) at tt temp=10, 3sigma of 100 samples; 2 values from 2.7114 to 4.4895, 1 outside
         note: not run, as no row uses them: power, convert, span, trimsearch, model, agree, gen, trim_carries and 4 more
         note: the project's own commands, whose figures are taken as printed: trim
         note: resistors were typical in every run: no corner sets res
 N/A   goals        no [[goal]] has a bound
 N/A   faults       no [[fault]] is listed for this run
-SIGNOFF FAIL hodtherm-trim-mismatch (not signed off): 1 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals, faults
+figures: spec.trim_mismatch_step_max=5.1058 spec.trim_mismatch_step_min=0.3769 spec.trim_mismatch_step_max_3sigma=4.4895
+SIGNOFF OPEN hodtherm-trim-mismatch (not signed off): 1 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals, faults
 ```
 
 ## signoff's table (spec/table.md)
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| largest change of I2/I1 between adjacent trim words, in every fixed-seed mismatch sample at the trim temperature; the trim_step row's limit (extracted core) | at most 4 |  | % |  |  |  | not measured |
-| smallest change of I2/I1 between adjacent trim words, in every fixed-seed mismatch sample at the trim temperature: below 0 the ratio falls as the word rises; the trim_carries row's limit (extracted core) | at least 0 |  | % |  |  |  | not measured |
-| stretch: the largest step's mean plus 3 sigma over the samples, against the trim_step row's limit (extracted core) | at most 4 |  | % |  |  |  | not measured (stretch) |
+| largest change of I2/I1 between adjacent trim words, in every fixed-seed mismatch sample at the trim temperature; the trim_step row's limit (extracted core) | at most 4 | 5.1058 | % | tt temp=10 sample 71 | 3.1967 | 5.1058 | missed on the schematic |
+| smallest change of I2/I1 between adjacent trim words, in every fixed-seed mismatch sample at the trim temperature: below 0 the ratio falls as the word rises; the trim_carries row's limit (extracted core) | at least 0 | 0.3769 | % | tt temp=10 sample 52 | 0.3769 | 1.8101 | met on the schematic |
+| stretch: the largest step's mean plus 3 sigma over the samples, against the trim_step row's limit (extracted core) | at most 4 | 4.4895 | % | tt temp=10, 3sigma of 100 samples | 2.7114 | 4.4895 | missed on the schematic (stretch) |
 
 ## signoff's values (spec/values.csv)
 
 | row | where | value | unit | netlist |
 |---|---|---|---|---|
+| trim_mismatch_step_max | tt temp=10 sample 1 | 3.3254 | % | schematic |
+| trim_mismatch_step_max | tt temp=10 sample 2 | 3.5954 | % | schematic |
+| trim_mismatch_step_max | tt temp=10 sample 3 | 4.1409 | % | schematic |
+| trim_mismatch_step_max | tt temp=10 sample 4 | 3.6089 | % | schematic |
+| trim_mismatch_step_max | tt temp=10 sample 5 | 3.7065 | % | schematic |
+| trim_mismatch_step_max | tt temp=10 sample 6 | 3.5192 | % | schematic |
+| trim_mismatch_step_max | tt temp=10 sample 7 | 3.4934 | % | schematic |
+| trim_mismatch_step_max | tt temp=10 sample 8 | 3.1967 | % | schematic |
+| trim_mismatch_step_max | tt temp=10 sample 9 | 3.7557 | % | schematic |
+| trim_mismatch_step_max | tt temp=10 sample 10 | 3.6941 | % | schematic |
+| trim_mismatch_step_max | tt temp=10 sample 11 | 3.4909 | % | schematic |
+| trim_mismatch_step_max | tt temp=10 sample 12 | 3.3545 | % | schematic |
+| trim_mismatch_step_max | tt temp=10 sample 13 | 3.5638 | % | schematic |
+| trim_mismatch_step_max | tt temp=10 sample 14 | 3.5351 | % | schematic |
+| trim_mismatch_step_max | tt temp=10 sample 15 | 3.297 | % | schematic |
+| trim_mismatch_step_max | tt temp=10 sample 16 | 3.6399 | % | schematic |
+| trim_mismatch_step_max | tt temp=10 sample 17 | 3.7589 | % | schematic |
+| trim_mismatch_step_max | tt temp=10 sample 18 | 3.5833 | % | schematic |
+| trim_mismatch_step_max | tt temp=10 sample 19 | 3.5556 | % | schematic |
+| trim_mismatch_step_max | tt temp=10 sample 20 | 3.8237 | % | schematic |
+| trim_mismatch_step_max | tt temp=10 sample 21 | 3.6831 | % | schematic |
+| trim_mismatch_step_max | tt temp=10 sample 22 | 3.5045 | % | schematic |
+| trim_mismatch_step_max | tt temp=10 sample 23 | 3.4877 | % | schematic |
+| trim_mismatch_step_max | tt temp=10 sample 24 | 3.4847 | % | schematic |
+| trim_mismatch_step_max | tt temp=10 sample 25 | 3.6046 | % | schematic |
+| trim_mismatch_step_max | tt temp=10 sample 26 | 3.5962 | % | schematic |
+| trim_mismatch_step_max | tt temp=10 sample 27 | 3.7647 | % | schematic |
+| trim_mismatch_step_max | tt temp=10 sample 28 | 3.7384 | % | schematic |
+| trim_mismatch_step_max | tt temp=10 sample 29 | 3.7078 | % | schematic |
+| trim_mismatch_step_max | tt temp=10 sample 30 | 3.4589 | % | schematic |
+| trim_mismatch_step_max | tt temp=10 sample 31 | 3.3929 | % | schematic |
+| trim_mismatch_step_max | tt temp=10 sample 32 | 3.6206 | % | schematic |
+| trim_mismatch_step_max | tt temp=10 sample 33 | 3.5416 | % | schematic |
+| trim_mismatch_step_max | tt temp=10 sample 34 | 3.6278 | % | schematic |
+| trim_mismatch_step_max | tt temp=10 sample 35 | 4.0172 | % | schematic |
+| trim_mismatch_step_max | tt temp=10 sample 36 | 3.571 | % | schematic |
+| trim_mismatch_step_max | tt temp=10 sample 37 | 3.4055 | % | schematic |
+| trim_mismatch_step_max | tt temp=10 sample 38 | 3.2038 | % | schematic |
+| trim_mismatch_step_max | tt temp=10 sample 39 | 3.6589 | % | schematic |
+| trim_mismatch_step_max | tt temp=10 sample 40 | 3.5535 | % | schematic |
+| trim_mismatch_step_max | tt temp=10 sample 41 | 3.4811 | % | schematic |
+| trim_mismatch_step_max | tt temp=10 sample 42 | 3.5841 | % | schematic |
+| trim_mismatch_step_max | tt temp=10 sample 43 | 3.4519 | % | schematic |
+| trim_mismatch_step_max | tt temp=10 sample 44 | 3.4926 | % | schematic |
+| trim_mismatch_step_max | tt temp=10 sample 45 | 3.9576 | % | schematic |
+| trim_mismatch_step_max | tt temp=10 sample 46 | 3.6227 | % | schematic |
+| trim_mismatch_step_max | tt temp=10 sample 47 | 3.3859 | % | schematic |
+| trim_mismatch_step_max | tt temp=10 sample 48 | 3.784 | % | schematic |
+| trim_mismatch_step_max | tt temp=10 sample 49 | 3.6153 | % | schematic |
+| trim_mismatch_step_max | tt temp=10 sample 50 | 3.8722 | % | schematic |
+| trim_mismatch_step_max | tt temp=10 sample 51 | 3.4324 | % | schematic |
+| trim_mismatch_step_max | tt temp=10 sample 52 | 3.8736 | % | schematic |
+| trim_mismatch_step_max | tt temp=10 sample 53 | 3.7551 | % | schematic |
+| trim_mismatch_step_max | tt temp=10 sample 54 | 3.5442 | % | schematic |
+| trim_mismatch_step_max | tt temp=10 sample 55 | 3.2892 | % | schematic |
+| trim_mismatch_step_max | tt temp=10 sample 56 | 3.3427 | % | schematic |
+| trim_mismatch_step_max | tt temp=10 sample 57 | 3.3731 | % | schematic |
+| trim_mismatch_step_max | tt temp=10 sample 58 | 3.433 | % | schematic |
+| trim_mismatch_step_max | tt temp=10 sample 59 | 3.8547 | % | schematic |
+| trim_mismatch_step_max | tt temp=10 sample 60 | 3.9628 | % | schematic |
+| trim_mismatch_step_max | tt temp=10 sample 61 | 3.3803 | % | schematic |
+| trim_mismatch_step_max | tt temp=10 sample 62 | 3.7282 | % | schematic |
+| trim_mismatch_step_max | tt temp=10 sample 63 | 3.2507 | % | schematic |
+| trim_mismatch_step_max | tt temp=10 sample 64 | 3.3844 | % | schematic |
+| trim_mismatch_step_max | tt temp=10 sample 65 | 3.3618 | % | schematic |
+| trim_mismatch_step_max | tt temp=10 sample 66 | 3.5624 | % | schematic |
+| trim_mismatch_step_max | tt temp=10 sample 67 | 3.3146 | % | schematic |
+| trim_mismatch_step_max | tt temp=10 sample 68 | 3.3677 | % | schematic |
+| trim_mismatch_step_max | tt temp=10 sample 69 | 3.2361 | % | schematic |
+| trim_mismatch_step_max | tt temp=10 sample 70 | 4.5343 | % | schematic |
+| trim_mismatch_step_max | tt temp=10 sample 71 | 5.1058 | % | schematic |
+| trim_mismatch_step_max | tt temp=10 sample 72 | 3.8215 | % | schematic |
+| trim_mismatch_step_max | tt temp=10 sample 73 | 4.9283 | % | schematic |
+| trim_mismatch_step_max | tt temp=10 sample 74 | 3.2646 | % | schematic |
+| trim_mismatch_step_max | tt temp=10 sample 75 | 3.665 | % | schematic |
+| trim_mismatch_step_max | tt temp=10 sample 76 | 3.4212 | % | schematic |
+| trim_mismatch_step_max | tt temp=10 sample 77 | 3.7377 | % | schematic |
+| trim_mismatch_step_max | tt temp=10 sample 78 | 3.5485 | % | schematic |
+| trim_mismatch_step_max | tt temp=10 sample 79 | 3.5248 | % | schematic |
+| trim_mismatch_step_max | tt temp=10 sample 80 | 3.4232 | % | schematic |
+| trim_mismatch_step_max | tt temp=10 sample 81 | 3.4314 | % | schematic |
+| trim_mismatch_step_max | tt temp=10 sample 82 | 3.5164 | % | schematic |
+| trim_mismatch_step_max | tt temp=10 sample 83 | 3.375 | % | schematic |
+| trim_mismatch_step_max | tt temp=10 sample 84 | 3.7758 | % | schematic |
+| trim_mismatch_step_max | tt temp=10 sample 85 | 3.3689 | % | schematic |
+| trim_mismatch_step_max | tt temp=10 sample 86 | 3.4547 | % | schematic |
+| trim_mismatch_step_max | tt temp=10 sample 87 | 3.4627 | % | schematic |
+| trim_mismatch_step_max | tt temp=10 sample 88 | 4.0446 | % | schematic |
+| trim_mismatch_step_max | tt temp=10 sample 89 | 3.662 | % | schematic |
+| trim_mismatch_step_max | tt temp=10 sample 90 | 3.375 | % | schematic |
+| trim_mismatch_step_max | tt temp=10 sample 91 | 3.3666 | % | schematic |
+| trim_mismatch_step_max | tt temp=10 sample 92 | 3.4283 | % | schematic |
+| trim_mismatch_step_max | tt temp=10 sample 93 | 3.6377 | % | schematic |
+| trim_mismatch_step_max | tt temp=10 sample 94 | 3.7524 | % | schematic |
+| trim_mismatch_step_max | tt temp=10 sample 95 | 3.4965 | % | schematic |
+| trim_mismatch_step_max | tt temp=10 sample 96 | 3.5858 | % | schematic |
+| trim_mismatch_step_max | tt temp=10 sample 97 | 3.4193 | % | schematic |
+| trim_mismatch_step_max | tt temp=10 sample 98 | 3.6449 | % | schematic |
+| trim_mismatch_step_max | tt temp=10 sample 99 | 3.4759 | % | schematic |
+| trim_mismatch_step_max | tt temp=10 sample 100 | 3.842 | % | schematic |
+| trim_mismatch_step_min | tt temp=10 sample 1 | 1.2045 | % | schematic |
+| trim_mismatch_step_min | tt temp=10 sample 2 | 0.5366 | % | schematic |
+| trim_mismatch_step_min | tt temp=10 sample 3 | 1.3993 | % | schematic |
+| trim_mismatch_step_min | tt temp=10 sample 4 | 0.8694 | % | schematic |
+| trim_mismatch_step_min | tt temp=10 sample 5 | 1.5751 | % | schematic |
+| trim_mismatch_step_min | tt temp=10 sample 6 | 1.2789 | % | schematic |
+| trim_mismatch_step_min | tt temp=10 sample 7 | 0.9704 | % | schematic |
+| trim_mismatch_step_min | tt temp=10 sample 8 | 1.1344 | % | schematic |
+| trim_mismatch_step_min | tt temp=10 sample 9 | 1.2511 | % | schematic |
+| trim_mismatch_step_min | tt temp=10 sample 10 | 1.4676 | % | schematic |
+| trim_mismatch_step_min | tt temp=10 sample 11 | 1.2514 | % | schematic |
+| trim_mismatch_step_min | tt temp=10 sample 12 | 1.3759 | % | schematic |
+| trim_mismatch_step_min | tt temp=10 sample 13 | 1.1027 | % | schematic |
+| trim_mismatch_step_min | tt temp=10 sample 14 | 1.6493 | % | schematic |
+| trim_mismatch_step_min | tt temp=10 sample 15 | 1.0926 | % | schematic |
+| trim_mismatch_step_min | tt temp=10 sample 16 | 1.369 | % | schematic |
+| trim_mismatch_step_min | tt temp=10 sample 17 | 0.804 | % | schematic |
+| trim_mismatch_step_min | tt temp=10 sample 18 | 1.2811 | % | schematic |
+| trim_mismatch_step_min | tt temp=10 sample 19 | 1.1659 | % | schematic |
+| trim_mismatch_step_min | tt temp=10 sample 20 | 1.5263 | % | schematic |
+| trim_mismatch_step_min | tt temp=10 sample 21 | 0.8522 | % | schematic |
+| trim_mismatch_step_min | tt temp=10 sample 22 | 1.3693 | % | schematic |
+| trim_mismatch_step_min | tt temp=10 sample 23 | 0.8333 | % | schematic |
+| trim_mismatch_step_min | tt temp=10 sample 24 | 0.8936 | % | schematic |
+| trim_mismatch_step_min | tt temp=10 sample 25 | 1.6173 | % | schematic |
+| trim_mismatch_step_min | tt temp=10 sample 26 | 0.9194 | % | schematic |
+| trim_mismatch_step_min | tt temp=10 sample 27 | 0.6235 | % | schematic |
+| trim_mismatch_step_min | tt temp=10 sample 28 | 1.7664 | % | schematic |
+| trim_mismatch_step_min | tt temp=10 sample 29 | 1.6489 | % | schematic |
+| trim_mismatch_step_min | tt temp=10 sample 30 | 1.5346 | % | schematic |
+| trim_mismatch_step_min | tt temp=10 sample 31 | 1.1446 | % | schematic |
+| trim_mismatch_step_min | tt temp=10 sample 32 | 1.621 | % | schematic |
+| trim_mismatch_step_min | tt temp=10 sample 33 | 1.6705 | % | schematic |
+| trim_mismatch_step_min | tt temp=10 sample 34 | 1.2026 | % | schematic |
+| trim_mismatch_step_min | tt temp=10 sample 35 | 0.9903 | % | schematic |
+| trim_mismatch_step_min | tt temp=10 sample 36 | 0.4765 | % | schematic |
+| trim_mismatch_step_min | tt temp=10 sample 37 | 1.0715 | % | schematic |
+| trim_mismatch_step_min | tt temp=10 sample 38 | 0.7612 | % | schematic |
+| trim_mismatch_step_min | tt temp=10 sample 39 | 0.9791 | % | schematic |
+| trim_mismatch_step_min | tt temp=10 sample 40 | 1.3682 | % | schematic |
+| trim_mismatch_step_min | tt temp=10 sample 41 | 1.4653 | % | schematic |
+| trim_mismatch_step_min | tt temp=10 sample 42 | 1.5744 | % | schematic |
+| trim_mismatch_step_min | tt temp=10 sample 43 | 1.1023 | % | schematic |
+| trim_mismatch_step_min | tt temp=10 sample 44 | 0.8357 | % | schematic |
+| trim_mismatch_step_min | tt temp=10 sample 45 | 0.9952 | % | schematic |
+| trim_mismatch_step_min | tt temp=10 sample 46 | 0.7487 | % | schematic |
+| trim_mismatch_step_min | tt temp=10 sample 47 | 1.391 | % | schematic |
+| trim_mismatch_step_min | tt temp=10 sample 48 | 1.4062 | % | schematic |
+| trim_mismatch_step_min | tt temp=10 sample 49 | 1.5104 | % | schematic |
+| trim_mismatch_step_min | tt temp=10 sample 50 | 1.0703 | % | schematic |
+| trim_mismatch_step_min | tt temp=10 sample 51 | 1.7139 | % | schematic |
+| trim_mismatch_step_min | tt temp=10 sample 52 | 0.3769 | % | schematic |
+| trim_mismatch_step_min | tt temp=10 sample 53 | 1.3482 | % | schematic |
+| trim_mismatch_step_min | tt temp=10 sample 54 | 1.5585 | % | schematic |
+| trim_mismatch_step_min | tt temp=10 sample 55 | 1.4789 | % | schematic |
+| trim_mismatch_step_min | tt temp=10 sample 56 | 1.5765 | % | schematic |
+| trim_mismatch_step_min | tt temp=10 sample 57 | 1.1546 | % | schematic |
+| trim_mismatch_step_min | tt temp=10 sample 58 | 1.7737 | % | schematic |
+| trim_mismatch_step_min | tt temp=10 sample 59 | 0.7223 | % | schematic |
+| trim_mismatch_step_min | tt temp=10 sample 60 | 1.6594 | % | schematic |
+| trim_mismatch_step_min | tt temp=10 sample 61 | 1.6197 | % | schematic |
+| trim_mismatch_step_min | tt temp=10 sample 62 | 1.7119 | % | schematic |
+| trim_mismatch_step_min | tt temp=10 sample 63 | 1.7823 | % | schematic |
+| trim_mismatch_step_min | tt temp=10 sample 64 | 1.7407 | % | schematic |
+| trim_mismatch_step_min | tt temp=10 sample 65 | 1.6888 | % | schematic |
+| trim_mismatch_step_min | tt temp=10 sample 66 | 1.7448 | % | schematic |
+| trim_mismatch_step_min | tt temp=10 sample 67 | 1.8101 | % | schematic |
+| trim_mismatch_step_min | tt temp=10 sample 68 | 1.6313 | % | schematic |
+| trim_mismatch_step_min | tt temp=10 sample 69 | 1.7529 | % | schematic |
+| trim_mismatch_step_min | tt temp=10 sample 70 | 1.2194 | % | schematic |
+| trim_mismatch_step_min | tt temp=10 sample 71 | 0.9246 | % | schematic |
+| trim_mismatch_step_min | tt temp=10 sample 72 | 1.2698 | % | schematic |
+| trim_mismatch_step_min | tt temp=10 sample 73 | 1.5566 | % | schematic |
+| trim_mismatch_step_min | tt temp=10 sample 74 | 1.7363 | % | schematic |
+| trim_mismatch_step_min | tt temp=10 sample 75 | 1.4635 | % | schematic |
+| trim_mismatch_step_min | tt temp=10 sample 76 | 1.4488 | % | schematic |
+| trim_mismatch_step_min | tt temp=10 sample 77 | 0.9741 | % | schematic |
+| trim_mismatch_step_min | tt temp=10 sample 78 | 1.7148 | % | schematic |
+| trim_mismatch_step_min | tt temp=10 sample 79 | 1.545 | % | schematic |
+| trim_mismatch_step_min | tt temp=10 sample 80 | 1.4937 | % | schematic |
+| trim_mismatch_step_min | tt temp=10 sample 81 | 1.7384 | % | schematic |
+| trim_mismatch_step_min | tt temp=10 sample 82 | 1.0831 | % | schematic |
+| trim_mismatch_step_min | tt temp=10 sample 83 | 0.8768 | % | schematic |
+| trim_mismatch_step_min | tt temp=10 sample 84 | 1.4174 | % | schematic |
+| trim_mismatch_step_min | tt temp=10 sample 85 | 1.6424 | % | schematic |
+| trim_mismatch_step_min | tt temp=10 sample 86 | 1.3058 | % | schematic |
+| trim_mismatch_step_min | tt temp=10 sample 87 | 1.3335 | % | schematic |
+| trim_mismatch_step_min | tt temp=10 sample 88 | 1.3975 | % | schematic |
+| trim_mismatch_step_min | tt temp=10 sample 89 | 1.5953 | % | schematic |
+| trim_mismatch_step_min | tt temp=10 sample 90 | 1.5237 | % | schematic |
+| trim_mismatch_step_min | tt temp=10 sample 91 | 1.4706 | % | schematic |
+| trim_mismatch_step_min | tt temp=10 sample 92 | 1.5739 | % | schematic |
+| trim_mismatch_step_min | tt temp=10 sample 93 | 1.3175 | % | schematic |
+| trim_mismatch_step_min | tt temp=10 sample 94 | 0.686 | % | schematic |
+| trim_mismatch_step_min | tt temp=10 sample 95 | 1.7108 | % | schematic |
+| trim_mismatch_step_min | tt temp=10 sample 96 | 1.2788 | % | schematic |
+| trim_mismatch_step_min | tt temp=10 sample 97 | 1.2766 | % | schematic |
+| trim_mismatch_step_min | tt temp=10 sample 98 | 1.7908 | % | schematic |
+| trim_mismatch_step_min | tt temp=10 sample 99 | 1.5978 | % | schematic |
+| trim_mismatch_step_min | tt temp=10 sample 100 | 1.1098 | % | schematic |
+| trim_mismatch_step_max_3sigma | tt temp=10, 3sigma of 100 samples | 2.71144358898421 | % | schematic |
+| trim_mismatch_step_max_3sigma | tt temp=10, 3sigma of 100 samples | 4.489506411015791 | % | schematic |
