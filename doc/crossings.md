@@ -16,7 +16,7 @@ edit it by hand. Its configuration, runs/crossings.toml, says:
 > sign-off corners and cannot be included here without every locked row at
 > those corners as well, so the limits are repeated, each with its source.
 
-Run on 2026-12-24 01:49 UTC: `signoff run runs/crossings.toml -j 3 -v --out build/records/crossings/signoff`, 441 s on 3 cores, exit status 0. signoff's
+Run on 2026-12-24 02:50 UTC: `signoff run runs/crossings.toml -j 3 -v --out build/records/crossings/signoff`, 429 s on 3 cores, exit status 0. signoff's
 last line is its verdict; its rows that are not met and stand in
 signoff/pending are listed there with their reasons. hod_gen, hod_trim,
 hod_ring2 and hod_ring8 are simulated from their extracted layouts,
@@ -26,19 +26,19 @@ hod_mirror and hod_restore from their schematics.
 
 ```
 signoff 1.6c: hodtherm-crossings (models, sky130); logs in build/records/crossings/signoff
-N/A   arcs         no Liberty is given, and [[spec]] rows judge the model: an analog macro: its rows are judged on ngspice benches of the transistor netlists, and the control logic is judged by its own bench and flow
-N/A   rebuilt      no [[rebuilt]] view is listed
-N/A   logic        no Liberty is given, and [[spec]] rows judge the model: an analog macro: its rows are judged on ngspice benches of the transistor netlists, and the control logic is judged by its own bench and flow
 N/A   reference    no Liberty is given, and [[spec]] rows judge the model: an analog macro: its rows are judged on ngspice benches of the transistor netlists, and the control logic is judged by its own bench and flow
+N/A   rebuilt      no [[rebuilt]] view is listed
 N/A   liberty      no Liberty is given, and [[spec]] rows judge the model: an analog macro: its rows are judged on ngspice benches of the transistor netlists, and the control logic is judged by its own bench and flow
+N/A   arcs         no Liberty is given, and [[spec]] rows judge the model: an analog macro: its rows are judged on ngspice benches of the transistor netlists, and the control logic is judged by its own bench and flow
+N/A   logic        no Liberty is given, and [[spec]] rows judge the model: an analog macro: its rows are judged on ngspice benches of the transistor netlists, and the control logic is judged by its own bench and flow
 PASS  lock         1 of 1 items passed, 0 s
         pass files: 0 of 1 locked files are missing or changed
         note: this configuration includes no locked *.limits.toml, so its limits are its own
-OPEN  spec         4 of 8 items passed, 440 s
+OPEN  spec         4 of 8 items passed, 428 s
         fail gen_headroom: 0.0472 V (at least 0.15) at x_ss_lowrc_0c_1v62; 4 values from 0.0472 to 0.7002, 1 outside [open: 0.047 V at x_ss_lowrc_0c_1v62 (make crossings, doc/crossings.md): the gen_headroom row's shortfall, deeper with low resistors]
-        pass gen_x: 3.0174 (at most 3.3) at x_ff_highrc_70c_1v98; 4 values from 2.0876 to 3.0174
-        pass trim_step: 3.4203 % (at most 4) at x_ss_0c_1v98; 4 values from 3.0073 to 3.4203
-        pass trim_off_share: 0.1317 % (at most 0.5) at x_ff_highrc_70c_1v98; 4 values from 0.0008 to 0.1317
+        pass gen_x: 3.0239 (at most 3.3) at x_ff_highrc_70c_1v98; 4 values from 2.0886 to 3.0239
+        pass trim_step: 3.4191 % (at most 4) at x_ss_0c_1v98; 4 values from 3.0096 to 3.4191
+        pass trim_off_share: 0.1194 % (at most 0.5) at x_ff_highrc_70c_1v98; 4 values from 0.0009 to 0.1194
         fail startup_i1: 56.89 % (at most 1) at x_ss_lowrc_0c_1v62; 4 values from 0.5677 to 56.89, 3 outside [open: 56.89% at x_ss_lowrc_0c_1v62, also missed at x_ss_0c_1v98 and x_ff_highrc_70c_1v98 (make crossings, doc/crossings.md): the late stack charger of the startup rows]
         fail startup_i2: 18.7944 % (at most 1) at x_ss_0c_1v98; 4 values from 0.30115 to 18.794, 2 outside [open: 18.79% at x_ss_0c_1v98, also missed at x_ff_highrc_70c_1v98 (make crossings, doc/crossings.md): the same late charger]
         pass startup_live: 2.0594 nA (at least 0.3) at x_ff_highrc_70c_1v98; 4 values from 2.0594 to 2.7289
@@ -49,7 +49,7 @@ OPEN  spec         4 of 8 items passed, 440 s
         note: the project's own commands, whose figures are taken as printed: gen, trim, startup, supply
 N/A   goals        no [[goal]] has a bound
 N/A   faults       no [[fault]] is listed for this run
-figures: spec.gen_headroom=0.0472 spec.gen_x=3.0174 spec.trim_step=3.4203 spec.trim_off_share=0.1317 spec.startup_i1=56.89 spec.startup_i2=18.794 spec.startup_live=2.0594 spec.supply_move=4.7606
+figures: spec.gen_headroom=0.0472 spec.gen_x=3.0239 spec.trim_step=3.4191 spec.trim_off_share=0.1194 spec.startup_i1=56.89 spec.startup_i2=18.794 spec.startup_live=2.0594 spec.supply_move=4.7606
 SIGNOFF OPEN hodtherm-crossings (not signed off): 1 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals, faults
 ```
 
@@ -58,9 +58,9 @@ SIGNOFF OPEN hodtherm-crossings (not signed off): 1 passed; open: spec; not appl
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | VDD - VR, the least over 0, 35 and 70 degC (signoff/hodtherm.toml, gen_headroom) | at least 0.15 | 0.0472 | V | x_ss_lowrc_0c_1v62 | 0.0472 | 0.7002 | missed on the schematic |
-| x at 35 degC, fitted over 0, 35 and 70 degC (signoff/hodtherm.toml, gen_x) | at most 3.3 | 3.0174 |  | x_ff_highrc_70c_1v98 | 2.0876 | 3.0174 | met on the schematic |
-| largest change of I2/I1 between adjacent trim words (signoff/hodtherm.limits.toml, trim_step) | at most 4 | 3.4203 | % | x_ss_0c_1v98 | 3.0073 | 3.4203 | met on the schematic |
-| leakage of the off trim units as a share of their branch (signoff/hodtherm.toml, trim_off_share) | at most 0.5 | 0.1317 | % | x_ff_highrc_70c_1v98 | 0.0008 | 0.1317 | met on the schematic |
+| x at 35 degC, fitted over 0, 35 and 70 degC (signoff/hodtherm.toml, gen_x) | at most 3.3 | 3.0239 |  | x_ff_highrc_70c_1v98 | 2.0886 | 3.0239 | met on the schematic |
+| largest change of I2/I1 between adjacent trim words (signoff/hodtherm.limits.toml, trim_step) | at most 4 | 3.4191 | % | x_ss_0c_1v98 | 3.0096 | 3.4191 | met on the schematic |
+| leakage of the off trim units as a share of their branch (signoff/hodtherm.toml, trim_off_share) | at most 0.5 | 0.1194 | % | x_ff_highrc_70c_1v98 | 0.0009 | 0.1194 | met on the schematic |
 | I1 at 100 us after a 10 us supply ramp, against its final value (signoff/hodtherm.limits.toml, startup_i1) | at most 1 | 56.89 | % | x_ss_lowrc_0c_1v62 | 0.5677 | 56.89 | missed on the schematic |
 | I2 at 100 us after a 10 us supply ramp, against its final value (signoff/hodtherm.limits.toml, startup_i2) | at most 1 | 18.794 | % | x_ss_0c_1v98 | 0.30115 | 18.794 | missed on the schematic |
 | I1 of the live operating point (signoff/hodtherm.toml, startup_live) | at least 0.3 | 2.0594 | nA | x_ff_highrc_70c_1v98 | 2.0594 | 2.7289 | met on the schematic |
@@ -74,18 +74,18 @@ SIGNOFF OPEN hodtherm-crossings (not signed off): 1 passed; open: spec; not appl
 | gen_headroom | x_ff_70c_1v62 | 0.2973 | V | schematic |
 | gen_headroom | x_ss_lowrc_0c_1v62 | 0.0472 | V | schematic |
 | gen_headroom | x_ff_highrc_70c_1v98 | 0.7002 | V | schematic |
-| gen_x | x_ss_0c_1v98 | 2.0876 |  | schematic |
-| gen_x | x_ff_70c_1v62 | 2.9973 |  | schematic |
-| gen_x | x_ss_lowrc_0c_1v62 | 2.1361 |  | schematic |
-| gen_x | x_ff_highrc_70c_1v98 | 3.0174 |  | schematic |
-| trim_step | x_ss_0c_1v98 | 3.4203 | % | schematic |
+| gen_x | x_ss_0c_1v98 | 2.0886 |  | schematic |
+| gen_x | x_ff_70c_1v62 | 2.9985 |  | schematic |
+| gen_x | x_ss_lowrc_0c_1v62 | 2.136 |  | schematic |
+| gen_x | x_ff_highrc_70c_1v98 | 3.0239 |  | schematic |
+| trim_step | x_ss_0c_1v98 | 3.4191 | % | schematic |
 | trim_step | x_ff_70c_1v62 | 3.0601 | % | schematic |
-| trim_step | x_ss_lowrc_0c_1v62 | 3.2445 | % | schematic |
-| trim_step | x_ff_highrc_70c_1v98 | 3.0073 | % | schematic |
-| trim_off_share | x_ss_0c_1v98 | 0.0117 | % | schematic |
-| trim_off_share | x_ff_70c_1v62 | 0.0657 | % | schematic |
-| trim_off_share | x_ss_lowrc_0c_1v62 | 0.0008 | % | schematic |
-| trim_off_share | x_ff_highrc_70c_1v98 | 0.1317 | % | schematic |
+| trim_step | x_ss_lowrc_0c_1v62 | 3.2707 | % | schematic |
+| trim_step | x_ff_highrc_70c_1v98 | 3.0096 | % | schematic |
+| trim_off_share | x_ss_0c_1v98 | 0.0019 | % | schematic |
+| trim_off_share | x_ff_70c_1v62 | 0.0655 | % | schematic |
+| trim_off_share | x_ss_lowrc_0c_1v62 | 0.0009 | % | schematic |
+| trim_off_share | x_ff_highrc_70c_1v98 | 0.1194 | % | schematic |
 | startup_i1 | x_ss_0c_1v98 | 30.4789 | % | schematic |
 | startup_i1 | x_ff_70c_1v62 | 0.567697 | % | schematic |
 | startup_i1 | x_ss_lowrc_0c_1v62 | 56.89 | % | schematic |
