@@ -1,0 +1,5 @@
+* A restorer whose output transistors have their gates on two nets
+.subckt hod_restore VDD VSS INP INN OUT
+xp2 OUT sharp VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+xn2 OUT slow VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+.ends hod_restore
