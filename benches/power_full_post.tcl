@@ -1,4 +1,5 @@
-# Hodtherm power bench: average supply power in three windows
+# Hodtherm power bench, the whole conversion in one deck: average supply
+# power in three windows (benches/power_full.sp, run by benches/power.tcl)
 
 source [file join [file dirname [info script]] .. lib hod_log.tcl]
 source [file join [file dirname [info script]] .. lib hod_conversion.tcl]

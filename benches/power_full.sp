@@ -1,4 +1,8 @@
-* Hodtherm power bench
+* Hodtherm power bench, the whole conversion in one deck
+* benches/power.tcl fills each placeholder and runs this deck when the bench's
+* parameter full is set (`make power-full`); its figures are those of the
+* power bench before it was split into parts (doc/power-convergence.md).
+*
 * The core with the synthesised control on the kit's cell transistors, N=8 at
 * the nominal word. Supply power is written for three windows: idle before
 * start, the conversion from start to ready, and ready high with the rings
@@ -14,10 +18,15 @@
 * output carries the clock buffer's input capacitance instead, so the core
 * still pays for driving it. The largest step max_step sets how finely the
 * rings and the flops' switching charge are resolved; `make
-* power-convergence` halves it.
+* power-convergence` halved it.
 
-.include spice/hod_core.spice
-.include build/ctrl/hod_ctrl_gates.spice
+* corner, listed cells and kit cells
+.include @HEADER@
+.include @NETLIST@
+.include @KIT_CELLS@
+
+.include @ROOT@/spice/hod_core.spice
+.include @ROOT@/build/ctrl/hod_ctrl_gates.spice
 .option klu
 
 .param word=14 tstart=120u
