@@ -3,7 +3,7 @@
 SIGNOFF_CONFIG := signoff/hodtherm.toml
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test check signoff convert crossings trim-mismatch power-convergence datasheet-plots clean
+.PHONY: all test check signoff convert crossings trim-mismatch power-convergence power-full datasheet-plots clean
 
 all: ctrl ctrl-synth model
 
@@ -36,11 +36,17 @@ crossings: all
 trim-mismatch: all
 	tclsh scripts/trim_mismatch.tcl -jobs $(JOBS) -samples $(SAMPLES)
 
-# Halve the power bench's largest step until the power settles
-# About an hour on one core, too long for CI: the record is committed.
-POWER_SMALLEST_STEP ?= 1.5625e-9
-power-convergence: all
-	tclsh scripts/power_convergence.tcl $(POWER_SMALLEST_STEP) 5 doc/power-convergence.md
+# Run the power bench at its committed largest step and at half of it, one
+# after the other, into the first section of doc/power-convergence.md
+# (about 25 minutes, two ngspice runs at a time)
+power-convergence: all layout
+	tclsh scripts/power_convergence.tcl 5 doc/power-convergence.md
+
+# Run the whole conversion with the logic on transistors in one deck into
+# the second section of doc/power-convergence.md (about 36 minutes on one
+# core)
+power-full: all layout
+	tclsh scripts/power_convergence.tcl -full doc/power-convergence.md
 
 # Draw the datasheet's plots from the model and trim benches of one run
 # PLOT_RUNS is a folder that `signoff run` or `signoff sim` wrote with all
