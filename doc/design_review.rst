@@ -164,10 +164,21 @@ not met are listed with their figures in signoff/pending, which CI prints.
      - The logic's power read 0.58, 2.28 and 5.62 uW with the bench and
        time step, so the power row rested on an unconverged figure.
      - medium
-     - The power bench checks the code its gates counted (row power_code),
-       prints the logic's static power, and takes its step settings as
-       parameters; make power-convergence halves the step.
-     - passes at 10 ns: the clocks reach the gates through bridges whose edges are breakpoints; 1.60 uW in all, 0.34 uW of logic, the gates counting 207 against 206.84 (0.16 counts; power bench, tt, extracted; rows power and power_code). Idle 0.26 uW and ready-high 0.25 uW, met; the logic's static power 3.9 nW. Not converged: the halving to 5 ns broke the conversion (code 423 against 231.8, idle power 0.221 against 0.261 uW), because the drawn generator has not settled when start rises (make power-convergence, doc/power-convergence.md; doc/design-notes.md, "Power bench time step").
+     - The power bench measures in parts whose sum it prints: the core's
+       supply in a whole-circuit conversion with the control as RTL, and the
+       logic's energy per conversion on the kit's cell transistors, driven
+       with the restorers' own edges at twenty times the clock rate, with its
+       static power apart (benches/power.tcl). Each part's run must count the
+       code that its own clocks give (row power_code); make
+       power-convergence runs the committed step and half of it; make
+       power-full keeps the whole conversion in one deck.
+     - power bench, tt, extracted core, runs before the one-period warm-up:
+       1.64 uW (core 1.28, logic 0.36) at the committed 20 ns step and
+       1.62 uW (1.27 and 0.34) at 10 ns, 1.5% apart, codes within 0.21
+       counts of their clocks; idle 0.26 uW and ready-high 0.25 uW, met. The
+       whole sign-off run of 3d55500 gave no power figure: the bench took
+       longer than its 26-minute time-out there (now 60 minutes), an open
+       item until a whole run gives the figure.
    * - C5
      - Wider stacks hold about 3 pC, which I_T alone needs about 180 us to
        deliver; a word change then settles slowly.

@@ -56,14 +56,14 @@ run.
 
 | figure | value | limit | netlist, run |
 |---|---|---|---|
-| N=8 code at 27 degC against N T_slow/T_fast | 207 against 206.76 (0.24 counts) | 1 count | extracted, convert, tt |
+| N=8 code at 27 degC against N T_slow/T_fast | 207 against 206.87 (0.13 counts), ready 311.5 us after start | 1 count | extracted, convert, tt, whole sign-off run of 3d55500 |
 | clock frequencies at 27 degC | f_fast 1.123 MHz, f_slow 43.5 kHz | f_fast under 1.3 MHz (plan) | extracted, convert, tt |
-| N=8 span, 0 to 70 degC | 113 (tt), 70 (ss_1v62), 191 (ff_1v98) counts | 40 (plan: 60) | extracted, span |
+| N=8 span, 0 to 70 degC | 114 (tt), 70 (ss_1v62), 190 (ff_1v98) counts | 40 (plan: 60) | extracted, span, whole sign-off run of 3d55500 |
 | N=8 code at 0 degC at ff_1v98, times 32 | 389, so about 12,448 (an estimate of the N=256 code, not the model's code_fits row) | 14,000 | extracted, span, ff_1v98 |
-| trim search at 10 degC, N=8 code against the target 215 | 42 counts at ff_1v98 (saturated at word 0, code 257), missed; 1 count at ss_1v62 (word 29, generator schematic) | 8 counts | extracted, trimsearch |
-| N=8 code after a word change from 31 to 0 and the procedure's 250 us, against a fresh start, 10 degC | 0 counts at every corner | 1 count | extracted, trimsettle |
-| conversion power, 27 degC, 1.8 V | 1.60 uW (0.34 uW of it logic), the gates counting 207 against 206.84 from the clocks | 10 uW | extracted, logic on the kit's cell transistors, power, tt (largest step 10 ns; not converged: at 5 ns the conversion broke, doc/power-convergence.md) |
-| idle and ready-high power | 0.26 uW and 0.25 uW; the logic's static power 3.9 nW | 10 uW | extracted, power, tt |
+| trim search at 10 degC, N=8 code against the target 215 | 0 counts (tt), 1 count (ss_1v62); 41 counts at ff_1v98 (saturated at word 0, code 256), missed; 5 conversions in 2 rounds at tt, 3 at ff_1v98 | 8 counts | extracted, trimsearch, whole sign-off run of 3d55500 and `signoff sim ... trimsearch --corner ff_1v98` |
+| N=8 code after a word change from 31 to 0 and the procedure's 250 us, against a fresh start, 10 degC | 0 counts at every corner | 1 count | extracted, trimsearch (its settle case), whole sign-off run of 3d55500 |
+| conversion power, 27 degC, 1.8 V | 1.64 uW (analog 1.28, logic 0.36) at the committed 20 ns step, 1.62 uW (1.27 and 0.34) at 10 ns, each run counting its code within 0.21 counts; the whole sign-off run of 3d55500 gave no power figure, its bench stopped at a 26-minute time-out (now 60) | 10 uW | extracted core and logic on the kit's cell transistors in parts (benches/power.tcl), tt, runs of the power bench before the one-period warm-up (doc/power-convergence.md) |
+| idle and ready-high power | 0.26 uW and 0.25 uW | 10 uW | extracted, power, tt, the same runs |
 | sigma of I2/I1, 30 seeds, 27 degC | 0.86% at each corner | 3% | extracted, gen |
 | x at 35 degC | 2.53 (tt), 2.11 (ss_1v62), 2.99 (ff_1v98) | 3.3 | extracted, gen |
 | headroom VDD - VR, least over 0 to 70 degC | 0.36 V (tt), 0.071 V (ss_1v62, missed), 0.65 V (ff_1v98) | 0.15 V | extracted, gen |
@@ -72,14 +72,14 @@ run.
 | largest trim step, 0 and 70 degC | 3.54% (ff_1v98, 0 degC) | 4% | extracted, trim |
 | off trim units' leakage, word 0 or 31, ff_1v98, 70 degC | 0.083% of the branch | 0.5% | extracted, trim |
 | smallest step across the carries 7/8, 15/16 and 23/24, 30 seeds, 10 degC | 0.62% (tt) | above 0% | extracted, trim_carries, tt |
-| period ratio move, 1.62 to 1.98 V, 27 degC, measured from 250 us | 0.93% (tt), 1.48% (ss_1v62, missed); 0.70% (ff_1v98) | 1.2% | extracted, supply |
+| period ratio move, 1.62 to 1.98 V, 27 degC, each supply from its operating point | 0.94% (tt), 1.48% (ss_1v62, missed), 0.70% (ff_1v98) | 1.2% | extracted, supply, whole sign-off run of 3d55500 |
 | start-up error at 100 us, 0 and 70 degC | up to 73% (I1, ss_1v62, 0 degC), missed; 0.99% or less on the schematic | 1% | extracted, startup |
 | I1 of the live operating point | 1.25 nA or more | 0.3 nA | extracted, startup |
-| error after the two-point trim, N=256, 0 to 70 degC | 1.11 degC (tt, word 8), 0.48 degC (ss_1v62, word 28), 1.59 degC (ff_1v98, word 0, saturated) | 2.0 degC (stretch 1.0) | model, model (one signoff sim a corner) |
-| N=256 code at 0 degC after trim | 7,559 (tt), 7,442 (ss_1v62), 9,754 (ff_1v98) | 16,383 | model, model |
-| model's N=8 code against the transistors, 0/35/70 degC | 0.76% (tt), 0.55% (ss_1v62), 0.77% (ff_1v98) | 2% | model against extracted, agree (one signoff sim a corner) |
+| error after the two-point trim, N=256, 0 to 70 degC | 1.12 degC (tt), 0.57 degC (ss_1v62), 1.52 degC (ff_1v98) | 2.0 degC (stretch 1.0) | model, model, whole sign-off run of 3d55500 |
+| N=256 code at 0 degC after trim | 7,566 (tt), 7,441 (ss_1v62), 9,159 (ff_1v98) | 16,383 | model, model, whole sign-off run of 3d55500 |
+| model's N=8 code against the transistors, 0/35/70 degC | 0.38% (tt), 0.90% (ss_1v62), 0.77% (ff_1v98) | 2% | model against extracted, agree, whole sign-off run of 3d55500 |
 | logic bench around the model, Icarus and Verilator | 0 failures of 277 checks in each simulator, 18 more in the overflow case; 0 unknown outputs after reset (212 checks) | 0 | model (tt parameters), logic |
-| control logic through the kit's OpenROAD flow | 0 violations; worst setup slack 7.71 ns (slow), worst hold slack 0.14 ns (fast), 5% derate | 0, at least 0 ns | routed layout with the flow's extracted parasitics, flow |
+| control logic through the kit's OpenROAD flow | 0 violations; worst setup slack 7.63 ns (slow), worst hold slack 0.15 ns (fast), 5% derate | 0, at least 0 ns | routed layout with the flow's extracted parasitics, flow, whole sign-off run of 3d55500 |
 | calibration's fixed point against the exact line | at most 0.0037 degC (bound 0.0042 degC) | | tests/tcl/calibration.test, a known curve |
 | drawn blocks alone | hod_gen I2/I1 6.846 at word 14 (schematic 6.830); ring and array rows in their configurations | | extracted, signoff run signoff/hod_*.toml |
 

@@ -94,8 +94,9 @@ margin. The production procedure uses the same time-out.
 After the trim word changes on a powered macro, wait 250 µs before you start
 the next conversion, so that the generator's stacks settle. A conversion
 started 250 µs after a change from word 31 to word 0 read within 0 counts of
-a fresh start at word 0 at every corner (10 °C, extracted, trimsettle). The
-production procedure waits the same time.
+a fresh start at word 0 at every corner (10 °C, extracted, the trimsearch
+bench's settle case, whole sign-off run of 3d55500). The production procedure
+waits the same time.
 
 ## Electrical characteristics
 
@@ -117,10 +118,10 @@ are the least, the tt and the largest of the three corners' figures.
 | largest trim step, 0 and 70 °C | | | 3.54 (ff_1v98, 0 °C) | % | extracted, trim |
 | period-ratio move, 1.62 to 1.98 V, 27 °C | 0.70 (ff_1v98) | 0.93 | 1.48 (ss_1v62, limit 1.2 missed) | % | extracted, supply |
 | I1 and I2 within 1% of final after a 10 µs ramp | | | 73% left at 100 µs (ss_1v62, 0 °C, limit missed) | | extracted, startup |
-| idle power, start low | | 0.26 | | µW | extracted, logic on kit cell transistors, power, tt |
+| idle power, start low | | 0.26 | | µW | extracted core from its conversion run plus the logic's static power on kit cell transistors, power, tt |
 | power with ready high, rings stopped | | 0.25 | | µW | extracted, power, tt |
-| power during a conversion, N=8 | | 1.60 | | µW | extracted, logic on kit cell transistors, power, tt (0.34 µW of it logic); not converged: the run at half the step broke (doc/power-convergence.md) |
-| settle time after a trim-word change | | 250 | | µs | trim/hod_trim.tcl; extracted, trimsettle |
+| power during a conversion, N=8 | | 1.64 | | µW | extracted core (1.28 µW) plus the logic's energy per conversion on kit cell transistors (0.36 µW), power, tt, 20 ns largest step; 1.62 µW at 10 ns (doc/power-convergence.md); runs before the one-period warm-up |
+| settle time after a trim-word change | | 250 | | µs | trim/hod_trim.tcl; extracted, trimsearch (settle case) |
 
 Figures at ss_1v62 are at 0 °C and those at ff_1v98 at 70 °C unless the row
 names a temperature. f_fast must stay under 1.3 MHz at tt to keep the logic's
