@@ -328,6 +328,202 @@ test power-charge-power "vdd times the charge delivered over the window, over it
         [rounded [::powerbench::charge_power $times $charge 0 1e-6]]
 } -result {3.6e-06 0}
 
+# ---- the bench's tables --------------------------------------------------------
+
+# A synthetic conversion as the analog and logic runs write it: start at
+# 10 us, a 1 us fast clock and a 10 us slow clock from start (10 ns edges),
+# both standing high before start and after ready, ready at 95.2 us with
+# code 80 = 8 x 10 us / 1 us. Supply power 0.3 uW before start, 1 uW while
+# converting, 0.2 uW after ready, written as the integrated charge of a
+# 1.8 V source; the enable input takes 60 fC 0.1 us after start.
+proc clock_at {time edges} {
+    # edges: {time direction ...} in order; 10 ns ramps centred on each
+    set value 1.8
+    foreach {edge direction} $edges {
+        set from [expr {$edge - 5e-9}]
+        set to [expr {$edge + 5e-9}]
+        if {$time <= $from} {
+            break
+        }
+        set target [expr {$direction eq "rise" ? 1.8 : 0.0}]
+        if {$time >= $to} {
+            set value $target
+        } else {
+            set value [expr {$value + ($target - $value) * ($time - $from) / 10e-9}]
+            break
+        }
+    }
+    return $value
+}
+
+proc conversion_edges {} {
+    set fast {}
+    for {set k 0} {$k < 85} {incr k} {
+        lappend fast [expr {10.5e-6 + $k * 1e-6}] fall [expr {11.0e-6 + $k * 1e-6}] rise
+    }
+    set slow {}
+    for {set k 0} {$k < 9} {incr k} {
+        lappend slow [expr {11e-6 + $k * 10e-6}] fall [expr {16e-6 + $k * 10e-6}] rise
+    }
+    return [list $fast $slow]
+}
+
+proc conversion_power {time} {
+    if {$time < 10e-6} {
+        return 0.3e-6
+    } elseif {$time < 95.2e-6} {
+        return 1e-6
+    }
+    return 0.2e-6
+}
+
+# Charge of the supply source: minus the energy so far over 1.8 V
+proc conversion_charge {time} {
+    set energy [expr {0.3e-6 * min($time, 10e-6)}]
+    if {$time > 10e-6} {
+        set energy [expr {$energy + 1e-6 * (min($time, 95.2e-6) - 10e-6)}]
+    }
+    if {$time > 95.2e-6} {
+        set energy [expr {$energy + 0.2e-6 * ($time - 95.2e-6)}]
+    }
+    return [expr {-$energy / 1.8}]
+}
+
+# Write the tables of a run into dir, up to stop, one row each step
+proc conversion_tables {dir stop {step 20e-9}} {
+    file mkdir $dir
+    lassign [conversion_edges] fast slow
+    set conversion [open [file join $dir conversion.txt] w]
+    set power [open [file join $dir power.txt] w]
+    set partial [open [file join $dir partial.txt] w]
+    set names {time clk_fast clk_slow ready}
+    for {set bit 0} {$bit < 14} {incr bit} {
+        lappend names code$bit
+    }
+    puts $conversion [join $names " "]
+    puts $power "time core_charge charge clk_fast clk_slow"
+    puts $partial "time clk_fast clk_slow fast_p fast_n slow_p slow_n en_charge"
+    for {set index 0} {$index * $step <= $stop + 1e-12} {incr index} {
+        set time [expr {$index * $step}]
+        set clk_fast [clock_at $time $fast]
+        set clk_slow [clock_at $time $slow]
+        set ready [expr {$time >= 95.2e-6 ? 1.8 : 0.0}]
+        set row [list $time $clk_fast $clk_slow $ready]
+        for {set bit 0} {$bit < 14} {incr bit} {
+            lappend row [expr {$ready > 0 && ((80 >> $bit) & 1) ? 1.8 : 0.0}]
+        }
+        puts $conversion [join $row " "]
+        set charge [conversion_charge $time]
+        puts $power [join [list $time $charge $charge $clk_fast $clk_slow] " "]
+        set ring [expr {0.9 + 0.5 * sin($time * 2e6)}]
+        set en [expr {$time >= 10.1e-6 ? 60e-15 : 0.0}]
+        puts $partial [join [list $time $clk_fast $clk_slow $ring [expr {1.8 - $ring}] $ring $ring $en] " "]
+    }
+    close $conversion
+    close $power
+    close $partial
+    return $dir
+}
+
+set tables [conversion_tables [file join $scratch tables] 100e-6]
+
+# Settings of the synthetic conversion
+proc conversion_settings {} {
+    set ::powerbench::vdd 1.8
+    set ::powerbench::start_analog 10e-6
+    set ::powerbench::start_logic 10e-6
+    set ::powerbench::idle_window 5e-6
+    set ::powerbench::ready_window {1e-6 4e-6}
+    set ::powerbench::static_window 5e-6
+    set ::powerbench::ready_hold 3e-6
+    set ::powerbench::enable_window 2e-6
+}
+
+test power-partial "periods, edges, the enable load and the edge run's window from the partial table" -setup {
+    conversion_settings
+} -body {
+    set partial [::powerbench::partial_figures [file join $tables partial.txt]]
+    list [rounded [dict get $partial period_fast]] [rounded [dict get $partial period_slow]] \
+        [rounded [dict get $partial en_load]] [rounded [dict get $partial edge_window]] \
+        [dict get $partial stopped_fast] [rounded [lindex [dict get $partial edges_fast] 0 0]] \
+        [llength [dict get $partial edges_slow]]
+} -result {1e-06 1e-05 3.333e-14 {5.35e-05 6.85e-05 2.5e-06} 1.8 1.05e-05 18}
+
+test power-partial-short "a partial table that ends before the warm-up is over fails" -setup {
+    conversion_settings
+    set short [conversion_tables [file join $scratch short] 50e-6 100e-9]
+} -body {
+    ::powerbench::partial_figures [file join $short partial.txt]
+} -returnCodes error -match glob -result {*only 4 slow edges after start*}
+
+test power-partial-garbled "a partial table without the enable charge fails" -setup {
+    conversion_settings
+    set channel [open [file join $tables partial.txt] r]
+    set lines [split [string trimright [read $channel] \n] \n]
+    close $channel
+    set channel [open [file join $scratch partial_no_en.txt] w]
+    foreach line $lines {
+        puts $channel [join [lrange [regexp -all -inline {\S+} $line] 0 end-1] " "]
+    }
+    close $channel
+} -body {
+    ::powerbench::partial_figures [file join $scratch partial_no_en.txt]
+} -returnCodes error -match glob -result {*column en_charge is missing*}
+
+test power-analog "the core's power in its three windows and the code against its clocks" -setup {
+    conversion_settings
+} -body {
+    set analog [::powerbench::analog_figures [file join $tables conversion.txt] [file join $tables power.txt] \
+        [dict create stopped_fast 1.8 stopped_slow 1.8]]
+    list [rounded [dict get $analog idle]] [rounded [dict get $analog converting]] \
+        [rounded [dict get $analog ready_high]] [rounded [dict get $analog ready]] \
+        [dict get $analog judged code] [rounded [dict get $analog judged expected]] \
+        [dict get $analog edge_count_fast] [dict get $analog edge_count_slow]
+} -result {3e-07 1e-06 2e-07 9.519e-05 80 80 85 8}
+
+test power-analog-stops-elsewhere "clocks that stop at another level than before start fail" -setup {
+    conversion_settings
+} -body {
+    ::powerbench::analog_figures [file join $tables conversion.txt] [file join $tables power.txt] \
+        [dict create stopped_fast 0.0 stopped_slow 1.8]
+} -returnCodes error -match glob -result {*fast clock stops at 1.8 V after ready, not at 0.0 V*}
+
+# The 10 ns ramps sampled every 20 ns read as 40 ns ramps: 32 ns from 10%
+# to 90%. Ready is read where it crosses half the supply, halfway between
+# two samples, at 95.19 us.
+test power-logic "static power, energy to ready and the ready-high power" -setup {
+    conversion_settings
+} -body {
+    set logic [::powerbench::logic_figures [file join $tables conversion.txt] [file join $tables power.txt]]
+    list [rounded [dict get $logic static]] [rounded [dict get $logic energy]] \
+        [rounded [dict get $logic ready_high]] [dict get $logic judged code] \
+        [rounded [dict get $logic transitions_fast rise]] [dict get $logic edge_count_fast]
+} -result {3e-07 8.519e-11 2e-07 80 3.2e-08 85}
+
+test power-logic-missing "a logic run without its power table fails" -setup {
+    conversion_settings
+} -body {
+    ::powerbench::logic_figures [file join $tables conversion.txt] [file join $tables nothing.txt]
+} -returnCodes error -match glob -result {*no readable table*nothing.txt*}
+
+test power-edges "the restorers' levels and 10-90% times from the edge run's table" -setup {
+    conversion_settings
+    lassign [trapezoid 100e-9 20 2e-9 4e-9 0.0 1.8] times fast
+    lassign [trapezoid 400e-9 5 1e-9 3e-9 0.0 1.8] slow_times slow_values
+    set channel [open [file join $scratch edges.txt] w]
+    puts $channel "time clk_fast clk_slow"
+    # both clocks on the union of their corners
+    foreach time [lsort -real -unique [concat $times $slow_times]] {
+        puts $channel "$time [::hodpower::value_at $times $fast $time] [::hodpower::value_at $slow_times $slow_values $time]"
+    }
+    close $channel
+} -body {
+    set edges [::powerbench::edge_figures [file join $scratch edges.txt] 100e-9]
+    list [rounded [dict get $edges levels_fast]] [rounded [dict get $edges transitions_fast rise]] \
+        [rounded [dict get $edges transitions_fast fall]] [rounded [dict get $edges transitions_slow rise]] \
+        [rounded [dict get $edges transitions_slow fall]]
+} -result {{0 1.8} 1.6e-09 3.2e-09 8e-10 2.4e-09}
+
 # Runs as benches/power.tcl measures them: 1 uW of core while converting
 # for 20 us, 10 pJ of logic over 2 us scaled with 1 uW static
 proc power_runs {analog_error logic_error} {
