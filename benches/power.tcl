@@ -68,13 +68,22 @@ namespace eval ::powerbench {
 
     # Logic run: the rate factor, start after reset, the static window
     # before start, how many slow periods after start the clocks are
-    # replayed for (ready comes about 16.5 after start at N=8: two reset,
-    # four warm-up and eight window cycles, the close and the rings'
-    # start), the hold after the replay and the ready-high window at its end
+    # replayed for (ready comes 16.5 after start at N=8 and tt: two reset,
+    # four warm-up and eight window cycles, the close and the rings' start;
+    # a logic run whose ready comes later fails), the hold after the replay
+    # and the ready-high window at its end
     variable rate_factor 20
     variable start_logic 5e-6
     variable static_window 2.5e-6
-    variable replay_slow_periods 18.5
+    variable replay_slow_periods 17.5
+
+    # Longest piece of a replayed clock edge, as a share of the largest
+    # step, so that the step convergence halves it too: at 20 ns, pieces of
+    # 0.4 ns cut the fast clock's edges (about 0.6 ns from rail to rail) in
+    # two and the slow clock's (about 2 ns) in six. Whole fast edges read
+    # the logic's energy 7% high, pieces of 0.4, 0.2 and 0.1 ns within 1.5%
+    # of each other (design notes, "Power bench in parts").
+    variable ramp_share 0.02
     variable hold 4e-6
     variable ready_hold 3e-6
 
@@ -561,7 +570,9 @@ proc ::powerbench::start_logic {partial edges} {
     variable start_logic
     variable replay_slow_periods
     variable hold
+    variable ramp_share
 
+    set ramp_segment [expr {$ramp_share * $max_step}]
     set origin [dict get $partial start]
     set until [expr {$origin + $replay_slow_periods * [dict get $partial period_slow]}]
     set r_out [expr {0.5 * ([dict get $edges r_out r_out_n] + [dict get $edges r_out r_out_p])}]
@@ -573,7 +584,7 @@ proc ::powerbench::start_logic {partial edges} {
     foreach clock {fast slow} {
         set timed [dict get $edges transitions_$clock]
         set shapes [::hodpower::ramps {*}[dict get $edges levels_$clock] \
-            [dict get $timed rise] [dict get $timed fall]]
+            [dict get $timed rise] [dict get $timed fall] $ramp_segment]
         set edge_list [::hodpower::extend [dict get $partial edges_$clock] \
             [dict get $partial period_$clock] [dict get $partial until] $until]
         check_stopped $clock [dict get $partial stopped_$clock] $shapes $edge_list

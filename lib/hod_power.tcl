@@ -239,27 +239,35 @@ proc ::hodpower::thin {points tolerance} {
 
 # From low to high and back, each a ramp whose 10% to 90% time is the rise
 # or fall time given, centred on its middle crossing: the shapes that
-# replay draws. The middle is a point of its own, so that ngspice restarts
-# its step where the clock buffer switches: with the ramp's ends alone, the
-# step had grown to 0.5 ns at the slow clock's middle, and a kit flop took
-# its data there with its clock still low (design notes, "Power bench in
-# parts").
-proc ::hodpower::ramps {low high rise fall} {
+# replay draws. Each ramp is cut into as few equal pieces as keep every
+# piece within segment seconds, so that ngspice restarts its step inside a
+# long ramp: with a 2 ns ramp's ends alone, the step had grown to 0.5 ns at
+# the slow clock's middle, and a kit flop took its data there with its
+# clock still low (design notes, "Power bench in parts").
+proc ::hodpower::ramps {low high rise fall segment} {
     set low [::hodmeas::number $low low]
     set high [::hodmeas::number $high high]
     set rise [::hodmeas::number $rise "rise time"]
     set fall [::hodmeas::number $fall "fall time"]
+    set segment [::hodmeas::number $segment segment]
     if {$high <= $low} {
         error "hodpower: high level $high is not above low level $low"
     }
-    if {$rise <= 0 || $fall <= 0} {
-        error "hodpower: rise and fall times must be positive, not $rise and $fall s"
+    if {$rise <= 0 || $fall <= 0 || $segment <= 0} {
+        error "hodpower: rise and fall times and the segment must be positive, not $rise, $fall and $segment s"
     }
-    set up [expr {$rise / 0.8 / 2.0}]
-    set down [expr {$fall / 0.8 / 2.0}]
-    set middle [expr {0.5 * ($low + $high)}]
-    return [dict create rise [list [expr {-$up}] $low 0.0 $middle $up $high] \
-        fall [list [expr {-$down}] $high 0.0 $middle $down $low]]
+    set shapes [dict create]
+    foreach {direction time from to} [list rise $rise $low $high fall $fall $high $low] {
+        set full [expr {$time / 0.8}]
+        set pieces [expr {max(1, int(ceil($full / $segment - 1e-9)))}]
+        set points {}
+        for {set index 0} {$index <= $pieces} {incr index} {
+            set share [expr {double($index) / $pieces}]
+            lappend points [expr {($share - 0.5) * $full}] [expr {$from + ($to - $from) * $share}]
+        }
+        dict set shapes $direction $points
+    }
+    return $shapes
 }
 
 # Continue a clock's edges at its period

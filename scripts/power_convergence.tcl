@@ -20,7 +20,6 @@ source [file join $root lib hod_log.tcl]
 source [file join $root lib hod_step.tcl]
 
 set config signoff/hodtherm.toml
-set out_root [file join $root build power_convergence]
 set compared {power_uw logic_uw}
 set parts_names {max_step_ns power_uw analog_uw logic_uw logic_static_uw logic_energy_pj
     idle_uw ready_uw code_analog expected_code_analog code_error_counts_analog
@@ -38,8 +37,8 @@ cd $root
 # Returns the run's folder and its wall time; the bench's figures are in
 # the folder's command.log.
 proc run_bench {name at} {
-    global config out_root
-    set out [file join $out_root $name]
+    global config
+    set out [file join build power_convergence $name]
     set command [list signoff sim $config power --corner tt --out $out]
     foreach setting $at {
         lappend command --at $setting

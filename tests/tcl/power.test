@@ -293,14 +293,19 @@ test power-stopped "a stopped clock stands near the rail its first edge leaves" 
         [catch {::powerbench::check_stopped fast 1.79 $shapes {{1e-6 rise} {2e-6 fall}}} message]
 } -result {{} {} 1 1 1}
 
-test power-ramps "ramps whose 10-90% times are the rise and fall times" -body {
-    set shapes [::hodpower::ramps 0 1.8 0.8e-9 1.6e-9]
+test power-ramps "ramps whose 10-90% times are the rise and fall times, cut into pieces within the segment" -body {
+    # a 1 ns and a 2 ns ramp, pieces of at most 1 ns: one piece and two
+    set shapes [::hodpower::ramps 0 1.8 0.8e-9 1.6e-9 1e-9]
     list [rounded [dict get $shapes rise]] [rounded [dict get $shapes fall]]
-} -result {{-5e-10 0 0 0.9 5e-10 1.8} {-1e-09 1.8 0 0.9 1e-09 0}}
+} -result {{-5e-10 0 5e-10 1.8} {-1e-09 1.8 0 0.9 1e-09 0}}
+
+test power-ramps-pieces "a shorter segment cuts the same ramp into more pieces" -body {
+    llength [dict get [::hodpower::ramps 0 1.8 1.6e-9 1.6e-9 0.5e-9] rise]
+} -result 10
 
 test power-ramps-garbled "levels the wrong way round or a time that is no number fail" -body {
-    list [catch {::hodpower::ramps 1.8 0 1e-9 1e-9} one] [string match "*not above*" $one] \
-        [catch {::hodpower::ramps 0 1.8 fast 1e-9} two] [string match "*rise time is not a number*" $two]
+    list [catch {::hodpower::ramps 1.8 0 1e-9 1e-9 1e-9} one] [string match "*not above*" $one] \
+        [catch {::hodpower::ramps 0 1.8 fast 1e-9 1e-9} two] [string match "*rise time is not a number*" $two]
 } -result {1 1 1 1}
 
 test power-extend "each direction's last edge repeated at the period" -body {
