@@ -112,11 +112,27 @@ Run one conversion at typical (N=8, 27 °C, nominal trim word):
     make convert
 
 Run the tests (the project's own tests, then `signoff run` on every
-configuration in signoff/, the macro's and one for each drawn block). From
-a clean clone of b5d21fe, `.ci/run` took 86 minutes on 8 cores, far over the
-30 it aims at: the macro's rows took 70 minutes, of which the power bench,
-listed late and started 23 minutes in, ran 48, and its planted faults 14.
-The power bench is now listed first; that change has not had a whole run.
+configuration in signoff/, one for each drawn block and the macro's, each
+with five bench runs at once). From a clean clone of 3d55500, `.ci/run`
+took 46 minutes on 8 cores of this machine, while another power bench run
+(two ngspice processes) shared it: over the 30 it aims at. Tests and build 3
+minutes, the drawn blocks' configurations 1, the macro's rows 35 and its
+three planted faults 7 (all caught). Its five longest bench runs, from their
+folders' file times (minutes):
+
+| bench | corner | minutes | started at minute |
+|---|---|---|---|
+| power | tt | 29.8, stopped at its 26-minute time-out, so it gave no power figure and the run ended SIGNOFF FAIL on the power rows; the time-out is now 60 minutes | 3.3 |
+| trimsearch | ff_1v98 | 16.0 | 3.3 |
+| agree | tt | 15.3 | 3.3 |
+| trimsearch | tt | 13.9 | 3.3 |
+| trimsearch | ss_1v62 | 11.9 | 3.3 |
+
+The power bench's logic run on the kit's cell transistors takes 10 to 14
+minutes alone, and the trim search at ff_1v98 and agree at tt each passed 15
+minutes with the machine shared, so neither the 30 minutes nor 15 minutes a
+bench run is met yet; the time-out change and the power bench's last
+change (its replayed edges cut finer) have had no whole run.
 
     make test
 
