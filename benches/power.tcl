@@ -11,10 +11,10 @@
 # Both conversions are judged against N x T_slow/T_fast of their own clocks.
 # The analog run writes its clocks part way, after the warm-up, and goes on
 # beside the edge and logic runs that replay them: two ngspice runs at a
-# time, one thread each. The logic run is the longest part (about 11
-# minutes at tt on a shared machine: some 25 time points for each of the
-# conversion's 888 clock edges, at about 25 ms a point for its 2013 kit
-# transistors).
+# time, one thread each. The logic run is the longest part: 622 s of the
+# bench's 727 s at tt (doc/power-convergence.md), some 28 time points for
+# each of the conversion's 892 clock edges at about 24 ms a point for its
+# 2013 kit transistors.
 #
 # With the parameter full set (`signoff sim ... power --at full=1`, as `make
 # power-full` runs it) the bench runs instead the whole conversion with the
@@ -91,7 +91,8 @@ namespace eval ::powerbench {
     variable deck_kit_cells {sky130_fd_sc_hd__clkbuf_4 sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__inv_1}
     variable kit_relative [file join sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
 
-    # Each ngspice run's hang guard: the longest part takes about 12 minutes
+    # Each ngspice run's hang guard: the longest part took 14 minutes at half
+    # the step
     variable time_limit 1800
 
     # Set by setup

@@ -1,6 +1,32 @@
 # Power bench step convergence
 
-(The first section is written by `make power-convergence`.)
+Written by scripts/power_convergence.tcl; do not edit. The power bench at
+tt, 27 degC, 1.8 V, N=8, word 14, with the drawn blocks (hod_gen, hod_trim,
+hod_ring2, hod_ring8) extracted and hod_mirror and hod_restore from their
+schematics. The first section comes from `make power-convergence`, the
+second from `make power-full`; each run of the script rewrites its own
+section and keeps the other as it stands.
+
+## The bench in parts
+
+benches/power.tcl: the analog part is the core's supply from start to ready
+in a whole conversion with the control as RTL; the logic part is the gate
+netlist's energy per conversion on transistors at 20 times the clock rate,
+brought back to the real conversion time. Total = analog + logic. Each row
+is one run of the bench, made by the command under the table; both of its
+conversions are judged against N x T_slow/T_fast of their own clocks.
+
+| largest step (ns) | total (uW) | analog (uW) | logic (uW) | logic static (uW) | logic energy (pJ) | idle (uW) | ready high (uW) | code, analog run (error) | code, logic run (error) | f_fast (MHz) | f_slow (kHz) | fast edges, analog / logic | run times: analog, edges, logic (s) | bench time (s) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 20 | 1.6254 | 1.2809 | 0.3445 | 0.00438 | 129.164 | 0.2618 | 0.2545 | 208 (0.155) | 208 (0.096) | 1.1308 | 43.4589 | 429 / 429 | 154, 14, 622 | 727 |
+| 10 | 1.6121 | 1.2737 | 0.3383 | 0.00447 | 126.810 | 0.2619 | 0.2546 | 207 (0.141) | 207 (0.207) | 1.1235 | 43.4517 | 427 / 427 | 244, 15, 864 | 1014 |
+
+Runs, in the table's order:
+
+- `signoff sim signoff/hodtherm.toml power --corner tt --out build/power_convergence/committed`
+- `signoff sim signoff/hodtherm.toml power --corner tt --out build/power_convergence/half --at max_step=1e-08`
+
+Settled: halving the largest step from 20 to 10 ns moved total power by 0.83% and logic power by 1.83%, under the 5% limit, and both runs counted within one count.
 
 ## The whole conversion in one deck
 
@@ -28,3 +54,4 @@ conversion counted right.
 | 5 | 0.01 | 1.1604 | 0.2418 | 0.00390 | 423 | 191.157 | 0.8069 | 27.8431 | 161978 | 5479 |
 
 No pair of successive halvings moved total and logic power by under 5.0%.
+
