@@ -12,7 +12,7 @@
 # The analog run writes its clocks part way, after the warm-up, and goes on
 # beside the edge and logic runs that replay them: two ngspice runs at a
 # time, one thread each. The logic run is the longest part: 622 s of the
-# bench's 727 s at tt (doc/power-convergence.md), some 28 time points for
+# bench's 727 s at tt (doc/power-convergence.md), some 29 time points for
 # each of the conversion's 892 clock edges at about 24 ms a point for its
 # 2013 kit transistors.
 #
