@@ -173,9 +173,10 @@ not met are listed with their figures in signoff/pending, which CI prints.
        power-convergence runs the committed step and half of it; make
        power-full keeps the whole conversion in one deck.
      - power bench, tt, extracted core, runs before the one-period warm-up:
-       1.64 uW (core 1.28, logic 0.36) at the committed 20 ns step and
-       1.62 uW (1.27 and 0.34) at 10 ns, 1.5% apart, codes within 0.21
-       counts of their clocks; idle 0.26 uW and ready-high 0.25 uW, met. The
+       1.625 uW (core 1.281, logic 0.345) at the committed 20 ns step and
+       1.612 uW (1.274 and 0.338) at 10 ns, 0.83% apart, both runs
+       counting within one code (make power-convergence); 1.638 uW on the
+       last commit with the one-period warm-up (signoff sim, tt); idle 0.26 uW and ready-high 0.25 uW, met. The
        whole sign-off run of 3d55500 gave no power figure: the bench took
        longer than its 26-minute time-out there (now 60 minutes), an open
        item until a whole run gives the figure.
