@@ -56,6 +56,22 @@ proc ::hodlive::op_fallback {text} {
     return {}
 }
 
+# Refuse a run whose log shows a transient fallback of its operating point
+
+# article is 'the' for a run with one operating point, 'an' for several.
+proc ::hodlive::refuse_fallback {log article} {
+    if {![file isfile $log] || ![file readable $log]} {
+        error "hodlive: no readable log '$log'"
+    }
+    set channel [open $log r]
+    set text [read $channel]
+    close $channel
+    set line [op_fallback $text]
+    if {$line ne ""} {
+        error "hodlive: $article operating point fell back to a transient one ('$line'), see $log"
+    }
+}
+
 # Check that a run started from the live state
 
 # table is a run's table as ::hodmeas::read_table gives it, with the columns
@@ -90,16 +106,7 @@ proc ::hodlive::check {table log {until {}}} {
         dict set values ${name}_op [lindex [dict get $table $name] 0]
         dict set values ${name}_end [lindex [dict get $table $name] $last]
     }
-    if {![file isfile $log] || ![file readable $log]} {
-        error "hodlive: no readable log '$log'"
-    }
-    set channel [open $log r]
-    set text [read $channel]
-    close $channel
-    set line [op_fallback $text]
-    if {$line ne ""} {
-        error "hodlive: the operating point fell back to a transient one ('$line'), see $log"
-    }
+    refuse_fallback $log the
 
     set figures [dict create]
     foreach name {i1 i2} {
@@ -133,16 +140,7 @@ proc ::hodlive::check {table log {until {}}} {
 # from early to late; else returns the largest move in %.
 proc ::hodlive::check_log {log words {key {}}} {
     variable tolerance_pct
-    if {![file isfile $log] || ![file readable $log]} {
-        error "hodlive: no readable log '$log'"
-    }
-    set channel [open $log r]
-    set text [read $channel]
-    close $channel
-    set line [op_fallback $text]
-    if {$line ne ""} {
-        error "hodlive: an operating point fell back to a transient one ('$line'), see $log"
-    }
+    refuse_fallback $log an
     set worst 0.0
     foreach current {i1 i2} {
         if {[catch {::hodlog::settled $log $words ${current}_$key ${current}_early_$key $tolerance_pct} move]} {
