@@ -398,6 +398,36 @@ naming its source. `signoff run` on either runs only the benches that its
 rows use, and scripts/signoff_record.tcl copies signoff's output, verdict and
 table into doc/crossings.md and doc/trim-mismatch.md.
 
+**The halving to 5 ns ran without the kit's compatibility mode.** Symptom:
+the 5 ns row of the whole-conversion power record counted 423 against 231.8,
+with clocks at 0.807 MHz and 27.8 kHz and idle power 0.221 uW; it had been put
+down to the drawn generator's slow start-up. Cause: the old convergence script
+ran ngspice on a copy of the deck outside signoff's start-up file, which sets
+ngbehavior=hsa; without it the kit's micron sizes read as metres. The analog
+deck run by hand without that file gives the same 0.807 MHz, 27.85 kHz and
+0.217 uW; the old run itself was not repeated. Fix: the power bench fails a
+log without "Compatibility modes selected: hs a", and the script runs the
+bench only through `signoff sim`.
+
+**The restorers' edges fall inside one step.** Symptom: in the whole-circuit
+run the clock's 10-90% time read 8 ns at a 10 ns step and 4 ns at 5 ns.
+Cause: the edge is about 0.5 ns, and the truncation test on femtofarad nodes
+does not shorten the step. Fix: an edge run drives the restorers alone from
+the replayed ring outputs at tight tolerances (benches/power_edges.sp).
+
+**A kit flop took its data with its clock low.** Symptom: the first logic run
+of the power bench never raised ready. Cause: the slow clock was a 2 ns ramp
+with breakpoints only at its ends; the step grew to 0.5 ns where the clock
+buffer switches. Fix: ramps are cut into pieces of at most a fiftieth of the
+largest step, each corner a breakpoint.
+
+**The power bench's logic run is long.** The gate netlist on transistors at
+20 times the clock rate takes about 620 s of the bench's 727 s at tt (about
+29 points for each of 892 clock edges); it starts part way through the analog
+run and runs beside it. In the whole sign-off run of 3d55500 the bench took
+30 minutes and passed its 26-minute time-out, so that run gave no power
+figure; the time-out is now 60 minutes. Open.
+
 ## Rings and restorers
 
 Runs of the ring bench (benches/ring.sp) in a scratch configuration, with
