@@ -127,6 +127,21 @@ proc ::modelbench::trim_and_sweep {convert wide} {
     return [list $figures {}]
 }
 
+# Tell whether the run asks for the generator's part alone
+
+# The bench parameter generator_only (SIGNOFF_GENERATOR_ONLY): 1 for the
+# generator's block runs alone, 0 or unset for the whole bench.
+proc ::modelbench::generator_only {} {
+    if {![info exists ::env(SIGNOFF_GENERATOR_ONLY)]} {
+        return 0
+    }
+    set value [string trim $::env(SIGNOFF_GENERATOR_ONLY)]
+    if {$value ni {0 1}} {
+        error "model: generator_only must be 0 or 1, not '$value'"
+    }
+    return $value
+}
+
 proc ::modelbench::main {} {
     set began [clock seconds]
     set figures [dict create]
@@ -136,17 +151,26 @@ proc ::modelbench::main {} {
         ::hodmodel::setup
         progress "corner $::env(SIGNOFF_CORNER), VDD $::hodmodel::vdd V"
 
-        # Make the parameters
-        set runs [::hodmodel::parameter_runs]
-        set params [file join $::hodmodel::dir model_params.txt]
-        ::hodmodel::write_params $params [dict get $runs params] [comments]
-        progress "wrote $params"
-        set figures [dict merge $figures [dict get $runs figures]]
-        ::hodhost::setup $params
+        if {[generator_only]} {
+            # The generator's block runs and fit alone: they give the
+            # mirrors' copy counts, which a slip in a mirror moves, in a
+            # minute or two instead of the whole bench's runs
+            set runs [::hodmodel::parameter_runs generator]
+            set figures [dict get $runs figures]
+            progress "the generator's block runs only (generator_only = 1)"
+        } else {
+            # Make the parameters
+            set runs [::hodmodel::parameter_runs]
+            set params [file join $::hodmodel::dir model_params.txt]
+            ::hodmodel::write_params $params [dict get $runs params] [comments]
+            progress "wrote $params"
+            set figures [dict merge $figures [dict get $runs figures]]
+            ::hodhost::setup $params
 
-        lassign [trim_and_sweep ::hodhost::convert ::modelbench::last_count] swept refused
-        set figures [dict merge $figures $swept]
-        dict set figures conversions [llength $::hodhost::conversions]
+            lassign [trim_and_sweep ::hodhost::convert ::modelbench::last_count] swept refused
+            set figures [dict merge $figures $swept]
+            dict set figures conversions [llength $::hodhost::conversions]
+        }
     } message]} {
         set failure $message
     }

@@ -98,6 +98,15 @@ namespace eval ::powerbench {
     # the step
     variable time_limit 1800
 
+    # The logic run is the longest single simulation of a sign-off run
+    # (about 10 minutes of one core), and the power bench starts first. Its
+    # runs therefore take a higher priority than every other bench's,
+    # the trim search's (nice -n -10) included, so that the chain keeps a
+    # core while the other benches share the rest. nice needs root for
+    # that; elsewhere it says so in the run's log and runs ngspice at the
+    # usual priority.
+    variable priority {nice -n -15}
+
     # Set by setup
     variable dir {}
     variable header {}
@@ -209,10 +218,11 @@ proc ::powerbench::write_deck {name template values} {
 # start time.
 proc ::powerbench::start_run {name folder} {
     variable time_limit
+    variable priority
     set here [pwd]
     cd $folder
     try {
-        set channel [open |[list timeout --kill-after=30 $time_limit ngspice -b $name.sp 2>@1] r]
+        set channel [open |[list timeout --kill-after=30 $time_limit {*}$priority ngspice -b $name.sp 2>@1] r]
     } on error {message} {
         error "power: could not run ngspice on $name.sp: $message"
     } finally {

@@ -44,15 +44,27 @@ namespace eval ::hodmodel {
     # and the lowest frequency for each nA of tail reference that a run is
     # made long enough for: 0.8 and 0.5 times the ring benches' lower limits
     # (ring8 0.02 MHz at 4 nA, ring2 0.5 MHz at 32 nA). The two halves of the
-    # timed periods must agree within ring_settle_pct. The largest step is
-    # about a two-hundredth of the shortest period: at 100 ns the eight-stage
-    # ring's periods at 15 nA scattered by 1%. The eight-stage ring waits
-    # 150 us: after 60 us its frequency at ss_1v62, 35 degC and 4.1 nA still
-    # moved 0.115% between the halves.
+    # timed periods must agree within ring_settle_pct. The eight-stage ring
+    # waits 150 us: after 60 us its frequency at ss_1v62, 35 degC and 4.1 nA
+    # still moved 0.115% between the halves.
+    #
+    # The largest step is step_ns, about a two-hundredth of the shortest
+    # period: at 100 ns the eight-stage ring's periods at 15 nA scattered by
+    # 1%. A step scaled with the period does not serve: at 3.2 nA and 17.5
+    # or 0 degC a 196 ns step (a 400th of the floor period) read the
+    # frequency 0.6% to 2% high against 40 ns, where 40 and 20 ns agree
+    # within 0.02%.
+    #
+    # A point runs until its ring has given cycles + 2 edges after the
+    # settling time, looked at first where they would come at look_factor
+    # times the floor frequency and then every look_share of a floor
+    # period, and at most for cycles + 3 floor periods.
     variable ring_setup {
         hod_ring8 {cycles 8 settle_us 150 floor_mhz_per_na 0.004 on_us 5 step_ns 40}
         hod_ring2 {cycles 10 settle_us 10 floor_mhz_per_na 0.0078 on_us 2 step_ns 5}
     }
+    variable look_factor 2.0
+    variable look_share 0.25
 
     # At the lowest currents the two halves of four periods each differ by
     # about one 40 ns step (0.11% of a 60 us period at ff_1v98, 0 degC,
@@ -347,30 +359,51 @@ proc ::hodmodel::ring_loads {core ring} {
 
 # Control lines for the ring points
 
-# Each point runs long enough for the settling time and cycles + 3 periods
-# at the floor frequency, and writes its table as ring_<index>.txt in the
-# deck's folder.
+# Each point runs until its ring has given the edges that ::hodring times,
+# or for at most the settling time and cycles + 3 periods at the floor
+# frequency, and writes its table as ring_<index>.txt in the deck's folder.
+# Ring edges are rising zero crossings of op - on, as ::hodring counts them;
+# the deck counts those after the settling time each time it looks.
 proc ::hodmodel::ring_points {folder ring points} {
-    variable ring_setup
-    set setup [dict get $ring_setup $ring]
-    set periods [expr {[dict get $setup cycles] + 3}]
-    set on_us [dict get $setup on_us]
-    set settle_us [dict get $setup settle_us]
     set text {}
     foreach point $points {
         dict with point {}
-        set floor_mhz [expr {[dict get $setup floor_mhz_per_na] * $current_na}]
-        set stop_us [expr {$on_us + $settle_us + $periods / $floor_mhz}]
-        set step_ns [dict get $setup step_ns]
+        set plan [ring_plan $ring $current_na]
+        set count_lines [string map [list @SETTLED@ [format %.6g [dict get $plan settled_us]]] {
+let ring_d = v(op) - v(on)
+let ring_n = length(ring_d)
+let ring_before = ring_d[0,ring_n-2]
+let ring_after = ring_d[1,ring_n-1]
+let ring_t = time[1,ring_n-1]
+let ring_up = (ring_before lt 0) * (ring_after ge 0) * (ring_t gt @SETTLED@e-6)
+let ring_edges = mean(ring_up) * length(ring_up)}]
         append text [string map [list @INDEX@ $index @T@ $temp \
             @I@ [format %.6g [expr {$current_na * 1e-9}]] \
-            @STOP@ [format %.6g $stop_us] @STEP@ $step_ns \
+            @STOP@ [format %.6g [dict get $plan stop_us]] \
+            @FIRST@ [format %.6g [dict get $plan first_us]] \
+            @LOOK@ [format %.6g [dict get $plan look_us]] \
+            @STEP@ [format %.6g [dict get $plan step_ns]] \
+            @NEEDED@ [dict get $plan edges] @COUNT@ $count_lines \
             @TABLE@ [file join $folder ring_$index.txt]] {
 * point @INDEX@ at @T@ degC
 alterparam ibias = @I@
 reset
 set temp = @T@
+delete all
+let ring_until = @FIRST@e-6
+stop when time > $&ring_until
 tran @STEP@n @STOP@u 0 @STEP@n
+@COUNT@
+while ring_edges < @NEEDED@
+  if ring_until >= @STOP@e-6
+    break
+  end
+  let ring_until = ring_until + @LOOK@e-6
+  delete all
+  stop when time > $&ring_until
+  resume
+  @COUNT@
+end
 let en = v(en)
 let op = v(op)
 let on = v(on)
@@ -379,6 +412,35 @@ wrdata @TABLE@ en op on clk
 }]
     }
     return $text
+}
+
+# Plan one ring point
+
+# The step, the edges to wait for after the settling time, when to look
+# first and how often after, and the longest run, all in us or ns, for a
+# ring at a tail reference of current_na.
+proc ::hodmodel::ring_plan {ring current_na} {
+    variable ring_setup
+    variable look_factor
+    variable look_share
+    if {![dict exists $ring_setup $ring]} {
+        error "hodmodel: no ring timing listed for $ring"
+    }
+    if {![string is double -strict $current_na] || $current_na <= 0} {
+        error "hodmodel: ring tail reference '$current_na' nA is not positive"
+    }
+    set setup [dict get $ring_setup $ring]
+    set cycles [dict get $setup cycles]
+    set on_us [dict get $setup on_us]
+    set settle_us [dict get $setup settle_us]
+    set floor_period_us [expr {1.0 / ([dict get $setup floor_mhz_per_na] * $current_na)}]
+    set step_ns [dict get $setup step_ns]
+    set edges [expr {$cycles + 2}]
+    set settled_us [expr {$on_us + $settle_us}]
+    set stop_us [expr {$settled_us + ($cycles + 3) * $floor_period_us}]
+    set first_us [expr {min($stop_us, $settled_us + $edges * $floor_period_us / $look_factor)}]
+    return [dict create step_ns $step_ns edges $edges settled_us $settled_us \
+        first_us $first_us look_us [expr {$look_share * $floor_period_us}] stop_us $stop_us]
 }
 
 # Time one ring table
@@ -695,10 +757,52 @@ proc ::hodmodel::deal {items count} {
     return $hands
 }
 
+# Deal items into count hands of about equal cost
+
+# The costliest first, each into the hand that costs least so far (the
+# first such hand on a tie); each hand keeps the items' own order.
+proc ::hodmodel::deal_balanced {items costs count} {
+    if {[llength $items] != [llength $costs]} {
+        error "hodmodel: [llength $items] items to deal but [llength $costs] costs"
+    }
+    if {![string is integer -strict $count] || $count < 1} {
+        error "hodmodel: cannot deal into '$count' hands"
+    }
+    set order {}
+    foreach cost $costs {
+        if {![string is double -strict $cost] || $cost < 0} {
+            error "hodmodel: item cost '$cost' is not a number of at least 0"
+        }
+    }
+    for {set index 0} {$index < [llength $items]} {incr index} {
+        lappend order [list $index [lindex $costs $index]]
+    }
+    set order [lsort -real -decreasing -index 1 $order]
+    set totals [lrepeat $count 0.0]
+    set members [lrepeat $count {}]
+    foreach entry $order {
+        lassign $entry index cost
+        set least 0
+        for {set hand 1} {$hand < $count} {incr hand} {
+            if {[lindex $totals $hand] < [lindex $totals $least]} {
+                set least $hand
+            }
+        }
+        lset totals $least [expr {[lindex $totals $least] + $cost}]
+        lset members $least [concat [lindex $members $least] [list $index]]
+    }
+    set hands {}
+    foreach hand $members {
+        lappend hands [lmap index [lsort -integer $hand] {lindex $items $index}]
+    }
+    return $hands
+}
+
 # Run the block simulations at this corner and fit the model. Returns a dict
 # with the parameters (params, in the model's names) and the fitted figures
-# (figures).
-proc ::hodmodel::parameter_runs {} {
+# (figures). With part generator, only the generator's block runs and its
+# fit: the parameters and figures of the generator and the mirrors.
+proc ::hodmodel::parameter_runs {{part all}} {
     variable root
     variable dir
     variable vdd
@@ -714,6 +818,9 @@ proc ::hodmodel::parameter_runs {} {
     variable ring_margin
     variable ring_setup
 
+    if {$part ni {all generator}} {
+        error "hodmodel: no block runs for the part '$part'"
+    }
     set began [clock milliseconds]
     set header [file normalize $::trimsearch::header]
     set netlist [file normalize $::trimsearch::netlist]
@@ -794,6 +901,32 @@ proc ::hodmodel::parameter_runs {} {
     set checks [point_misfits $params $check_points]
     set fitted [point_misfits $params $points]
 
+    # Collect the generator's figures
+    set reference [model_currents $params $temp_ref_c $word_nominal]
+    set misfits [dict get $nominal misfits]
+    set figures [dict create \
+        gen_rho_ref [format %.5f [dict get $reference rho]] \
+        gen_i1_ref_na [format %.4f [dict get $reference i1_na]] \
+        gen_i2_ref_na [format %.4f [dict get $reference i2_na]] \
+        mirror_slow_ratio [format %.5f [dict get $params mirror_slow_ratio]] \
+        mirror_fast_ratio [format %.5f [dict get $params mirror_fast_ratio]] \
+        slow_tail_ref_na [format %.4f [dict get $reference mirror1_na]] \
+        fast_tail_ref_na [format %.4f [dict get $reference mirror2_na]] \
+        nominal_ratio_misfit_pct [format %.4f [dict get $misfits ratio]] \
+        nominal_current_misfit_pct [format %.4f [dict get $misfits current]] \
+        nominal_mirror_slow_misfit_pct [format %.4f [dict get $misfits slow]] \
+        nominal_mirror_fast_misfit_pct [format %.4f [dict get $misfits fast]] \
+        ratio_misfit_pct [format %.4f [dict get $fitted rho]] \
+        mirror_slow_misfit_pct [format %.4f [dict get $fitted mirror1_na]] \
+        mirror_fast_misfit_pct [format %.4f [dict get $fitted mirror2_na]] \
+        check_ratio_misfit_pct [format %.4f [dict get $checks rho]] \
+        check_mirror_slow_misfit_pct [format %.4f [dict get $checks mirror1_na]] \
+        check_mirror_fast_misfit_pct [format %.4f [dict get $checks mirror2_na]]]
+    if {$part eq "generator"} {
+        dict set figures parameter_runs_s [format %.0f [expr {([clock milliseconds] - $began) / 1000.0}]]
+        return [dict create params $params figures $figures]
+    }
+
     # Spread the ring points over the tail references that occur
     set ring_points [dict create]
     foreach {ring key side} {hod_ring8 mirror1_na slow hod_ring2 mirror2_na fast} {
@@ -814,11 +947,18 @@ proc ::hodmodel::parameter_runs {} {
 
     # Write the ring decks
     # The eight-stage ring takes most of the time, so its points are dealt
-    # among jobs - 1 decks beside the two-stage ring's one.
+    # among jobs - 1 decks beside the two-stage ring's one, by the time
+    # steps that each point is planned to take, so that the decks end
+    # together.
     set ring_decks {}
     set groups {}
     set count 0
-    foreach hand [deal [dict get $ring_points hod_ring8] [expr {$jobs - 1}]] {
+    set slow_points [dict get $ring_points hod_ring8]
+    set costs [lmap point $slow_points {
+        set plan [ring_plan hod_ring8 [dict get $point current_na]]
+        expr {[dict get $plan first_us] * 1e3 / [dict get $plan step_ns]}
+    }]
+    foreach hand [deal_balanced $slow_points $costs [expr {$jobs - 1}]] {
         if {[llength $hand] > 0} {
             lappend groups ring8_[incr count] hod_ring8 $hand
         }
@@ -842,7 +982,6 @@ proc ::hodmodel::parameter_runs {} {
     run_decks $ring_decks
 
     # Fit the rings about the tail references at the reference point
-    set reference [model_currents $params $temp_ref_c $word_nominal]
     set measured [dict create hod_ring8 {} hod_ring2 {}]
     foreach {name ring list} $groups {
         dict lappend measured $ring {*}[read_ring_points [file join $dir $name] $ring $list $vdd]
@@ -862,30 +1001,12 @@ proc ::hodmodel::parameter_runs {} {
         }
     }
 
-    # Collect the fitted figures
-    set misfits [dict get $nominal misfits]
-    set figures [dict create \
-        gen_rho_ref [format %.5f [dict get $reference rho]] \
-        gen_i1_ref_na [format %.4f [dict get $reference i1_na]] \
-        gen_i2_ref_na [format %.4f [dict get $reference i2_na]] \
-        mirror_slow_ratio [format %.5f [dict get $params mirror_slow_ratio]] \
-        mirror_fast_ratio [format %.5f [dict get $params mirror_fast_ratio]] \
-        slow_tail_ref_na [format %.4f [dict get $reference mirror1_na]] \
-        fast_tail_ref_na [format %.4f [dict get $reference mirror2_na]] \
+    # Collect the rings' figures
+    set figures [dict merge $figures [dict create \
         slow_f_ref_mhz [format %.6f [dict get $ring_fits slow f_mhz]] \
         fast_f_ref_mhz [format %.6f [dict get $ring_fits fast f_mhz]] \
         slow_g [format %.4f [dict get $ring_fits slow g]] \
         fast_g [format %.4f [dict get $ring_fits fast g]] \
-        nominal_ratio_misfit_pct [format %.4f [dict get $misfits ratio]] \
-        nominal_current_misfit_pct [format %.4f [dict get $misfits current]] \
-        nominal_mirror_slow_misfit_pct [format %.4f [dict get $misfits slow]] \
-        nominal_mirror_fast_misfit_pct [format %.4f [dict get $misfits fast]] \
-        ratio_misfit_pct [format %.4f [dict get $fitted rho]] \
-        mirror_slow_misfit_pct [format %.4f [dict get $fitted mirror1_na]] \
-        mirror_fast_misfit_pct [format %.4f [dict get $fitted mirror2_na]] \
-        check_ratio_misfit_pct [format %.4f [dict get $checks rho]] \
-        check_mirror_slow_misfit_pct [format %.4f [dict get $checks mirror1_na]] \
-        check_mirror_fast_misfit_pct [format %.4f [dict get $checks mirror2_na]] \
         slow_misfit_pct [format %.4f [dict get $ring_fits slow misfit_pct]] \
         fast_misfit_pct [format %.4f [dict get $ring_fits fast misfit_pct]] \
         ring_drift_pct [format %.4f $drift] \
@@ -893,7 +1014,7 @@ proc ::hodmodel::parameter_runs {} {
         slow_tail_max_na [format %.4f [lindex [dict get $ring_range slow] 1]] \
         fast_tail_min_na [format %.4f [lindex [dict get $ring_range fast] 0]] \
         fast_tail_max_na [format %.4f [lindex [dict get $ring_range fast] 1]] \
-        parameter_runs_s [format %.0f [expr {([clock milliseconds] - $began) / 1000.0}]]]
+        parameter_runs_s [format %.0f [expr {([clock milliseconds] - $began) / 1000.0}]]]]
     return [dict create params $params figures $figures]
 }
 

@@ -252,6 +252,83 @@ test ring-currents-backwards "ring currents that run backwards fail" -body {
     ::hodmodel::ring_currents 9.0 4.0 3 1.1
 } -returnCodes error -match glob -result {*run backwards*}
 
+test ring-plan-known "a slow point keeps its step and stops after the floor's periods" -body {
+    set plan [::hodmodel::ring_plan hod_ring8 3.19]
+    # floor period 1 / (0.004 MHz/nA x 3.19 nA) = 78.37 us
+    list [near [dict get $plan step_ns] 40 1e-12] [dict get $plan edges] \
+        [near [dict get $plan settled_us] 155 1e-12] \
+        [near [dict get $plan stop_us] [expr {155 + 11 * 78.3699}] 1e-5] \
+        [near [dict get $plan first_us] [expr {155 + 10 * 78.3699 / 2.0}] 1e-5] \
+        [near [dict get $plan look_us] [expr {78.3699 / 4.0}] 1e-5]
+} -result {1 10 1 1 1 1}
+
+test ring-plan-fast "a fast ring's point looks first where its edges would come at twice the floor" -body {
+    set plan [::hodmodel::ring_plan hod_ring2 80.0]
+    # floor period 1 / (0.0078 MHz/nA x 80 nA) = 1.6026 us
+    list [near [dict get $plan step_ns] 5 1e-12] [dict get $plan edges] \
+        [near [dict get $plan first_us] [expr {12 + 12 * 1.60256 / 2.0}] 1e-5] \
+        [near [dict get $plan stop_us] [expr {12 + 13 * 1.60256}] 1e-5]
+} -result {1 12 1 1}
+
+test ring-plan-current "a tail reference of 0 nA fails" -body {
+    ::hodmodel::ring_plan hod_ring8 0
+} -returnCodes error -match glob -result {*not positive*}
+
+test ring-plan-ring "a ring with no timing fails" -body {
+    ::hodmodel::ring_plan hod_ring3 4.0
+} -returnCodes error -match glob -result {*no ring timing*}
+
+test deal-balanced-known "the costliest items spread over the hands, each in its own order" -body {
+    ::hodmodel::deal_balanced {a b c d} {1 5 2 4} 2
+} -result {{a b} {c d}}
+
+test deal-balanced-reversed "the items reversed land in the same hands" -body {
+    ::hodmodel::deal_balanced {d c b a} {4 2 5 1} 2
+} -result {{b a} {d c}}
+
+test deal-balanced-lengths "more costs than items fail" -body {
+    ::hodmodel::deal_balanced {a b} {1 2 3} 2
+} -returnCodes error -match glob -result {*2 items to deal but 3 costs*}
+
+test deal-balanced-garbled "a garbled cost fails" -body {
+    ::hodmodel::deal_balanced {a b} {1 x} 2
+} -returnCodes error -match glob -result {*item cost 'x'*}
+
+# Run a ring point's control lines on a made-up ring: op a 20 kHz sine, so
+# its rising crossings of on (0 V) come at 50, 100, ... us. Returns the
+# table's last time in us.
+proc ring_deck {name op_source} {
+    set folder [file join $::scratch $name]
+    file mkdir $folder
+    set saved $::hodmodel::look_share
+    set ::hodmodel::look_share 0.05
+    try {
+        set lines [::hodmodel::ring_points $folder hod_ring8 \
+            [list [dict create index 0 temp 27 current_na 3.19]]]
+    } finally {
+        set ::hodmodel::look_share $saved
+    }
+    set deck [file join $folder ring.sp]
+    set channel [open $deck w]
+    puts $channel "* made-up ring\n.param ibias=1n\nvop op 0 $op_source\nr1 op 0 1k\nvon on 0 0\nven en 0 pwl(0 0 5u 0 5.001u 1.8)\nvclk clk 0 0"
+    puts $channel ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n$lines\n.endc\n.end"
+    close $channel
+    exec ngspice -b $deck >& [file join $folder ring.log]
+    set table [::hodmeas::read_table [file join $folder ring_0.txt]]
+    return [expr {[lindex [dict get $table time] end] * 1e6}]
+}
+
+test ring-deck-rising "a point stops within one look after the tenth rising edge past 155 us" -body {
+    # rising edges at 200 ... 650 us; a falling-edge count would end past 675 us
+    set last [ring_deck rising "sin(0 0.5 20k)"]
+    expr {$last >= 650 && $last <= 650 + 0.05 * 78.37 + 0.5}
+} -result 1
+
+test ring-deck-dead "a ring that never runs goes on to the longest run" -body {
+    set last [ring_deck dead "dc 0.3"]
+    near $last [expr {155 + 11 * 78.3699}] 1e-4
+} -result 1
+
 # Write a ring table: op - on a sine of the given period after enable
 # (the second half of the run at period * stretch), clk high over the first
 # half of each period
@@ -344,6 +421,43 @@ test gen-read-fallback "a log whose operating point fell back to a transient one
 test gen-read-no-log "a missing log fails" -body {
     ::hodmodel::read_gen_points [file join $cases no_such_log.txt] {0 14}
 } -returnCodes error -match glob -result {*no readable log*}
+
+# ---- the generator's part alone ---------------------------------------------------
+
+proc with_generator_only {value script} {
+    set had [info exists ::env(SIGNOFF_GENERATOR_ONLY)]
+    if {$had} {
+        set saved $::env(SIGNOFF_GENERATOR_ONLY)
+    }
+    if {$value eq "unset"} {
+        unset -nocomplain ::env(SIGNOFF_GENERATOR_ONLY)
+    } else {
+        set ::env(SIGNOFF_GENERATOR_ONLY) $value
+    }
+    try {
+        uplevel 1 $script
+    } finally {
+        if {$had} {
+            set ::env(SIGNOFF_GENERATOR_ONLY) $saved
+        } else {
+            unset -nocomplain ::env(SIGNOFF_GENERATOR_ONLY)
+        }
+    }
+}
+
+test part-known "generator_only 1 asks for the generator alone, 0 or unset for the whole bench" -body {
+    list [with_generator_only 1 {::modelbench::generator_only}] \
+        [with_generator_only 0 {::modelbench::generator_only}] \
+        [with_generator_only unset {::modelbench::generator_only}]
+} -result {1 0 0}
+
+test part-garbled "a garbled generator_only fails" -body {
+    with_generator_only yes {::modelbench::generator_only}
+} -returnCodes error -match glob -result {*generator_only must be 0 or 1, not 'yes'*}
+
+test part-unknown "block runs of an unknown part fail before any run" -body {
+    ::hodmodel::parameter_runs rings
+} -returnCodes error -match glob -result {*no block runs for the part 'rings'*}
 
 # ---- netlist sources ------------------------------------------------------------------
 

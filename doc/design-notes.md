@@ -344,6 +344,40 @@ five generator decks took 13 s instead of 48 s (model, ss_1v62, both runs
 sharing the machine); the ring decks, about 100 s each, now set the time of
 the block runs.
 
+**The model's ring decks ran longer than their rings needed.** Symptom:
+the block runs of the model and agree benches took 4 to 7 minutes a corner
+in the last whole run, most of it the eight-stage ring's four decks, and one
+of them about twice as long as the others. Cause: each ring point ran for
+the settling time and eleven periods at the floor frequency (0.004 MHz a nA,
+about 0.6 of the ring's real one), and the points were dealt to the decks by
+tail current, so one deck held every lowest-current point. Fix: each point
+counts its ring's edges (rising zero crossings of op - on, as lib/hod_ring.tcl
+times them) where they would come at twice the floor frequency and every
+quarter of a floor period after, and stops once ten have come after the
+settling time (tests/tcl/model.test, ring-deck-*: a made-up 20 kHz ring stops
+within one look of its tenth rising edge); the points are dealt by their
+planned time steps, so that the decks end together. `signoff sim
+signoff/hodtherm.toml model --corner tt` with the agree bench sharing the
+machine: the ring decks took 65 to 76 s; slow_f_ref_mhz 0.046033 against
+0.046035, fast_f_ref_mhz 1.117777 both, error_max_c 1.1562 against 1.1172
+degC (code_0c_n256 7567 against 7566). A step scaled with the period was
+tried and dropped: at 3.2 nA a 196 ns step read the eight-stage ring's
+frequency 0.58% high against 40 ns (0.022716 against 0.022585 MHz at 0
+degC, 20 ns 0.022589), and 2% high at 5.4 nA and 17.5 degC.
+
+**ngspice's device bypass breaks a conversion.** `.option bypass=1` took a
+tt conversion at word 14 from 126 s to 101 s, but the code read 211 against
+203.9 from the same run's clocks (207 and 206.87 without it). Not used.
+
+**A slip in a mirror needs only the generator's block runs.** The model
+fault (the slow tail reference with a third of its fingers) moves the slow
+mirror's copy count, which the model takes from the generator's block runs
+alone. Row slow_mirror_copies reads it from the model bench with the
+parameter generator_only = 1, which runs those block runs and their fit and
+prints the generator's and mirrors' figures (26 s of block runs at tt), so
+the fault reruns that instead of the whole model bench (about 7 minutes in
+the last whole run's fault stage).
+
 **Conversions side by side.** span converts at 0 and 70 degC at once, and
 agree starts its three transistor conversions before the model's block runs
 and collects them after (lib/hod_parallel.tcl: each conversion in a tclsh and
