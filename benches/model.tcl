@@ -129,17 +129,18 @@ proc ::modelbench::trim_and_sweep {convert wide} {
 
 # Tell whether the run asks for the generator's part alone
 
-# The bench parameter generator_only (SIGNOFF_GENERATOR_ONLY): 1 for the
-# generator's block runs alone, 0 or unset for the whole bench.
+# The bench parameter generator_only (SIGNOFF_GENERATOR_ONLY, which signoff
+# writes as 1 or 1.0): 1 for the generator's block runs alone, 0 or unset
+# for the whole bench.
 proc ::modelbench::generator_only {} {
     if {![info exists ::env(SIGNOFF_GENERATOR_ONLY)]} {
         return 0
     }
     set value [string trim $::env(SIGNOFF_GENERATOR_ONLY)]
-    if {$value ni {0 1}} {
+    if {![string is double -strict $value] || ($value != 0 && $value != 1)} {
         error "model: generator_only must be 0 or 1, not '$value'"
     }
-    return $value
+    return [expr {$value == 1}]
 }
 
 proc ::modelbench::main {} {

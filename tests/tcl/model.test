@@ -447,9 +447,15 @@ proc with_generator_only {value script} {
 
 test part-known "generator_only 1 asks for the generator alone, 0 or unset for the whole bench" -body {
     list [with_generator_only 1 {::modelbench::generator_only}] \
+        [with_generator_only 1.0 {::modelbench::generator_only}] \
         [with_generator_only 0 {::modelbench::generator_only}] \
+        [with_generator_only 0.0 {::modelbench::generator_only}] \
         [with_generator_only unset {::modelbench::generator_only}]
-} -result {1 0 0}
+} -result {1 1 0 0 0}
+
+test part-other-number "a generator_only of 2 fails" -body {
+    with_generator_only 2 {::modelbench::generator_only}
+} -returnCodes error -match glob -result {*generator_only must be 0 or 1, not '2'*}
 
 test part-garbled "a garbled generator_only fails" -body {
     with_generator_only yes {::modelbench::generator_only}
