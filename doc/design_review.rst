@@ -177,9 +177,9 @@ not met are listed with their figures in signoff/pending, which CI prints.
        1.612 uW (1.274 and 0.338) at 10 ns, 0.83% apart, both runs
        counting within one code (make power-convergence); 1.638 uW on the
        last commit with the one-period warm-up (signoff sim, tt); idle 0.26 uW and ready-high 0.25 uW, met. The
-       whole sign-off run of 3d55500 gave no power figure: the bench took
-       longer than its 26-minute time-out there (now 60 minutes), an open
-       item until a whole run gives the figure.
+       whole sign-off run of af38ced (clean clone, 26 minutes on 8 cores)
+       gave 1.638 uW with both runs' codes within 0.17 counts of their
+       clocks, the bench taking 12.2 minutes, met.
    * - C5
      - Wider stacks hold about 3 pC, which I_T alone needs about 180 us to
        deliver; a word change then settles slowly.

@@ -56,13 +56,13 @@ run.
 
 | figure | value | limit | netlist, run |
 |---|---|---|---|
-| N=8 code at 27 degC against N T_slow/T_fast | 207 against 206.87 (0.13 counts), ready 311.5 us after start | 1 count | extracted, convert, tt, whole sign-off run of 3d55500 |
+| N=8 code at 27 degC against N T_slow/T_fast | 207 against 206.87 (0.13 counts), ready 313.5 us after start | 1 count | extracted, convert, tt, whole sign-off run of af38ced |
 | clock frequencies at 27 degC | f_fast 1.123 MHz, f_slow 43.5 kHz | f_fast under 1.3 MHz (plan) | extracted, convert, tt |
-| N=8 span, 0 to 70 degC | 114 (tt), 70 (ss_1v62), 190 (ff_1v98) counts | 40 (plan: 60) | extracted, span, whole sign-off run of 3d55500 |
+| N=8 span, 0 to 70 degC | 114 (tt), 70 (ss_1v62), 190 (ff_1v98) counts | 40 (plan: 60) | extracted, span, whole sign-off run of af38ced |
 | N=8 code at 0 degC at ff_1v98, times 32 | 389, so about 12,448 (an estimate of the N=256 code, not the model's code_fits row) | 14,000 | extracted, span, ff_1v98 |
-| trim search at 10 degC, N=8 code against the target 215 | 0 counts (tt), 1 count (ss_1v62); 41 counts at ff_1v98 (saturated at word 0, code 256), missed; 5 conversions in 2 rounds at tt, 3 at ff_1v98 | 8 counts | extracted, trimsearch, whole sign-off run of 3d55500 and `signoff sim ... trimsearch --corner ff_1v98` |
-| N=8 code after a word change from 31 to 0 and the procedure's 250 us, against a fresh start, 10 degC | 0 counts at every corner | 1 count | extracted, trimsearch (its settle case), whole sign-off run of 3d55500 |
-| conversion power, 27 degC, 1.8 V | 1.638 uW (core 1.285, logic 0.353), codes within 0.17 counts of their clocks (`signoff sim signoff/hodtherm.toml power --corner tt` on the last commit, 12 minutes alone); before the one-period warm-up 1.625 uW at the committed 20 ns step and 1.612 uW at 10 ns, 0.83% apart (make power-convergence, doc/power-convergence.md); the whole sign-off run of 3d55500 gave no power figure, its bench stopped at a 26-minute time-out (now 60) | 10 uW | extracted core and logic on the kit's cell transistors in parts (benches/power.tcl), tt, runs of the power bench before the one-period warm-up (doc/power-convergence.md) |
+| trim search at 10 degC, N=8 code against the target 215 | 0 counts (tt), 1 count (ss_1v62); 41 counts at ff_1v98 (saturated at word 0, code 256), missed; 5 conversions in 2 rounds at tt and at ss_1v62, 3 at ff_1v98 | 8 counts | extracted, trimsearch, whole sign-off run of af38ced and `signoff sim ... trimsearch --corner ff_1v98` |
+| N=8 code after a word change from 31 to 0 and the procedure's 250 us, against a fresh start, 10 degC | 0 counts at every corner | 1 count | extracted, trimsearch (its settle case), whole sign-off run of af38ced |
+| conversion power, 27 degC, 1.8 V | 1.638 uW (core 1.285, logic 0.353), codes within 0.17 counts of their clocks (whole sign-off run of af38ced, the bench 12.2 minutes); before the one-period warm-up 1.625 uW at the committed 20 ns step and 1.612 uW at 10 ns, 0.83% apart (make power-convergence, doc/power-convergence.md) | 10 uW | extracted core and logic on the kit's cell transistors in parts (benches/power.tcl), tt, whole sign-off run of af38ced; the step comparison from runs of the power bench before the one-period warm-up (doc/power-convergence.md) |
 | idle and ready-high power | 0.26 uW and 0.25 uW | 10 uW | extracted, power, tt, the same runs |
 | sigma of I2/I1, 30 seeds, 27 degC | 0.86% at each corner | 3% | extracted, gen |
 | x at 35 degC | 2.53 (tt), 2.11 (ss_1v62), 2.99 (ff_1v98) | 3.3 | extracted, gen |
@@ -72,14 +72,14 @@ run.
 | largest trim step, 0 and 70 degC | 3.54% (ff_1v98, 0 degC) | 4% | extracted, trim |
 | off trim units' leakage, word 0 or 31, ff_1v98, 70 degC | 0.083% of the branch | 0.5% | extracted, trim |
 | smallest step across the carries 7/8, 15/16 and 23/24, 30 seeds, 10 degC | 0.62% (tt) | above 0% | extracted, trim_carries, tt |
-| period ratio move, 1.62 to 1.98 V, 27 degC, each supply from its operating point | 0.94% (tt), 1.48% (ss_1v62, missed), 0.70% (ff_1v98) | 1.2% | extracted, supply, whole sign-off run of 3d55500 |
+| period ratio move, 1.62 to 1.98 V, 27 degC, each supply from its operating point | 0.94% (tt), 1.48% (ss_1v62, missed), 0.70% (ff_1v98) | 1.2% | extracted, supply, whole sign-off run of af38ced |
 | start-up error at 100 us, 0 and 70 degC | up to 73% (I1, ss_1v62, 0 degC), missed; 0.99% or less on the schematic | 1% | extracted, startup |
 | I1 of the live operating point | 1.25 nA or more | 0.3 nA | extracted, startup |
-| error after the two-point trim, N=256, 0 to 70 degC | 1.12 degC (tt), 0.57 degC (ss_1v62), 1.52 degC (ff_1v98) | 2.0 degC (stretch 1.0) | model, model, whole sign-off run of 3d55500 |
-| N=256 code at 0 degC after trim | 7,566 (tt), 7,441 (ss_1v62), 9,159 (ff_1v98) | 16,383 | model, model, whole sign-off run of 3d55500 |
-| model's N=8 code against the transistors, 0/35/70 degC | 0.38% (tt), 0.90% (ss_1v62), 0.77% (ff_1v98) | 2% | model against extracted, agree, whole sign-off run of 3d55500 |
+| error after the two-point trim, N=256, 0 to 70 degC | 1.16 degC (tt), 0.53 degC (ss_1v62), 1.52 degC (ff_1v98) | 2.0 degC (stretch 1.0) | model, model, whole sign-off run of af38ced |
+| N=256 code at 0 degC after trim | 7,567 (tt), 7,441 (ss_1v62), 9,160 (ff_1v98) | 16,383 | model, model, whole sign-off run of af38ced |
+| model's N=8 code against the transistors, 0/35/70 degC | 0.38% (tt), 0.90% (ss_1v62), 0.77% (ff_1v98) | 2% | model against extracted, agree, whole sign-off run of af38ced |
 | logic bench around the model, Icarus and Verilator | 0 failures of 277 checks in each simulator, 18 more in the overflow case; 0 unknown outputs after reset (212 checks) | 0 | model (tt parameters), logic |
-| control logic through the kit's OpenROAD flow | 0 violations; worst setup slack 7.63 ns (slow), worst hold slack 0.15 ns (fast), 5% derate | 0, at least 0 ns | routed layout with the flow's extracted parasitics, flow, whole sign-off run of 3d55500 |
+| control logic through the kit's OpenROAD flow | 0 violations; worst setup slack 7.63 ns (slow), worst hold slack 0.15 ns (fast), 5% derate | 0, at least 0 ns | routed layout with the flow's extracted parasitics, flow, whole sign-off run of af38ced |
 | calibration's fixed point against the exact line | at most 0.0037 degC (bound 0.0042 degC) | | tests/tcl/calibration.test, a known curve |
 | drawn blocks alone | hod_gen I2/I1 6.846 at word 14 (schematic 6.830); ring and array rows in their configurations | | extracted, signoff run signoff/hod_*.toml |
 
@@ -113,26 +113,22 @@ Run one conversion at typical (N=8, 27 °C, nominal trim word):
 
 Run the tests (the project's own tests, then `signoff run` on every
 configuration in signoff/, one for each drawn block and the macro's, each
-with five bench runs at once). From a clean clone of 3d55500, `.ci/run`
-took 46 minutes on 8 cores of this machine, while another power bench run
-(two ngspice processes) shared it: over the 30 it aims at. Tests and build 3
-minutes, the drawn blocks' configurations 1, the macro's rows 35 and its
-three planted faults 7 (all caught). Its five longest bench runs, from their
-folders' file times (minutes):
+with five bench runs at once). From a clean clone of af38ced, `.ci/run`
+took 26 minutes (1567 s) on 8 cores of this machine, with nothing else
+running: tests, build and the drawn blocks' configurations 2.5 minutes, the
+macro's rows 22.3 (1338 s) and its three planted faults 1.4 (82 s,
+all caught; the fourth planted fault, in hod_trim's own configuration, was
+caught too). It ended SIGNOFF OPEN on the seven rows of signoff/pending and
+no other. No bench run at one corner took over 15 minutes; its five longest,
+from their folders' file times (minutes):
 
 | bench | corner | minutes | started at minute |
 |---|---|---|---|
-| power | tt | 29.8, stopped at its 26-minute time-out, so it gave no power figure and the run ended SIGNOFF FAIL on the power rows; the time-out is now 60 minutes | 3.3 |
-| trimsearch | ff_1v98 | 16.0 | 3.3 |
-| agree | tt | 15.3 | 3.3 |
-| trimsearch | tt | 13.9 | 3.3 |
-| trimsearch | ss_1v62 | 11.9 | 3.3 |
-
-The power bench's logic run on the kit's cell transistors takes 10 to 14
-minutes alone, and the trim search at ff_1v98 and agree at tt each passed 15
-minutes with the machine shared, so neither the 30 minutes nor 15 minutes a
-bench run is met yet; the time-out change and the power bench's last
-change (its replayed edges cut finer) have had no whole run.
+| power | tt | 12.2 | 2.5 |
+| trimsearch | ff_1v98 | 10.8 | 2.5 |
+| agree | tt | 9.1 | 2.5 |
+| trimsearch | tt | 8.6 | 2.5 |
+| supply | tt | 7.3 | 11.6 |
 
     make test
 

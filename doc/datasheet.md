@@ -95,7 +95,7 @@ After the trim word changes on a powered macro, wait 250 µs before you start
 the next conversion, so that the generator's stacks settle. A conversion
 started 250 µs after a change from word 31 to word 0 read within 0 counts of
 a fresh start at word 0 at every corner (10 °C, extracted, the trimsearch
-bench's settle case, whole sign-off run of 3d55500). The production procedure
+bench's settle case, whole sign-off run of af38ced). The production procedure
 waits the same time.
 
 ## Electrical characteristics

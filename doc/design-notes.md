@@ -460,7 +460,22 @@ largest step, each corner a breakpoint.
 29 points for each of 892 clock edges); it starts part way through the analog
 run and runs beside it. In the whole sign-off run of 3d55500 the bench took
 30 minutes and passed its 26-minute time-out, so that run gave no power
-figure; the time-out is now 60 minutes. Open.
+figure; the time-out is now 60 minutes. Fix: the bench's runs start at the
+highest priority (nice -15) and its rows come first in the lock, so the bench
+starts in the first minutes and its logic run no longer shares a core with
+the model's or the trim search's conversions. In the whole sign-off run of
+af38ced (clean clone, 8 cores, 26 minutes in all) the power bench took 12.2
+minutes and gave 1.638 uW with the codes of both runs within 0.17 counts of
+their clocks.
+
+**CI in 26 minutes.** With the changes above, `.ci/run` from a clean clone
+of af38ced took 1567 s on 8 cores with nothing else running: the macro's
+rows 1338 s, its three planted faults 82 s (all caught; the mirror fault's
+model run at tt alone took 0.2 minutes), hod_trim's fault caught too. Every
+bench run started within the first 23 minutes; the longest were power (tt)
+12.2, trimsearch (ff_1v98) 10.8, agree (tt) 9.1, trimsearch (tt) 8.6 and
+supply (tt) 7.3 minutes, from their folders' file times. The run ended
+SIGNOFF OPEN on the seven rows of signoff/pending, the same rows as before.
 
 ## Rings and restorers
 
