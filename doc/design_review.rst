@@ -172,11 +172,10 @@ not met are listed with their figures in signoff/pending, which CI prints.
        code that its own clocks give (row power_code); make
        power-convergence runs the committed step and half of it; make
        power-full keeps the whole conversion in one deck.
-     - power bench, tt, extracted core, runs before the one-period warm-up:
-       1.625 uW (core 1.281, logic 0.345) at the committed 20 ns step and
-       1.612 uW (1.274 and 0.338) at 10 ns, 0.83% apart, both runs
-       counting within one code (make power-convergence); 1.638 uW on the
-       last commit with the one-period warm-up (signoff sim, tt); idle 0.26 uW and ready-high 0.25 uW, met. The
+     - power bench, tt, extracted core (make power-convergence on
+       af38ced): 1.638 uW (core 1.285, logic 0.353) at the committed 20 ns
+       step and 1.625 uW (1.278 and 0.346) at 10 ns, 0.82% apart, both runs
+       counting within one code; idle 0.26 uW and ready-high 0.25 uW, met. The
        whole sign-off run of af38ced (clean clone, 26 minutes on 8 cores)
        gave 1.638 uW with both runs' codes within 0.17 counts of their
        clocks, the bench taking 12.2 minutes, met.

@@ -62,7 +62,7 @@ run.
 | N=8 code at 0 degC at ff_1v98, times 32 | 389, so about 12,448 (an estimate of the N=256 code, not the model's code_fits row) | 14,000 | extracted, span, ff_1v98 |
 | trim search at 10 degC, N=8 code against the target 215 | 0 counts (tt), 1 count (ss_1v62); 41 counts at ff_1v98 (saturated at word 0, code 256), missed; 5 conversions in 2 rounds at tt and at ss_1v62, 3 at ff_1v98 | 8 counts | extracted, trimsearch, whole sign-off run of af38ced and `signoff sim ... trimsearch --corner ff_1v98` |
 | N=8 code after a word change from 31 to 0 and the procedure's 250 us, against a fresh start, 10 degC | 0 counts at every corner | 1 count | extracted, trimsearch (its settle case), whole sign-off run of af38ced |
-| conversion power, 27 degC, 1.8 V | 1.638 uW (core 1.285, logic 0.353), codes within 0.17 counts of their clocks (whole sign-off run of af38ced, the bench 12.2 minutes); before the one-period warm-up 1.625 uW at the committed 20 ns step and 1.612 uW at 10 ns, 0.83% apart (make power-convergence, doc/power-convergence.md) | 10 uW | extracted core and logic on the kit's cell transistors in parts (benches/power.tcl), tt, whole sign-off run of af38ced; the step comparison from runs of the power bench before the one-period warm-up (doc/power-convergence.md) |
+| conversion power, 27 degC, 1.8 V | 1.638 uW (core 1.285, logic 0.353), codes within 0.17 counts of their clocks (whole sign-off run of af38ced, the bench 12.2 minutes); at the committed 20 ns step 1.638 uW and at 10 ns 1.625 uW, 0.82% apart, both runs counting within one count (make power-convergence on af38ced, doc/power-convergence.md) | 10 uW | extracted core and logic on the kit's cell transistors in parts (benches/power.tcl), tt, whole sign-off run of af38ced and make power-convergence |
 | idle and ready-high power | 0.26 uW and 0.25 uW | 10 uW | extracted, power, tt, the same runs |
 | sigma of I2/I1, 30 seeds, 27 degC | 0.86% at each corner | 3% | extracted, gen |
 | x at 35 degC | 2.53 (tt), 2.11 (ss_1v62), 2.99 (ff_1v98) | 3.3 | extracted, gen |

@@ -120,7 +120,7 @@ are the least, the tt and the largest of the three corners' figures.
 | I1 and I2 within 1% of final after a 10 µs ramp | | | 73% left at 100 µs (ss_1v62, 0 °C, limit missed) | | extracted, startup |
 | idle power, start low | | 0.26 | | µW | extracted core from its conversion run plus the logic's static power on kit cell transistors, power, tt |
 | power with ready high, rings stopped | | 0.25 | | µW | extracted, power, tt |
-| power during a conversion, N=8 | | 1.64 | | µW | extracted core (1.285 µW) plus the logic's energy per conversion on kit cell transistors (0.353 µW), power, tt, 20 ns largest step (signoff sim, last commit); before the one-period warm-up 1.625 µW at 20 ns and 1.612 µW at 10 ns, 0.83% apart (doc/power-convergence.md) |
+| power during a conversion, N=8 | | 1.64 | | µW | extracted core (1.285 µW) plus the logic's energy per conversion on kit cell transistors (0.353 µW), power, tt, 20 ns largest step (whole sign-off run of af38ced); 1.638 µW at 20 ns and 1.625 µW at 10 ns, 0.82% apart (make power-convergence on af38ced, doc/power-convergence.md) |
 | settle time after a trim-word change | | 250 | | µs | trim/hod_trim.tcl; extracted, trimsearch (settle case) |
 
 Figures at ss_1v62 are at 0 °C and those at ff_1v98 at 70 °C unless the row

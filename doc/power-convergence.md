@@ -18,15 +18,15 @@ conversions are judged against N x T_slow/T_fast of their own clocks.
 
 | largest step (ns) | total (uW) | analog (uW) | logic (uW) | logic static (uW) | logic energy (pJ) | idle (uW) | ready high (uW) | code, analog run (error) | code, logic run (error) | f_fast (MHz) | f_slow (kHz) | fast edges, analog / logic | run times: analog, edges, logic (s) | bench time (s) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 20 | 1.6254 | 1.2809 | 0.3445 | 0.00438 | 129.164 | 0.2618 | 0.2545 | 208 (0.155) | 208 (0.096) | 1.1308 | 43.4589 | 429 / 429 | 154, 14, 622 | 727 |
-| 10 | 1.6121 | 1.2737 | 0.3383 | 0.00447 | 126.810 | 0.2619 | 0.2546 | 207 (0.141) | 207 (0.207) | 1.1235 | 43.4517 | 427 / 427 | 244, 15, 864 | 1014 |
+| 20 | 1.6379 | 1.2848 | 0.3531 | 0.00451 | 108.285 | 0.2619 | 0.2544 | 208 (0.167) | 208 (0.096) | 1.1308 | 43.4574 | 351 / 351 | 88, 10, 463 | 537 |
+| 10 | 1.6245 | 1.2780 | 0.3464 | 0.00460 | 106.217 | 0.2620 | 0.2545 | 207 (0.139) | 207 (0.207) | 1.1236 | 43.4528 | 349 / 349 | 165, 15, 607 | 730 |
 
 Runs, in the table's order:
 
 - `signoff sim signoff/hodtherm.toml power --corner tt --out build/power_convergence/committed`
 - `signoff sim signoff/hodtherm.toml power --corner tt --out build/power_convergence/half --at max_step=1e-08`
 
-Settled: halving the largest step from 20 to 10 ns moved total power by 0.83% and logic power by 1.83%, under the 5% limit, and both runs counted within one count.
+Settled: halving the largest step from 20 to 10 ns moved total power by 0.82% and logic power by 1.93%, under the 5% limit, and both runs counted within one count.
 
 ## The whole conversion in one deck
 
