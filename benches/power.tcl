@@ -469,27 +469,33 @@ proc ::powerbench::window_points {times values from to} {
     return [::hodpower::thin $points $ring_tolerance]
 }
 
+# Judge a run's conversion and read its table
+
+# The conversion against its own clocks, and the run's table, which must hold
+# the column charge (the supply's charge) and both clocks. Returns the result
+# dict begun with the judgement, the ready time and the table.
+proc ::powerbench::judged_table {conversion start path charge} {
+    variable vdd
+    variable n
+    variable warmup
+    set judged [::hodconv::judge $conversion $n $start $warmup $vdd]
+    set table [::hodmeas::read_table $path]
+    foreach name [list $charge clk_fast clk_slow] {
+        if {![dict exists $table $name]} {
+            error "power: column $name is missing from $path"
+        }
+    }
+    return [list [dict create judged $judged] [dict get $judged ready_time] $table]
+}
+
 # Measure the analog run's tables
 
 proc ::powerbench::analog_figures {conversion path partial} {
     variable vdd
     variable start_analog
-    variable n
-    variable warmup
     variable idle_window
     variable ready_window
-    set result [dict create]
-
-    # The conversion against its own clocks
-    set judged [::hodconv::judge $conversion $n $start_analog $warmup $vdd]
-    set ready [dict get $judged ready_time]
-    dict set result judged $judged
-    set table [::hodmeas::read_table $path]
-    foreach name {core_charge clk_fast clk_slow} {
-        if {![dict exists $table $name]} {
-            error "power: column $name is missing from $path"
-        }
-    }
+    lassign [judged_table $conversion $start_analog $path core_charge] result ready table
     set times [dict get $table time]
     set charge [dict get $table core_charge]
 
@@ -620,21 +626,8 @@ proc ::powerbench::logic_figures {conversion path} {
     variable start_logic
     variable static_window
     variable ready_hold
-    variable n
-    variable warmup
-    set result [dict create]
-
-    # The conversion against its own clocks
-    set judged [::hodconv::judge $conversion $n $start_logic $warmup $vdd]
-    set ready [dict get $judged ready_time]
-    dict set result judged $judged
-    set table [::hodmeas::read_table $path]
+    lassign [judged_table $conversion $start_logic $path charge] result ready table
     set times [dict get $table time]
-    foreach name {charge clk_fast clk_slow} {
-        if {![dict exists $table $name]} {
-            error "power: column $name is missing from $path"
-        }
-    }
     set charge [dict get $table charge]
 
     # Static power before start, energy from start to ready, and the

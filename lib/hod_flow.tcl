@@ -17,13 +17,7 @@ namespace eval ::hodflow {
 }
 
 proc ::hodflow::read_text {path} {
-    if {![file isfile $path] || ![file readable $path]} {
-        error "hodflow: cannot read $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
+    return [::hodmeas::read_text $path report hodflow]
 }
 
 # Read one corner's timing report

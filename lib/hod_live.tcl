@@ -60,13 +60,7 @@ proc ::hodlive::op_fallback {text} {
 
 # article is 'the' for a run with one operating point, 'an' for several.
 proc ::hodlive::refuse_fallback {log article} {
-    if {![file isfile $log] || ![file readable $log]} {
-        error "hodlive: no readable log '$log'"
-    }
-    set channel [open $log r]
-    set text [read $channel]
-    close $channel
-    set line [op_fallback $text]
+    set line [op_fallback [::hodmeas::read_text $log log hodlive]]
     if {$line ne ""} {
         error "hodlive: $article operating point fell back to a transient one ('$line'), see $log"
     }

@@ -1,7 +1,7 @@
 # Hodtherm bench measurements
 
 namespace eval ::hodmeas {
-    namespace export read_table crossings periods mean_period count_edges \
+    namespace export read_text read_table crossings periods mean_period count_edges \
         read_bus fit_x worst_abs worst_max worst_min error_pct
 
     variable kelvin_offset 273.15
@@ -67,6 +67,20 @@ proc ::hodmeas::signal {times values {what values}} {
     return [list $times $values]
 }
 
+# Read a whole file
+
+# who and what name the reader and the file's kind in the error, as in
+# "hodprobe: no readable netlist 'path'".
+proc ::hodmeas::read_text {path what who} {
+    if {![file isfile $path] || ![file readable $path]} {
+        error "$who: no readable $what '$path'"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
 # Read a wrdata table
 
 # The file must come from wrdata with wr_singlescale and wr_vecnames set: one
@@ -74,12 +88,7 @@ proc ::hodmeas::signal {times values {what values}} {
 # column repeats, which is caught as a repeated name.
 proc ::hodmeas::read_table {path} {
     variable number_pattern
-    if {![file isfile $path] || ![file readable $path]} {
-        error "hodmeas: no readable table '$path'"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [read_text $path table hodmeas]
 
     set lines {}
     foreach line [split $text \n] {

@@ -8,6 +8,7 @@
 
 source [file join [file dirname [info script]] hod_meas.tcl]
 source [file join [file dirname [info script]] hod_log.tcl]
+source [file join [file dirname [info script]] hod_probe.tcl]
 
 namespace eval ::hodpower {
     namespace export integral real_rate levels transitions edge_list \
@@ -399,58 +400,27 @@ proc ::hodpower::pwl_source {name plus minus points} {
 # input (that gate net) and subckt, a subcircuit NAME SUPPLIES... IN OUT with
 # those devices, nets renamed to its ports.
 proc ::hodpower::output_stage {netlist cell out supplies name} {
-    if {![file isfile $netlist] || ![file readable $netlist]} {
-        error "hodpower: no readable netlist '$netlist'"
-    }
-    set channel [open $netlist r]
-    set text [read $channel]
-    close $channel
-    regsub -all {\n\+} $text { } text
-    set cell [string tolower $cell]
     set out [string tolower $out]
     set supplies [lmap supply $supplies {string tolower $supply}]
-    set inside 0
-    set found 0
+    set body [::hodprobe::subckt_body $netlist $cell hodpower]
+    foreach port [concat $supplies [list $out]] {
+        if {$port ni [dict get $body ports]} {
+            error "hodpower: $cell in '$netlist' has no port $port"
+        }
+    }
     set devices {}
-    foreach line [split $text \n] {
-        set words [regexp -all -inline {\S+} $line]
+    foreach words [dict get $body lines] {
         set lower [lmap word $words {string tolower $word}]
-        if {[llength $words] == 0 || [string index [lindex $words 0] 0] eq "*"} {
-            continue
-        }
-        if {[lindex $lower 0] eq ".subckt"} {
-            set inside [expr {[lindex $lower 1] eq $cell}]
-            if {$inside} {
-                if {$found} {
-                    error "hodpower: '$netlist' defines $cell twice"
-                }
-                set found 1
-                set ports [lrange $lower 2 end]
-                foreach port [concat $supplies [list $out]] {
-                    if {$port ni $ports} {
-                        error "hodpower: $cell in '$netlist' has no port $port"
-                    }
-                }
-            }
-            continue
-        }
-        if {[lindex $lower 0] eq ".ends"} {
-            set inside 0
-            continue
-        }
-        if {!$inside || [string index [lindex $lower 0] 0] ne "x" || [llength $words] < 6} {
+        if {[string index [lindex $lower 0] 0] ne "x" || [llength $words] < 6} {
             continue
         }
         if {![regexp {^sky130_fd_pr__[np]fet_} [lindex $lower 5]]} {
             continue
         }
-        lassign [lrange $lower 1 4] drain gate source body
+        lassign [lrange $lower 1 4] drain gate source body_net
         if {$drain eq $out || $source eq $out} {
-            lappend devices [list $words $drain $gate $source $body]
+            lappend devices [list $words $drain $gate $source $body_net]
         }
-    }
-    if {!$found} {
-        error "hodpower: '$netlist' has no subcircuit $cell"
     }
     if {[llength $devices] == 0} {
         error "hodpower: no transistor of $cell drives $out"

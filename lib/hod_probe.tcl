@@ -8,8 +8,56 @@
 # drain (a diode finger extracted as VSS n1c n1c reads +2.2 nA, as its
 # schematic does), so every finger adds.
 
+source [file join [file dirname [info script]] hod_meas.tcl]
+
 namespace eval ::hodprobe {
-    namespace export subckt_devices drain_current fill_deck
+    namespace export subckt_body subckt_devices drain_current fill_deck
+}
+
+# Read one subcircuit of a netlist
+
+# Returns a dict: ports, the subcircuit's port names in lower case, and lines,
+# a list with the words of each of its element lines in their own case
+# (continuation lines joined, comments and blank lines left out). who names
+# the reader in the errors: no readable netlist, the cell defined twice or
+# not at all.
+proc ::hodprobe::subckt_body {path cell who} {
+    set text [::hodmeas::read_text $path netlist $who]
+    regsub -all {\n\+} $text { } text
+    set cell [string tolower $cell]
+    set inside 0
+    set found 0
+    set ports {}
+    set lines {}
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {[llength $words] == 0 || [string index $first 0] eq "*"} {
+            continue
+        }
+        if {$first eq ".subckt"} {
+            set inside [expr {[string tolower [lindex $words 1]] eq $cell}]
+            if {$inside} {
+                if {$found} {
+                    error "$who: '$path' defines $cell twice"
+                }
+                set found 1
+                set ports [lmap word [lrange $words 2 end] {string tolower $word}]
+            }
+            continue
+        }
+        if {$first eq ".ends"} {
+            set inside 0
+            continue
+        }
+        if {$inside} {
+            lappend lines $words
+        }
+    }
+    if {!$found} {
+        error "$who: '$path' has no subcircuit $cell"
+    }
+    return [dict create ports $ports lines $lines]
 }
 
 # Read the devices of one subcircuit
@@ -17,39 +65,10 @@ namespace eval ::hodprobe {
 # Returns a dict from lower-case instance name to {model drain gate source
 # body}, for X instances of kit transistors (sky130_fd_pr__[np]fet_*).
 proc ::hodprobe::subckt_devices {path cell} {
-    if {![file isfile $path] || ![file readable $path]} {
-        error "hodprobe: no readable netlist '$path'"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-
-    # join continuation lines
-    regsub -all {\n\+} $text { } text
-    set cell [string tolower $cell]
-    set inside 0
-    set found 0
     set devices [dict create]
-    foreach line [split $text \n] {
-        set words [regexp -all -inline {\S+} [string tolower $line]]
-        if {[llength $words] == 0 || [string index [lindex $words 0] 0] eq "*"} {
-            continue
-        }
-        if {[lindex $words 0] eq ".subckt"} {
-            set inside [expr {[lindex $words 1] eq $cell}]
-            if {$inside} {
-                if {$found} {
-                    error "hodprobe: '$path' defines $cell twice"
-                }
-                set found 1
-            }
-            continue
-        }
-        if {[lindex $words 0] eq ".ends"} {
-            set inside 0
-            continue
-        }
-        if {!$inside || [string index [lindex $words 0] 0] ne "x" || [llength $words] < 6} {
+    foreach words [dict get [subckt_body $path $cell hodprobe] lines] {
+        set words [lmap word $words {string tolower $word}]
+        if {[string index [lindex $words 0] 0] ne "x" || [llength $words] < 6} {
             continue
         }
         set model [lindex $words 5]
@@ -57,9 +76,6 @@ proc ::hodprobe::subckt_devices {path cell} {
             continue
         }
         dict set devices [lindex $words 0] [concat [list $model] [lrange $words 1 4]]
-    }
-    if {!$found} {
-        error "hodprobe: '$path' has no subcircuit $cell"
     }
     return $devices
 }
@@ -100,35 +116,14 @@ proc ::hodprobe::drain_current {schematic netlist cell instance} {
 # Returns the cell that instance (an X line of cell in schematic) stands for:
 # the last word of its line.
 proc ::hodprobe::instance_cell {schematic cell instance} {
-    if {![file isfile $schematic] || ![file readable $schematic]} {
-        error "hodprobe: no readable schematic '$schematic'"
-    }
-    set channel [open $schematic r]
-    set text [read $channel]
-    close $channel
-    regsub -all {\n\+} $text { } text
-    set cell [string tolower $cell]
     set instance [string tolower $instance]
-    set inside 0
     set found {}
-    foreach line [split $text \n] {
-        set words [regexp -all -inline {\S+} [string tolower $line]]
-        if {[llength $words] == 0 || [string index [lindex $words 0] 0] eq "*"} {
-            continue
-        }
-        if {[lindex $words 0] eq ".subckt"} {
-            set inside [expr {[lindex $words 1] eq $cell}]
-            continue
-        }
-        if {[lindex $words 0] eq ".ends"} {
-            set inside 0
-            continue
-        }
-        if {$inside && [lindex $words 0] eq $instance} {
+    foreach words [dict get [subckt_body $schematic $cell hodprobe] lines] {
+        if {[string tolower [lindex $words 0]] eq $instance} {
             if {$found ne ""} {
                 error "hodprobe: $cell in '$schematic' has two instances $instance"
             }
-            set found [lindex $words end]
+            set found [string tolower [lindex $words end]]
         }
     }
     if {$found eq ""} {

@@ -50,7 +50,7 @@ test timing-twice "a slack given twice fails" -body {
 
 test timing-missing "a missing report fails" -body {
     ::hodflow::timing [case flow_timing_absent.txt]
-} -returnCodes error -match glob -result {*cannot read*}
+} -returnCodes error -match glob -result {*no readable report*}
 
 # Worst of both corners
 
@@ -96,7 +96,7 @@ test derate-garbled "a garbled factor fails" -body {
 
 test derate-missing "missing constraints fail" -body {
     ::hodflow::derate_pct [case flow_derate_absent.sdc]
-} -returnCodes error -match glob -result {*cannot read*}
+} -returnCodes error -match glob -result {*no readable report*}
 
 # Count violations
 
@@ -126,6 +126,6 @@ test violations-text "a count given as text fails" -body {
 
 test violations-missing-file "missing metrics fail" -body {
     ::hodflow::violations [case flow_route_absent.json] [case flow_finish_good.json]
-} -returnCodes error -match glob -result {*cannot read*}
+} -returnCodes error -match glob -result {*no readable report*}
 
 cleanupTests
