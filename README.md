@@ -113,22 +113,26 @@ Run one conversion at typical (N=8, 27 °C, nominal trim word):
 
 Run the tests (the project's own tests, then `signoff run` on every
 configuration in signoff/, one for each drawn block and the macro's, each
-with five bench runs at once). From a clean clone of af38ced, `.ci/run`
-took 26 minutes (1567 s) on 8 cores of this machine, with nothing else
-running: tests, build and the drawn blocks' configurations 2.5 minutes, the
-macro's rows 22.3 (1338 s) and its three planted faults 1.4 (82 s,
-all caught; the fourth planted fault, in hod_trim's own configuration, was
+with five bench runs at once). From a clean clone of 32c046a, `.ci/run`
+took 22 minutes (1312 s) on 8 cores of this machine, with nothing else
+running: tests, build and the drawn blocks' configurations 2.2 minutes, the
+macro's rows 18.5 (1110 s) and its three planted faults 1.2 (73 s, all
+caught; the fourth planted fault, in hod_trim's own configuration, was
 caught too). It ended SIGNOFF OPEN on the seven rows of signoff/pending and
 no other. No bench run at one corner took over 15 minutes; its five longest,
 from their folders' file times (minutes):
 
 | bench | corner | minutes | started at minute |
 |---|---|---|---|
-| power | tt | 12.2 | 2.5 |
-| trimsearch | ff_1v98 | 10.8 | 2.5 |
-| agree | tt | 9.1 | 2.5 |
-| trimsearch | tt | 8.6 | 2.5 |
-| supply | tt | 7.3 | 11.6 |
+| power | tt | 10.3 | 2.2 |
+| trimsearch | ff_1v98 | 9.9 | 2.2 |
+| agree | tt | 8.8 | 2.2 |
+| trimsearch | tt | 7.9 | 2.2 |
+| trimsearch | ss_1v62 | 7.0 | 2.2 |
+
+The figures above come from the clean-clone run of af38ced (26 minutes);
+the run of 32c046a, after a clean-up of repeated reading code, missed the
+same seven rows.
 
     make test
 
