@@ -130,9 +130,9 @@ from their folders' file times (minutes):
 | trimsearch | tt | 7.9 | 2.2 |
 | trimsearch | ss_1v62 | 7.0 | 2.2 |
 
-The figures above come from the clean-clone run of af38ced (26 minutes);
-the run of 32c046a, after a clean-up of repeated reading code, missed the
-same seven rows.
+The table of results above quotes the clean-clone run of af38ced (26
+minutes, the same seven rows missed); the run of 32c046a came after a
+clean-up of repeated reading code.
 
     make test
 
