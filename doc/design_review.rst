@@ -220,3 +220,9 @@ not met are listed with their figures in signoff/pending, which CI prints.
        spice/hod_mirror.spice).
      - the two netlists and every bench that uses them; the convert bench
        at tt runs with them (code 207 against 206.76, extracted).
+   * - M1
+     - Mirror and ring mismatch, outside the sigma of I2/I1, can put a
+       typical part beyond the trim's reach.
+     - low
+     - None in the circuit; the search reports it saturated.
+     - no bench runs them over seeds; datasheet, "Limits not met".

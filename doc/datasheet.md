@@ -15,7 +15,8 @@ and after a two-point calibration your firmware computes the temperature as
 
     T = gain · (N / code) + offset
 
-A 5-bit trim word, set once on the tester, centres the code of each part.
+A 5-bit trim word, set once on the tester, centres the code of each part
+that its words can reach, and reports any other part as saturated.
 
 Every figure below names its source: **model** (the real-number model with
 parameters from block simulations at that corner), **schematic** (every block
@@ -288,7 +289,7 @@ doc/design-notes.md.
 
 | limit | best figure (source, run) | reason |
 |---|---|---|
-| trim centre: N=8 code within 8 counts of the target after the search, 10 °C | 42 counts at ff_1v98, saturated at word 0 (extracted, trimsearch); 1 count at ss_1v62 | the trim span (×1.97 in I2/I1) is smaller than the corner spread, so no single target serves ss and ff |
+| trim centre: N=8 code within 8 counts of the target after the search, 10 °C | 42 counts at ff_1v98, saturated at word 0 (extracted, trimsearch); 1 count at ss_1v62 | the trim span (×1.97 in I2/I1) is smaller than the corner spread, so no single target serves ss and ff; mismatch of the mirrors and rings, which the sigma of I2/I1 leaves out, also puts parts beyond the trim's reach at typical, where they fail the 8 counts |
 | trim reach, low and high, 10 °C | −16.5% at ff_1v98, −17.9% at ss_1v62 (extracted, trim) | the same span; three arrangements recorded |
 | generator headroom, at least 0.15 V | 0.071 V at ss_1v62, 0 °C (extracted, gen) | wider stacks broke the start-up rows in six attempts |
 | start-up, I1 and I2 within 1% at 100 µs | 73% (I1) and 14.8% (I2) at ss_1v62, 0 °C (extracted, startup); 0.99% on the schematic | the drawn stack charger switches late |
